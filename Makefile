@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists schematics channel test unit signoff pending records blocks budget nodesets clean
+.PHONY: all netlists channel test unit signoff pending records blocks budget nodesets clean
 
 all: channel
 
@@ -19,14 +19,6 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
-
-# the leaf schematics are written from the size tables in scripts/schematics
-schematics:
-	$(PYTHON) scripts/schematics/csa.py cells/hacro_csa.sch
-	$(PYTHON) scripts/schematics/amplifiers.py cells
-	$(PYTHON) scripts/schematics/bias.py cells/hacro_bias.sch
-	$(PYTHON) scripts/schematics/clockgen.py cells/hacro_clockgen.sch
-	$(PYTHON) scripts/schematics/driver.py cells/hacro_driver.sch
 
 channel: netlists
 	signoff sim signoff/hacro.toml channel --corner tt

@@ -62,8 +62,7 @@ The project needs `signoff`, the sign-off command of this machine, besides ngspi
 ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. While items stay in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
-Other targets: `make schematics` rewrites the leaf schematics from their size tables,
-`make nodesets` rewrites the channel benches' operating-point files, `make records` runs the
+Other targets: `make nodesets` rewrites the channel benches' operating-point files, `make records` runs the
 recorded checks kept outside CI, and `make budget` prints the budgets beside the last run's figures.
 
 ## Layout of the repository
@@ -75,7 +74,7 @@ recorded checks kept outside CI, and `make budget` prints the budgets beside the
 | `benches/` | ngspice decks of the specification's rows, the sensor model and the channel rig |
 | `benches/blocks/` | block benches used while sizing |
 | `records/` | runs kept outside CI, and the block runs behind the operating-point files |
-| `scripts/` | figure extraction, the noise estimate, the budget, the schematic and nodeset generators |
+| `scripts/` | figure extraction, the noise estimate, the budget and the nodeset generator |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `doc/` | the design review, the records and one note per design failure |
 
