@@ -57,9 +57,6 @@ budget:
 
 # runs kept outside CI; copy their figures into doc/records.rst
 records: netlists
-	signoff sim records/hacro_records.toml power_up --corner tt
-	signoff sim records/hacro_records.toml power_up --corner ss_cold
-	signoff sim records/hacro_records.toml power_up --corner ff_hot
 	signoff sim records/hacro_records.toml old_start --corner ss_cold
 	signoff sim records/hacro_records.toml power_up_slow --corner ss_cold
 	signoff sim records/hacro_records.toml power_up_late_clock --corner tt

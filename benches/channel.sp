@@ -1,30 +1,25 @@
-* channel: OUT - VCM at dC of +100, -100 and 0 fF against 3.6 mV/fF, one run per plateau with the filter preset
+* channel: OUT - VCM on dC plateaus of 0, -100 and +100 fF, from the operating point at dC = 0
 
 .include rig.inc
-.param tclk=1u dcf_target=100
+.param tclk=1u
+.csparam vdd_v = {vdd}
 vdd vdd 0 {vdd}
-vdcf dcf 0 pwl(0 0 1u 0 5u {dcf_target})
+
+* plateaus: 0 fF to 250 us, -100 fF to 600 us, +100 fF to 1.35 ms
+* The last plateau is long enough for the filter to settle to 0.01% after a 200 fF swing, so OUT
+* and the settled-filter-input estimate can be compared there.
+vdcf dcf 0 pwl(0 0 250u 0 260u -100 600u -100 610u 100 1350u 100)
 .include settled.inc
-.ic v(xdut.xlpf.x)={vdd/2 + s_preset*dcf_target} v(xdut.xlpf.y)={vdd/2 + s_preset*dcf_target}
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
-.tran 0.125u 70u 0 10n
+.tran 0.125u 1350u 0 10n
 .control
-save v(out) v(vcm) v(dcf)
+echo "vdd_v = $&vdd_v"
+save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
+run
+linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 set wr_singlescale
 set wr_vecnames
-run
-linearize v(out) v(vcm) v(dcf)
-wrdata channel_p100.txt v(out) v(vcm) v(dcf)
-alterparam dcf_target=-100
-reset
-run
-linearize v(out) v(vcm) v(dcf)
-wrdata channel_m100.txt v(out) v(vcm) v(dcf)
-alterparam dcf_target=0
-reset
-run
-linearize v(out) v(vcm) v(dcf)
-wrdata channel_p0.txt v(out) v(vcm) v(dcf)
+wrdata channel.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 .endc
 .end

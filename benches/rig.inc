@@ -1,7 +1,5 @@
 * Channel rig: the hacro channel with the sensor, its references, clock and output load
 * The deck gives vdd (supply node), dcf (dC in fF) and the parameter tclk (first CLK edge).
-* s_preset is the sensitivity that the budget expects at each corner, for presetting the filter.
-.param s_preset = {vdd == 3.0 ? 3.2425e-3 : (vdd == 3.6 ? 3.9566e-3 : 3.564e-3)}
 
 .include ../netlist/hacro.sp
 .include ../netlist/hacro_wires.sp

@@ -2,6 +2,7 @@
 
 .include rig.inc
 .param tclk=1u
+.csparam vdd_v = {vdd}
 vdd vdd 0 {vdd}
 vdcf dcf 0 pwl(0 0 20u 0 21u 100)
 .include settled.inc
@@ -9,11 +10,12 @@ vdcf dcf 0 pwl(0 0 20u 0 21u 100)
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
 .tran 0.125u 400u 0 10n
 .control
-save v(out) v(vcm) v(dcf)
+echo "vdd_v = $&vdd_v"
+save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 run
-linearize v(out) v(vcm) v(dcf)
+linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(out) v(vcm) v(dcf)
+wrdata step.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 .endc
 .end

@@ -1,4 +1,4 @@
-* transfer: sensitivity, the slope of the settled OUT - VCM between runs at -200 and +200 fF
+* transfer: sensitivity, the slope of OUT - VCM between runs at -200 and +200 fF, from the settled filter input
 
 .include rig.inc
 .param tclk=1u dcf_target=200
@@ -6,22 +6,21 @@
 vdd vdd 0 {vdd}
 vdcf dcf 0 pwl(0 0 1u 0 5u {dcf_target})
 .include settled.inc
-.ic v(xdut.xlpf.x)={vdd/2 + s_preset*dcf_target} v(xdut.xlpf.y)={vdd/2 + s_preset*dcf_target}
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
 .tran 0.125u 30u 0 10n
 .control
 echo "vdd_v = $&vdd_v"
-save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y)
+save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y)
-wrdata transfer_p200.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y)
+linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
+wrdata transfer_p200.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 alterparam dcf_target=-200
 reset
 run
-linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y)
-wrdata transfer_m200.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y)
+linearize v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
+wrdata transfer_m200.txt v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 .endc
 .end

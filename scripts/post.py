@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from measure import (CARRIER_PERIOD, FULL_SCALE, MeasureError, period_mean, power_up_time, read_wrdata,
-                     sensitivity_mv_per_ff, settling_time, startup_time, tracking_error_pct)
+from measure import (CARRIER_PERIOD, FULL_SCALE, TRACKING_REFERENCE, MeasureError, period_mean, power_up_time,
+                     read_wrdata, sensitivity_mv_per_ff, settling_time, startup_time, tracking_error_pct)
 import noise_estimate
 
 SPEC_SENSITIVITY = (3.24e-3, 3.96e-3)   # V/fF, the window of the sensitivity row
@@ -37,64 +37,112 @@ def plateaus(t, dcf):
     return found
 
 
-def plateau_values(name):
-    data = record(name, ["time", "v(out)", "v(vcm)", "v(dcf)"])
-    t = data["time"]
-    found = plateaus(t, data["v(dcf)"])
-    if not found:
-        raise MeasureError(f"{name}: no plateau of dC found")
-    output = data["v(out)"] - data["v(vcm)"]
-    return [(dc_ff, period_mean(t, output, t_end)) for dc_ff, t_end in found]
-
-
-def settled_output(data, vdd, periods=4):
-    """OUT once the filter has settled, from a short record.
+def settled_output(data, vdd, t_end=None, periods=4):
+    """OUT once the filter has settled, from a record that ends before it has.
 
     The front end settles within each carrier period, but the filter takes about 0.3 ms. Its input
-    resistor only conducts while DP or DN passes, and with no current left it carries none, so the
-    settled filter node equals the mean of its input over the conducting windows. OUT is that node
-    plus the filter amplifier's own offset, which is OUT - y at the operating point, where no current
-    flows either.
+    resistor only conducts while DP or DN passes, and at the settled point its mean current is zero, so
+    the filter node x equals the mean of what the switches pass over their windows: the gain stage's
+    output while DP passes and the inverter's while DN passes. These are taken on the source side of the
+    switches because the filter input itself is pulled toward an unsettled x by the switch resistance.
+    OUT is x plus the filter amplifier's own offset, which is OUT - y at the operating point, where no
+    current flows either.
     """
     t = data["time"]
-    start = t[-1] - periods * CARRIER_PERIOD
-    if start < t[0]:
+    if t_end is None:
+        t_end = t[-1]
+    start = t_end - periods * CARRIER_PERIOD
+    if start < t[0] or t_end > t[-1] + 1e-12:
         raise MeasureError("the record is shorter than the periods it averages")
+
     # the record is on an even grid (linearize), so samples weigh time alike
-    end = t >= start
-    conducting = (data["v(xdut.dp)"][end] > vdd / 2) | (data["v(xdut.dn)"][end] > vdd / 2)
+    half = 0.5 * float(np.median(np.diff(t)))
+    window = (t > start + half) & (t <= t_end + half)
+    passing_dp = data["v(xdut.dp)"][window] > vdd / 2
+    passing_dn = data["v(xdut.dn)"][window] > vdd / 2
+    if np.any(passing_dp & passing_dn):
+        raise MeasureError("DP and DN pass at the same time")
+    conducting = passing_dp | passing_dn
     if conducting.mean() < 0.5:
-        raise MeasureError(f"DP or DN pass for only {100 * conducting.mean():.0f}% of the record's end")
-    window_mean = float(np.mean(data["v(xdut.demo)"][end][conducting]))
+        raise MeasureError(f"DP or DN pass for only {100 * conducting.mean():.0f}% of the window")
+    if passing_dp.sum() < 0.3 * conducting.sum() or passing_dn.sum() < 0.3 * conducting.sum():
+        raise MeasureError("one of DP and DN hardly passes")
+    passed = np.where(passing_dp, data["v(xdut.gaino)"][window], data["v(xdut.xdemod.inv)"][window])
+    window_mean = float(np.mean(passed[conducting]))
     amplifier_offset = float(data["v(out)"][0] - data["v(xdut.xlpf.y)"][0])
     return window_mean + amplifier_offset
 
 
-SETTLED = ["time", "v(out)", "v(xdut.demo)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.xlpf.y)"]
+def carrier_centre(data, t_end):
+    """Mean of the CSA output against VCMQ over the last whole carrier periods before t_end."""
+    return period_mean(data["time"], data["v(xdut.csao)"] - data["v(xdut.vcmq)"], t_end)
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    return max(values, key=abs)
+
+
+SETTLED = ["time", "v(out)", "v(xdut.gaino)", "v(xdut.xdemod.inv)", "v(xdut.dp)", "v(xdut.dn)",
+           "v(xdut.xlpf.y)", "v(xdut.csao)", "v(xdut.vcmq)"]
+# plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
+SETTLED_FROM_START = 0.24e-3     # s
+SETTLED_AFTER_STEP = 0.7e-3      # s
 
 
 def channel():
-    values = []
-    for name in ("channel_p100.txt", "channel_m100.txt", "channel_p0.txt"):
-        values += plateau_values(name)[-1:]
-    if sorted(dc for dc, _ in values) != [-100.0, 0.0, 100.0]:
-        raise MeasureError(f"expected plateaus at -100, 0 and +100 fF, found {[dc for dc, _ in values]}")
-    for dc_ff, value in values:
-        print(f"plateau_{label(dc_ff)}_mv = {1e3 * value:.4f}")
+    vdd = read_echo("vdd_v")
+    data = record("channel.txt", SETTLED + ["v(vcm)", "v(dcf)"])
+    t = data["time"]
+    found = plateaus(t, data["v(dcf)"])
+    if sorted(dc for dc, _ in found) != [-100.0, 0.0, 100.0]:
+        raise MeasureError(f"expected plateaus at -100, 0 and +100 fF, found {[dc for dc, _ in found]}")
+    output = data["v(out)"] - data["v(vcm)"]
+    values, errors, centres = [], [], []
+    starts = plateau_starts(t, data["v(dcf)"])
+    for dc_ff, t_end in found:
+        direct = period_mean(t, output, t_end)
+        vcm = period_mean(t, data["v(vcm)"], t_end)
+        estimate = settled_output(data, vdd, t_end) - vcm
+        values.append((dc_ff, direct))
+        centres.append(carrier_centre(data, t_end))
+        print(f"plateau_{label(dc_ff)}_mv = {1e3 * direct:.4f}")
+        print(f"estimate_{label(dc_ff)}_mv = {1e3 * estimate:.4f}")
+        needed = SETTLED_FROM_START if starts[dc_ff] <= t[0] else SETTLED_AFTER_STEP
+        if t_end - starts[dc_ff] >= needed:
+            errors.append(100.0 * (estimate - direct) / TRACKING_REFERENCE)
     print(f"tracking_error_pct = {tracking_error_pct(values):.4f}")
+    if not errors:
+        raise MeasureError("no plateau is long enough to compare OUT with the settled-filter-input estimate")
+    print(f"estimate_error_pct = {abs(worst(errors)):.4f}")
+    print(f"carrier_centre_mv = {1e3 * worst(centres):.4f}")
+
+
+def plateau_starts(t, dcf):
+    """Start time of each plateau, keyed by its dC: the last time dC was elsewhere."""
+    starts = {}
+    for dc_ff, t_end in plateaus(t, dcf):
+        away = np.nonzero((np.abs(dcf - dc_ff) > 1e-6) & (t < t_end))[0]
+        starts[dc_ff] = float(t[away[-1]]) if len(away) else float(t[0])
+    return starts
 
 
 def transfer():
     vdd = read_echo("vdd_v")
-    values = {}
+    values, centres = {}, []
     for name in ("transfer_p200.txt", "transfer_m200.txt"):
         data = record(name, SETTLED + ["v(vcm)", "v(dcf)"])
+        t = data["time"]
         dc_ff = float(data["v(dcf)"][-1])
-        values[dc_ff] = settled_output(data, vdd) - period_mean(data["time"], data["v(vcm)"], data["time"][-1])
+        values[dc_ff] = settled_output(data, vdd) - period_mean(t, data["v(vcm)"], t[-1])
+        centres.append(carrier_centre(data, t[-1]))
     if sorted(values) != [-200.0, 200.0]:
         raise MeasureError(f"expected runs at -200 and +200 fF, found {sorted(values)}")
     for dc_ff in (-200.0, 200.0):
         print(f"plateau_{label(dc_ff)}_mv = {1e3 * values[dc_ff]:.4f}")
+    print(f"carrier_centre_mv = {1e3 * worst(centres):.4f}")
     print(f"sensitivity_mv_per_ff = {sensitivity_mv_per_ff(values[-200.0], values[200.0]):.5f}")
 
 
@@ -102,11 +150,12 @@ def offset():
     data = record("offset.txt", SETTLED + ["v(refp)", "v(refn)"])
     t = data["time"]
     middle = period_mean(t, 0.5 * (data["v(refp)"] + data["v(refn)"]), t[-1])
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
     print(f"offset_mv = {1e3 * (settled_output(data, read_echo('vdd_v')) - middle):.4f}")
 
 
 def step():
-    data = record("step.txt", ["time", "v(out)", "v(vcm)", "v(dcf)"])
+    data = record("step.txt", SETTLED + ["v(vcm)", "v(dcf)"])
     t = data["time"]
     dcf = data["v(dcf)"]
     moving = np.nonzero(np.abs(dcf - dcf[0]) > 1e-3)[0]
@@ -114,13 +163,18 @@ def step():
         raise MeasureError("step.txt: dC never steps")
     t_step = t[moving[0]]
     output = data["v(out)"] - data["v(vcm)"]
-    final = period_mean(t, output, t[-1])
+
+    # The filter is not quite settled at the record's end, so its final value is the settled-filter-input
+    # estimate, which the channel bench compares with OUT itself.
+    final = settled_output(data, read_echo("vdd_v")) - period_mean(t, data["v(vcm)"], t[-1])
     if not 0.5 * SPEC_SENSITIVITY[0] * 100 < final < 1.5 * SPEC_SENSITIVITY[1] * 100:
         raise MeasureError(f"final OUT - VCM of {final:.4f} V is no response to 100 fF")
     grid = np.arange(t_step, t[-1], CARRIER_PERIOD / 8)
     smooth = np.array([period_mean(t, output, end, periods=1) for end in grid if end - CARRIER_PERIOD >= t[0]])
     grid = grid[len(grid) - len(smooth):]
     print(f"step_final_mv = {1e3 * final:.4f}")
+    print(f"step_end_mv = {1e3 * period_mean(t, output, t[-1]):.4f}")
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
     print(f"settling_ms = {1e3 * settling_time(grid, smooth, t_step, final, 0.02 * abs(final)):.5f}")
 
 
@@ -136,14 +190,28 @@ def startup():
 
 
 def power_up():
-    data = record("power_up.txt", ["time", "v(out)", "v(vcm)", "v(dcf)"])
+    data = record("power_up.txt", ["time", "v(out)", "v(vcm)", "v(dcf)", "v(xdut.csao)", "v(xdut.vcmq)",
+                                   "v(xdut.settle)"])
+    t = data["time"]
     dc_ff = float(np.median(data["v(dcf)"]))
     if abs(dc_ff - 200.0) > 1e-6:
         raise MeasureError(f"power_up.txt: dC is {dc_ff} fF, not +200 fF")
     low = SPEC_SENSITIVITY[0] * dc_ff - 0.02 * FULL_SCALE
     high = SPEC_SENSITIVITY[1] * dc_ff + 0.02 * FULL_SCALE
-    value = power_up_time(data["time"], data["v(out)"] - data["v(vcm)"], low, high)
+    value = power_up_time(t, data["v(out)"] - data["v(vcm)"], low, high)
+    print(f"settle_end_us = {1e6 * settle_end(t, data['v(xdut.settle)']):.3f}")
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
     print(f"power_up_ms = {1e3 * value:.5f}")
+
+
+def settle_end(t, settle):
+    """Time at which SETTLE falls for the last time; it must have risen first and end low."""
+    high = settle > 0.5 * np.max(settle)
+    if not np.any(high) or np.max(settle) < 1.0:
+        raise MeasureError("SETTLE never rose")
+    if high[-1]:
+        raise MeasureError("SETTLE is still high at the end of the record")
+    return float(t[np.nonzero(high)[0][-1] + 1])
 
 
 def old_start():

@@ -10,14 +10,31 @@ def write_record(path, t, columns):
     np.savetxt(path, rows, header=names, comments=" ")
 
 
-def channel_records(folder, gain):
-    t = np.arange(0, 120e-6, 0.125e-6)
-    for name, target in (("channel_p100.txt", 100), ("channel_m100.txt", -100), ("channel_p0.txt", 0)):
-        dcf = np.interp(t, [0, 10e-6, 20e-6, 120e-6], [0, 0, target, target])
-        ripple = 0.01 * np.sign(np.sin(2 * np.pi * 250e3 * t))
-        vcm = np.full_like(t, 1.65)
-        write_record(folder / name, t, {"v(out)": vcm + gain * 3.6e-3 * dcf + ripple, "v(vcm)": vcm,
-                                        "v(dcf)": dcf})
+def channel_record(path, gain, estimate_bias=0.0, centre=0.0, ends=(250e-6, 600e-6, 1350e-6)):
+    """OUT follows gain * 3.6 mV/fF * dC through a 20 us lag; the filter input shows the settled value."""
+    t = np.arange(0, ends[2] + 1e-9, 0.125e-6)
+    dcf = np.interp(t, [0, ends[0], ends[0] + 10e-6, ends[1], ends[1] + 10e-6, ends[2]],
+                    [0, 0, -100, -100, 100, 100])
+    vcm = np.full_like(t, 1.65)
+    target = gain * 3.6e-3 * dcf
+    lagged = np.zeros_like(t)
+    for index in range(1, len(t)):
+        lagged[index] = lagged[index - 1] + (target[index] - lagged[index - 1]) * 0.125e-6 / 20e-6
+    phase = np.mod(t, 4e-6)
+    dp = ((phase > 0.4e-6) & (phase < 2e-6)) * 3.3
+    dn = ((phase > 2.4e-6) & (phase < 4e-6)) * 3.3
+    conducting = (dp + dn) > 0
+    offset = 0.002
+    out = vcm + lagged
+    settled = vcm + target - offset + estimate_bias
+    gaino = np.where(dp > 0, settled, 2.9)
+    inverse = np.where(dn > 0, settled, 0.4)
+    carrier = np.where(phase < 2e-6, 1.0, -1.0) * 3.6e-3 / 3 * dcf * 0.1
+    write_record(path, t, {"v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.gaino)": gaino,
+                           "v(xdut.xdemod.inv)": inverse, "v(xdut.dp)": dp,
+                           "v(xdut.dn)": dn, "v(xdut.xlpf.y)": out - offset, "v(xdut.csao)": 1.65 + centre + carrier,
+                           "v(xdut.vcmq)": np.full_like(t, 1.65)})
+    (path.parent / "run.log").write_text("vdd_v = 3.3\n")
 
 
 def figure(output, name):
@@ -36,22 +53,42 @@ def test_plateaus_are_found_by_their_ends():
     assert found[0][1] == pytest.approx(500e-6, abs=2e-6)
 
 
-def test_channel_figure(tmp_path, monkeypatch, capsys):
-    channel_records(tmp_path, gain=0.9)
+def test_channel_figures(tmp_path, monkeypatch, capsys):
+    channel_record(tmp_path / "channel.txt", gain=0.9, centre=0.004)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.channel()
-    assert figure(capsys.readouterr().out, "tracking_error_pct") == pytest.approx(10.0, abs=0.1)
+    output = capsys.readouterr().out
+    assert figure(output, "tracking_error_pct") == pytest.approx(10.0, abs=0.01)
+    assert figure(output, "plateau_m100ff_mv") == pytest.approx(-324.0, abs=0.01)
+    assert figure(output, "estimate_error_pct") == pytest.approx(0.0, abs=0.002)
+    assert figure(output, "carrier_centre_mv") == pytest.approx(4.0, abs=0.3)
+
+
+@pytest.mark.parametrize("bias", [1e-3, -1e-3])
+def test_channel_estimate_error_either_sign(tmp_path, monkeypatch, capsys, bias):
+    channel_record(tmp_path / "channel.txt", gain=1.0, estimate_bias=bias)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.channel()
+    assert figure(capsys.readouterr().out, "estimate_error_pct") == pytest.approx(100 / 360, abs=0.002)
 
 
 def test_channel_with_inverted_output_fails_the_row(tmp_path, monkeypatch, capsys):
-    channel_records(tmp_path, gain=-1.0)
+    channel_record(tmp_path / "channel.txt", gain=-1.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.channel()
-    assert figure(capsys.readouterr().out, "tracking_error_pct") == pytest.approx(200.0, abs=0.1)
+    assert figure(capsys.readouterr().out, "tracking_error_pct") == pytest.approx(200.0, abs=0.01)
+
+
+def test_channel_with_short_plateaus_gives_no_estimate_error(tmp_path, monkeypatch, capsys):
+    channel_record(tmp_path / "channel.txt", gain=1.0, ends=(100e-6, 400e-6, 800e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "channel"]) == 1
+    assert "estimate_error_pct" not in capsys.readouterr().out
 
 
 def test_missing_record_gives_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("vdd_v = 3.3\n")
     assert post.main(["post.py", "channel"]) == 1
     assert "tracking_error_pct" not in capsys.readouterr().out
 
@@ -90,13 +127,36 @@ def test_flicker_terms_missing_fail(tmp_path, monkeypatch):
 def settled_record(window_value, blanked_value, offset, periods=8):
     t = np.arange(0, periods * 4e-6 + 1e-9, 0.125e-6)
     phase = np.mod(t, 4e-6)
-    dp = ((phase > 0.4e-6) & (phase < 2e-6)) * 3.3
-    dn = ((phase > 2.4e-6) & (phase < 4e-6)) * 3.3
-    conducting = (dp + dn) > 0
-    demo = np.where(conducting, window_value, blanked_value)
+    dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
+    dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
+    gaino = np.where(dp > 0, window_value + 0.01, blanked_value)
+    inverse = np.where(dn > 0, window_value - 0.01, blanked_value)
     y = np.full_like(t, 1.70)
-    return {"time": t, "v(out)": y + offset, "v(xdut.demo)": demo, "v(xdut.dp)": dp, "v(xdut.dn)": dn,
-            "v(xdut.xlpf.y)": y}
+    return {"time": t, "v(out)": y + offset, "v(xdut.gaino)": gaino, "v(xdut.xdemod.inv)": inverse,
+            "v(xdut.dp)": dp, "v(xdut.dn)": dn, "v(xdut.xlpf.y)": y}
+
+
+def test_settled_output_at_an_earlier_end():
+    data = settled_record(window_value=2.01, blanked_value=1.70, offset=0.0, periods=16)
+    for name in ("v(xdut.gaino)", "v(xdut.xdemod.inv)"):
+        data[name] = np.where(data["time"] < 30e-6, data[name], 1.0)
+    assert post.settled_output(data, 3.3, t_end=28e-6) == pytest.approx(2.01, abs=1e-6)
+
+
+def test_settle_end_reads_the_last_fall():
+    t = np.linspace(0, 1e-3, 8001)
+    settle = np.where((t > 5e-6) & (t < 150e-6), 3.3, 0.0)
+    assert post.settle_end(t, settle) == pytest.approx(150e-6, abs=0.2e-6)
+    with pytest.raises(post.MeasureError):
+        post.settle_end(t, np.zeros_like(t))
+    with pytest.raises(post.MeasureError):
+        post.settle_end(t, np.where(t > 5e-6, 3.3, 0.0))
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert post.worst([0.2, -0.5]) == -0.5
+    assert post.worst([-0.5, 0.2]) == -0.5
+    assert post.worst([0.5, -0.2]) == 0.5
 
 
 def test_settled_output_is_the_window_mean_plus_the_filter_offset():
@@ -108,6 +168,13 @@ def test_settled_output_ignores_the_blanked_value():
     low = settled_record(window_value=1.2, blanked_value=0.0, offset=0.0)
     high = settled_record(window_value=1.2, blanked_value=3.0, offset=0.0)
     assert post.settled_output(low, 3.3) == pytest.approx(post.settled_output(high, 3.3))
+
+
+def test_settled_output_with_overlapping_windows_fails():
+    data = settled_record(window_value=2.0, blanked_value=1.7, offset=0.0)
+    data["v(xdut.dn)"] = np.maximum(data["v(xdut.dn)"], data["v(xdut.dp)"])
+    with pytest.raises(post.MeasureError):
+        post.settled_output(data, 3.3)
 
 
 def test_settled_output_without_windows_fails():
