@@ -1,4 +1,4 @@
-* clock_state: every node of the clock generator once its settle count has run out, CLK low
+* clock_state: every node of the clock generator once settle mode has ended, CLK low
 
 vdd vdd 0 pwl(0 0 5u {vdd})
 bclk clk_drive 0 v = v(vdd)*v(clk_norm)
@@ -16,12 +16,12 @@ cdp dp 0 60f
 cdn dn 0 60f
 
 * 1.5 us into a CLK-low half-period, as at the operating point
-.tran 0.5u 404.5u 404u uic
+.tran 0.5u 304.5u 304u uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata clock_state.txt all
-meas tran settle_end find v(settle) at=404.5u
+meas tran settle_end find v(settle) at=304.5u
 .endc
 .end

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Operating-point guess of the channel, from each block's own operating point.
 
-The channel's operating point does not converge from scratch: gmin stepping drops every nodeset and
-leaves the settle counter's latches wherever they fall. Each block alone does converge, so we take
-every node of each block from its own run (records/op_*.sp, and records/clock_state.sp for the clock
-generator after its count). The clock generator and the charge amplifier are held at those values
+The channel's operating point does not converge from scratch: gmin stepping drops every nodeset, and
+the settle timer's count node has a stable state on either side of its threshold. Each block alone
+does converge, so we take every node of each block from its own run (records/op_*.sp, and
+records/clock_state.sp for the clock generator once settle mode has ended). The clock generator and the charge amplifier are held at those values
 with .ic while the operating point is solved (the transient then releases them), and every other
 node gets a nodeset.
 
@@ -97,7 +97,7 @@ def collect(runs, corner):
     path = record_path(runs, corner, "clock_state", "clock_state.txt")
     clock = read_last_row(path)
     if not clock.get("settle", 1.0) < 0.1:
-        raise MeasureError(f"{path}: SETTLE is still high, so the count has not run out")
+        raise MeasureError(f"{path}: SETTLE is still high, so settle mode has not ended")
     for name, value in clock.items():
         target = channel_name(name)
         if target is not None and (target.startswith("xdut.xclockgen.") or

@@ -25,9 +25,9 @@ def test_clock_state_with_settle_still_high_fails(tmp_path):
         (tmp_path / path).write_text("out = 1.65\n")
     clock = tmp_path / nodesets.record_path(str(runs), "tt", "clock_state", "clock_state.txt")
     clock.parent.mkdir(parents=True, exist_ok=True)
-    clock.write_text(" time settle xclockgen.q5\n 4.04e-4 3.3 0.0\n")
+    clock.write_text(" time settle xclockgen.count\n 4.04e-4 3.3 0.0\n")
     with pytest.raises(MeasureError):
         nodesets.collect(str(runs), "tt")
-    clock.write_text(" time settle xclockgen.q5\n 4.04e-4 0.0 3.3\n")
+    clock.write_text(" time settle xclockgen.count\n 4.04e-4 0.0 3.3\n")
     guess = nodesets.collect(str(runs), "tt")
-    assert guess["xdut.xclockgen.q5"] == 3.3 and guess["out"] == 1.65
+    assert guess["xdut.xclockgen.count"] == 3.3 and guess["out"] == 1.65
