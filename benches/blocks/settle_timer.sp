@@ -71,7 +71,7 @@ let settle_after_slow_mv = settle_after_slow*1e3
 let count_start_slow_us = t_start_slow*1e6
 let settle_slow_us = (t_settle_slow - t_start_slow)*1e6
 let settle_slow_periods = (t_settle_slow - t_start_slow)/4u
-print supply_good_trip_v count_start_slow_us settle_slow_us settle_slow_periods
+print count_start_slow_us settle_slow_us settle_slow_periods
 print settle_droop_slow_mv settle_after_slow_mv
 
 * 1 us ramp, first CLK edge 0.3 ms after the supply
