@@ -5,14 +5,14 @@
 .csparam vdd_v = {vdd}
 vdd vdd 0 {vdd}
 
-* plateaus: 0 fF to 250 us, -100 fF to 600 us, +100 fF to 1.35 ms
-* The last plateau is long enough for the filter to settle to 0.01% after a 200 fF swing, so OUT
+* plateaus: 0 fF to 100 us, +100 fF to 850 us, -100 fF to 1.25 ms
+* The +100 fF plateau is long enough for the filter to settle to about 0.02% at every corner, so OUT
 * and the settled-filter-input estimate can be compared there.
-vdcf dcf 0 pwl(0 0 250u 0 260u -100 600u -100 610u 100 1350u 100)
+vdcf dcf 0 pwl(0 0 100u 0 110u 100 850u 100 860u -100 1250u -100)
 .include settled.inc
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
-.tran 0.125u 1350u 0 10n
+.tran 0.125u 1250u 0 10n
 .control
 echo "vdd_v = $&vdd_v"
 save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)

@@ -8,7 +8,7 @@ vdcf dcf 0 0
 .include settled.inc
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
-.tran 0.125u 30u 0 10n
+.tran 0.125u 22u 0 10n
 .control
 echo "vdd_v = $&vdd_v"
 save v(out) v(refp) v(refn) v(xdut.demo) v(xdut.gaino) v(xdut.xdemod.inv) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)

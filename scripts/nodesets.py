@@ -4,9 +4,15 @@
 The channel's operating point does not converge from scratch: gmin stepping drops every nodeset, and
 the settle timer's count node has a stable state on either side of its threshold. Each block alone
 does converge, so we take every node of each block from its own run (records/op_*.sp, and
-records/clock_state.sp for the clock generator once settle mode has ended). The clock generator and the charge amplifier are held at those values
-with .ic while the operating point is solved (the transient then releases them), and every other
-node gets a nodeset.
+records/clock_state.sp for the clock generator once settle mode has ended). The clock generator is
+held at those values with .ic while the operating point is solved, and every other node gets a
+nodeset.
+
+SETTLE alone is held high, so the operating point is that of the charge amplifier in settle mode:
+centred on its own offset, as the product leaves it when settle mode ends. Holding the amplifier's
+nodes at the values of its block run instead would give each mismatch sample a kick of several times
+its offset at the first step, because MASS must move to its own level through Cf. The transient
+releases SETTLE, the clock generator drives it low, and the run starts in normal mode.
 
 Usage: nodesets.py RUNS CORNER OUTPUT [--blocks], where RUNS holds the runs as make nodesets leaves
 them. With --blocks the guess is written for the noise bench, whose blocks sit at the top level with
@@ -26,8 +32,7 @@ OWN_NETS = {"ib_csa", "ib_gain", "ib_demod", "ib_lpf", "ib_vcm", "biasok", "vcmq
             "demo", "ph1", "ph2", "dp", "dn", "settle"}
 
 
-HELD = ("xdut.xclockgen.", "xdut.xcsa.", "xdut.settle", "xdut.dp", "xdut.dn", "xdut.ph1", "xdut.ph2",
-        "xdut.csao", "mass")
+HELD = ("xdut.xclockgen.", "xdut.settle", "xdut.dp", "xdut.dn", "xdut.ph1", "xdut.ph2")
 
 
 def read_print(path):
@@ -60,7 +65,7 @@ def read_last_row(path):
     return dict(zip(header, (float(value) for value in last)))
 
 
-PRESET = ("xdut.xlpf.x", "xdut.xlpf.y")   # the filter state, which the channel benches preset
+PRESET = ("xdut.xlpf.x", "xdut.xlpf.y")   # the filter state, which the channel benches must not preset
 
 
 def channel_name(name):
@@ -101,8 +106,11 @@ def collect(runs, corner):
     for name, value in clock.items():
         target = channel_name(name)
         if target is not None and (target.startswith("xdut.xclockgen.") or
-                                   target in ("xdut.ph1", "xdut.ph2", "xdut.dp", "xdut.dn", "xdut.settle")):
+                                   target in ("xdut.ph1", "xdut.ph2", "xdut.dp", "xdut.dn")):
             guess[target] = value
+    if "vdd" not in clock:
+        raise MeasureError(f"{path}: no supply column")
+    guess["xdut.settle"] = clock["vdd"]
     return guess
 
 
@@ -135,10 +143,18 @@ def main(argv):
             for name, value in sorted(top_level(guess).items()):
                 handle.write(f".nodeset v({name})={value:.6g}\n")
             return 0
-        for name in sorted(set(guess) - set(PRESET)):
-            card = ".ic" if name.startswith(HELD) else ".nodeset"
-            handle.write(f"{card} v({name})={guess[name]:.6g}\n")
+        for line in cards(guess):
+            handle.write(line + "\n")
     return 0
+
+
+def cards(guess):
+    """.ic for the held nodes, .nodeset for the rest; the filter state is left to the solver."""
+    lines = []
+    for name in sorted(set(guess) - set(PRESET)):
+        card = ".ic" if name.startswith(HELD) else ".nodeset"
+        lines.append(f"{card} v({name})={guess[name]:.6g}")
+    return lines
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ def worst(values):
 SETTLED = ["time", "v(out)", "v(xdut.gaino)", "v(xdut.xdemod.inv)", "v(xdut.dp)", "v(xdut.dn)",
            "v(xdut.xlpf.y)", "v(xdut.csao)", "v(xdut.vcmq)"]
 # plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
-SETTLED_FROM_START = 0.24e-3     # s
+SETTLED_FROM_START = 0.24e-3     # s, from a small shift
 SETTLED_AFTER_STEP = 0.7e-3      # s
 
 
