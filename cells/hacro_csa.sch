@@ -223,6 +223,14 @@ C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CF model=cap_cmim w=18.2u l=18.2u m=
 C {devices/lab_pin.sym} 4800 -30 0 0 {name=l103 lab=MASS}
 C {devices/lab_pin.sym} 4800 30 0 0 {name=l104 lab=OUT}
 T {Cf 0.5 pF, MASS on the top plate} 4830 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 300 0 0 {name=CXO model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 270 0 0 {name=l161 lab=X}
+C {devices/lab_pin.sym} 4800 330 0 0 {name=l162 lab=OUT}
+T {100 fF, with CXG holds X at half the carrier so the two halves rectify alike} 4830 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 550 0 0 {name=CXG model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 520 0 0 {name=l163 lab=X}
+C {devices/lab_pin.sym} 4800 580 0 0 {name=l164 lab=VSS}
+T {95 fF, CXO less the 5 fF that X carries of its own} 4830 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=MRA l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
