@@ -177,15 +177,15 @@ C {devices/lab_pin.sym} 1900 690 0 0 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1860 720 0 0 {name=l82 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 720 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {output driver, 136 uA class A} 1920 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 720 0 0 {name=M14 l=2u w=272u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=51.68p as=57.51p pd=5.32u ps=83.63u
+T {output driver, class A} 1920 675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 720 0 0 {name=M14 l=2u w=380u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=72.2p as=77.9p pd=387.6u ps=426.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2320 750 0 0 {name=l85 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2280 720 0 0 {name=l86 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2320 690 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2320 720 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {output source 136 uA} 2340 675 0 0 0.2 0.2 {}
+T {output source 190 uA, room above full scale at ss_cold into R1, R2 and the inverter} 2340 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 720 0 0 {name=CC model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 690 0 0 {name=l89 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2720 750 0 0 {name=l90 sig_type=std_logic lab=cz}
