@@ -10,12 +10,12 @@ the slope fell to 2.831 mV/fF. At tt the carrier was centred within 5 mV.
 ## Cause
 
 The channel benches solve their operating point with the CSA's nodes held by .ic at the values of
-its own block run (records/op_csa.sp, see channel-operating-point.md). That run fed the CSA an ideal
-10 uA, but hacro_bias gives 7.23 uA at ss_cold, 10.08 uA at tt and 14.04 uA at ff_hot. When the
+its own block run (records/op_csa.sp, see the note Channel operating point). That run fed the
+CSA an ideal 10 uA, but hacro_bias gives 7.23 uA at ss_cold, 10.08 uA at tt and 14.04 uA at ff_hot. When the
 transient releases the held nodes, TAIL and the fold nodes move to the levels of the real bias. The
 input pair's gate capacitance couples the TAIL step onto MASS, and the loop answers by moving OUT by
-that charge over Cf. Only the pseudo-resistor can take the charge away again, which takes seconds
-when cold. At tt the two currents agree, which is why the carrier was centred there.
+that charge over Cf. Only the pseudo-resistor can take the charge away again, with a time constant
+of about 0.1 s when cold. At tt the two currents agree, which is why the carrier was centred there.
 
 The CSA alone with its sensor and the gain stage shows the same (check decks at ss_cold, schematic,
 not kept). Held at its 10 uA values and run on 7.23 uA, the carrier sits 129 mV high from the first
@@ -33,7 +33,7 @@ again (make nodesets) after this change.
 
 ## Results on the channel
 
-The transfer bench after both fixes, with the gain stage of gain-output-room.md and operating-point
+The transfer bench after both fixes, with the gain stage of the note Gain stage output room and operating-point
 files written again. The centre is the mean of the CSA output less VCMQ over whole carrier periods,
 read from a copy of the transfer deck that also saves the CSA output and VCMQ. The first two
 columns of the centre are for +200 fF, the last two for -200 fF.

@@ -8,16 +8,15 @@ current plus the same load current, which it does with ease.
 
 ## What failed
 
-With the carrier 123 mV off centre (csa-carrier-centre.md), the gain stage stopped at 2.351 V at
-ss_cold. M14 gave 136 uA at tt but only 98 uA at ss_cold, because hacro_bias gives 7.23 uA there.
+With the carrier 123 mV off centre (see the note CSA carrier off centre), the gain stage
+stopped at 2.351 V at ss_cold. M14 gave 136 uA at tt but only 98 uA at ss_cold, because hacro_bias gives 7.23 uA there.
 With the carrier centred, the full-scale output at ss_cold reaches 2.155 V, so the stage kept
 194 mV at the top. That meets the 150 mV we ask for, but only just, because any shift of the CSA's
 centre comes here three times larger.
 
 ## Fix
 
-M14 is now 380/2 um (20 fingers), which gives 190 uA at tt and 137 uA at ss_cold. The channel's
-supply current at tt rises by about 54 uA.
+M14 is now 380/2 um (20 fingers), which gives 190 uA at tt and 137 uA at ss_cold.
 
 ## Room at every corner
 
