@@ -5,9 +5,10 @@ vmid mid 0 {vdd/2}
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* The channel holds these nodes with .ic while its operating point is solved, and the charge then
-* left on MASS stays for seconds when cold. The bias and VCMQ therefore come from the channel's own
-* blocks, since a 10 uA bench bias put the carrier 0.13 V off centre at ss_cold.
+* The channel holds these nodes with .ic while its operating point is solved, and any charge that
+* this leaves on MASS only the pseudo-resistor removes, slowly when cold. The bias and VCMQ therefore
+* come from the channel's own blocks, since a 10 uA bench bias put the carrier 0.13 V off centre at
+* ss_cold.
 vrefp refp 0 {vdd/2+0.6}
 vrefn refn 0 {vdd/2-0.6}
 xbias vdd 0 ib_csa ib_gain ib_demod ib_lpf ib_vcm biasok hacro_bias
