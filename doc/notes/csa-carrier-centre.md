@@ -49,6 +49,9 @@ All figures are from the schematic. The slow rise of the centre is the charge th
 on its way to its level (see below). At ff_hot the slope is still above the window, because Cf is
 10% low there and the gain stage's fine segment is not trimmed yet.
 
+At ss_cold the channel bench now gives a tracking error of 11.64% (11.87% before) and the step bench
+a settling time of 0.2995 ms (0.2985 ms before), both from the schematic.
+
 ## Rectification in normal mode
 
 The common gate G of MRA and MRB follows X through the follower MF, and both wells sit at X. With
