@@ -7,11 +7,11 @@ vdcf dcf 0 200
 
 .tran 0.125u 2.2m 0 10n uic
 .control
-save v(out) v(vcm) v(dcf)
+save v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
 run
-linearize v(out) v(vcm) v(dcf)
+linearize v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt v(out) v(vcm) v(dcf)
+wrdata power_up.txt v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
 .endc
 .end
