@@ -1,9 +1,9 @@
 * noise: input-referred noise estimate from .noise, CSA and gain stage at the carrier, demodulator and filter in band
 
-.include sensor.inc
-.option gmin=1e-15
+* The normal-mode pseudo-resistor carries femtoamperes, so the operating point needs a small gmin.
+.option gmin=1e-15 itl1=1000
 
-* operating-point guess from the blocks' own runs, per corner (make nodesets writes the files)
+* operating point of this bench, per corner (scripts/nodesets.py --blocks writes the files)
 .if (vdd == 3.0)
 .include noise_nodeset_ss_cold.inc
 .elseif (vdd == 3.6)
@@ -27,8 +27,11 @@ rrefn_drive refn refn_drive 10
 vph1 ph1 0 1m
 vph2 ph2 0 {vdd-1m}
 xdriver vdd 0 refp_drive refn_drive ph1 ph2 plate1 plate2 hacro_driver
-vdcf dcf 0 0
-xsensor plate1 plate2 mass 0 dcf hacro_sensor
+* The sensor at dC = 0 is its three capacitors. The charge-form model's controlled sources on MASS
+* kept Newton from converging in normal mode, even from the exact solution.
+csensor1 plate1 mass 0.5p
+csensor2 plate2 mass 0.5p
+csensor_p mass 0 2p
 vsettle settle 0 0
 xcsa vdd 0 ib_csa mass vcmq settle csao hacro_csa
 xgain vdd 0 ib_gain csao vcm gaino hacro_gain
@@ -47,7 +50,7 @@ cw_demo demo 0 40f
 cload out 0 10p
 
 * blanking windows of this corner, from the clock generator on a supply of its own
-* It is unpowered at the operating point, which then converges as it does without it.
+* It is unpowered at the operating point.
 vdd_clock vdd_clock 0 pwl(0 0 2u {vdd})
 bclk_drive clk_drive 0 v = v(vdd_clock)*v(clk_norm)
 vclk_norm clk_norm 0 pulse(1 0 2.1u 5n 5n 1.995u 4u)
@@ -61,23 +64,23 @@ cw_ph1 ph1_clock 0 40f
 cw_ph2 ph2_clock 0 40f
 
 .control
-* ngspice falls back to a transient operating point when Newton fails, and its state is not a
-* solution, so every block output must sit near mid-supply before any noise is taken.
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+echo "vdd_v = $&vdd_v"
+echo "plate_amplitude_v = 0.6"
+echo "plate_capacitance_f = 0.5e-12"
+
+* Every analysis below solves the operating point again from the guess. post.py rejects the run
+* if any of them needed gmin or source stepping or fell back to a transient operating point.
+echo "noise: analyses from here"
 op
+print all > noise_op.txt
 let off_centre = abs(v(csao) - vdd_v/2) + abs(v(gaino) - vdd_v/2) + abs(v(out) - vdd_v/2)
 if off_centre > 0.3
   echo "noise: operating point off centre by $&off_centre V"
   quit 1
 end
-echo "vdd_v = $&vdd_v"
-echo "plate_amplitude_v = 0.6"
-echo "plate_capacitance_f = 0.5e-12"
-set wr_singlescale
-set wr_vecnames
-
-tran 1n 14.2u 0 10n
-linearize v(dp) v(dn)
-wrdata noise_clock.txt v(dp) v(dn)
 
 ac lin 1 250k 250k
 let gain = mag(v(gaino))
@@ -87,9 +90,17 @@ noise v(gaino,vcm) vrefp_drive lin 32 250k 8meg
 setplot previous
 wrdata noise_carrier.txt onoise_spectrum
 
+* A one-point run leaves only its spectrum plot, which lists every device's density.
+noise v(gaino,vcm) vrefp_drive lin 1 250k 250k 1
+print all > noise_carrier_terms.txt
+
 noise v(out,vcm) vrefp_drive dec 20 1 100 1
 print all > noise_terms.txt
 setplot previous
 wrdata noise_band.txt onoise_spectrum
+
+tran 1n 14.2u 0 10n
+linearize v(dp) v(dn)
+wrdata noise_clock.txt v(dp) v(dn)
 .endc
 .end
