@@ -96,3 +96,77 @@ def input_noise_af(chopped_rms_v, unchopped_rms_v, sensitivity_v_per_f):
         raise MeasureError("the chain's sensitivity must be positive")
     total = np.hypot(chopped_rms_v, unchopped_rms_v)
     return float(total / sensitivity_v_per_f * 1e18)
+
+
+# ngspice messages that mean an analysis did not start from a solved operating point
+OPERATING_POINT_TROUBLE = ("Transient op", "stepping failed", "Too many iterations", "simulation(s) aborted",
+                           "Timestep too small", "timestep too small")
+
+
+def operating_point_method(log, marker):
+    """How the analyses after marker in an ngspice log reached their operating point.
+
+    A transient fallback leaves the blocks wherever the short transient ended, so any trace of it,
+    or of a failed analysis, rejects the run.
+    """
+    if marker not in log:
+        raise MeasureError(f"the log never reaches '{marker}'")
+    tail = log[log.index(marker):]
+    for phrase in OPERATING_POINT_TROUBLE:
+        if phrase in tail:
+            raise MeasureError(f"'{phrase}' after '{marker}', so the operating point is not a solution")
+    if "Starting dynamic gmin stepping" in tail or "Starting true gmin stepping" in tail:
+        return "gmin stepping"
+    return "Newton from the guess"
+
+
+def device_terms(listing, prefix="onoise_total_"):
+    """{device: V rms} from an ngspice 'print all' noise listing, each the root sum of its own terms.
+
+    The integrated listing names its terms onoise_total_DEVICE_PART, and a one-point spectrum
+    onoise_DEVICE_PART, which gives V/sqrt(Hz) instead.
+
+    ngspice also lists a total per device, but for the kit's OSDI devices that line can carry another
+    vector's value (an rppd's total was seen equal to its input-referred thermal term), so only
+    the terms are used.
+    """
+    parts = {}
+    for line in listing.splitlines():
+        key, equals, value = line.partition("=")
+        key = key.strip()
+        if equals and key.startswith(prefix):
+            parts.setdefault(key[len(prefix):], []).append(value)
+    terms = {}
+    for name, values in parts.items():
+        # the owner is the longest listed name that this one extends by an underscore
+        cuts = [index for index, character in enumerate(name) if character == "_"]
+        owner = next((name[:index] for index in reversed(cuts) if name[:index] in parts), None)
+        if owner is None:
+            continue
+        for value in values:
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasureError(f"{prefix}{name} is not a number") from None
+            terms[owner] = terms.get(owner, 0.0) + number ** 2
+    if not terms:
+        raise MeasureError("no device terms in the noise listing")
+    return {device: float(np.sqrt(value)) for device, value in terms.items()}
+
+
+def negative_terms(listing):
+    """Integrated noise terms of an ngspice 'print all' listing that are negative or not numbers."""
+    found = []
+    for line in listing.splitlines():
+        key, equals, value = line.partition("=")
+        key = key.strip()
+        if not equals or not key.startswith("onoise_total"):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            found.append((key, value.strip()))
+            continue
+        if not np.isfinite(number) or number < 0:
+            found.append((key, number))
+    return found

@@ -2,20 +2,22 @@
 """Largest integrated noise contributors from the dumps of benches/blocks/amps_noise.sp."""
 
 import os
-import re
 import sys
 
-SUFFIXES = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|r\w+)$")
+from measure import MeasureError
+from noise_estimate import device_terms
 
 
 def contributors(text, count=6):
-    """(label, V rms) of the largest devices, one entry per device without its suffixed parts."""
+    """(label, V rms) of the largest devices, each the root sum of its own terms."""
+    try:
+        terms = device_terms(text)
+    except MeasureError:
+        return []
     devices = {}
-    for name, value in re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", text, re.M):
-        if name.endswith(":") or SUFFIXES.search(name):
-            continue
+    for name, value in terms.items():
         label = name.replace("n.", "", 1).split(".nsg13")[0].replace(".", "_").replace("_nr1", "")
-        devices[label] = float(value)
+        devices[label] = value
     return sorted(devices.items(), key=lambda item: -item[1])[:count]
 
 

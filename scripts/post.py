@@ -157,6 +157,12 @@ def old_start():
 
 
 def noise():
+    log_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    with open(log_path) as handle:
+        method = noise_estimate.operating_point_method(handle.read(), "noise: analyses from here")
+
     clock = record("noise_clock.txt", ["time", "v(dp)", "v(dn)"])
     vdd = read_echo("vdd_v")
     windows = noise_estimate.windows_from_levels(clock["time"], clock["v(dp)"], clock["v(dn)"], vdd / 2,
@@ -181,8 +187,48 @@ def noise():
     plate_capacitance = read_echo("plate_capacitance_f")
     sensitivity = plate_amplitude * gain["gain"][at_carrier[0]] / plate_capacitance
 
-    for name, value in flicker_terms("noise_terms.txt", ("xdemod", "xlpf")):
+    # every in-band term must be a positive number, those through the closed DN switch included
+    terms_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_terms.txt")
+    if not os.path.isfile(terms_path):
+        raise MeasureError(f"{terms_path}: no such file")
+    with open(terms_path) as handle:
+        listing = handle.read()
+    wrong = noise_estimate.negative_terms(listing)
+    if wrong:
+        raise MeasureError(f"noise_terms.txt: {len(wrong)} terms are negative or not numbers, "
+                           f"first {wrong[0]}")
+    devices = noise_estimate.device_terms(listing)
+    summed = np.sqrt(sum(value ** 2 for value in devices.values()))
+    if abs(summed / unchopped - 1) > 0.02:
+        raise MeasureError(f"device terms add up to {1e6 * summed:.4g} uV against {1e6 * unchopped:.4g} uV")
+    for device in ("xmsn2", "xmsp2"):
+        found = [value for name, value in devices.items() if name.startswith(f"n.xdemod.{device}.")]
+        if len(found) != 1 or not found[0] > 0:
+            raise MeasureError(f"no positive noise term of the closed switch xdemod.{device}")
+        print(f"closed switch xdemod.{device}: {1e6 * found[0]:.4g} uV rms at OUT")
+    resistors = {name: value for name, value in devices.items()
+                 if name.endswith(".nr1") and name.split(".")[1] in ("xdemod", "xlpf")}
+    if not resistors or not all(value > 0 for value in resistors.values()):
+        raise MeasureError("an rppd of the demodulator or filter makes no noise")
+    for name, value in sorted(resistors.items(), key=lambda item: -item[1]):
+        print(f"rppd {device_label(name)[:-4]}: {1e6 * value:.4g} uV rms at OUT")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+        print(f"in-band contributor {device_label(name)}: {1e6 * value:.4f} uV rms at OUT, "
+              f"{noise_estimate.input_noise_af(0.0, value, sensitivity):.4f} aF")
+    carrier_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_carrier_terms.txt")
+    if not os.path.isfile(carrier_path):
+        raise MeasureError(f"{carrier_path}: no such file")
+    with open(carrier_path) as handle:
+        carrier_terms = noise_estimate.device_terms(handle.read(), prefix="onoise_")
+    carrier_total = np.sqrt(sum(value ** 2 for value in carrier_terms.values()))
+    if abs(carrier_total / np.sqrt(densities[1]) - 1) > 0.02:
+        raise MeasureError("the carrier terms do not add up to the density at the carrier")
+    for name, value in sorted(carrier_terms.items(), key=lambda item: -item[1])[:8]:
+        print(f"carrier contributor {device_label(name)}: {1e9 * value:.2f} nV/rtHz at the gain stage, "
+              f"{100 * (value / carrier_total) ** 2:.1f} % of the density")
+    for name, value in flicker_terms("noise_terms.txt", ("xdemod", "xlpf"))[:16]:
         print(f"flicker term {name}: {1e6 * value:.4f} uV rms at OUT, 1 to 100 Hz")
+    print(f"operating point: {method}, estimate from .noise")
     print(f"blanked_duty = {duty:.4f}")
     print(f"chain_sensitivity_mv_per_ff = {sensitivity * 1e-15 * 1e3:.4f}")
     print(f"chopped_uv_rms = {1e6 * chopped:.5f}")
@@ -190,6 +236,10 @@ def noise():
     print(f"chopped_af = {noise_estimate.input_noise_af(chopped, 0.0, sensitivity):.5f}")
     print(f"unchopped_af = {noise_estimate.input_noise_af(0.0, unchopped, sensitivity):.5f}")
     print(f"input_noise_af = {noise_estimate.input_noise_af(chopped, unchopped, sensitivity):.5f}")
+
+
+def device_label(name):
+    return name[2:] if name.startswith("n.") else name
 
 
 def flicker_terms(name, blocks):

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from noise_estimate import (band_rms, chopped_density, conducting_fraction, input_noise_af,
-                            window_coefficients, windows_from_levels)
+from noise_estimate import (band_rms, chopped_density, conducting_fraction, device_terms, input_noise_af,
+                            negative_terms, operating_point_method, window_coefficients,
+                            windows_from_levels)
 
 PERIOD = 4e-6
 
@@ -96,3 +97,57 @@ def test_input_referral():
     assert input_noise_af(3e-6, 4e-6, 1e12) == pytest.approx(5.0)
     with pytest.raises(MeasureError):
         input_noise_af(1e-6, 1e-6, -1.0)
+
+
+MARKER = "noise: analyses from here"
+
+
+def test_operating_point_from_the_guess():
+    log = "Note: Transient op started\n" + MARKER + "\nNo. of Data Rows : 1\n"
+    assert operating_point_method(log, MARKER) == "Newton from the guess"
+    stepped = MARKER + "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert operating_point_method(stepped, MARKER) == "gmin stepping"
+
+
+def test_transient_fallback_after_the_marker_fails():
+    log = MARKER + "\nWarning: source stepping failed\nNote: Transient op started\n"
+    with pytest.raises(MeasureError):
+        operating_point_method(log, MARKER)
+    with pytest.raises(MeasureError):
+        operating_point_method(MARKER + "\ndoAnalyses: Too many iterations without convergence\n", MARKER)
+
+
+def test_log_without_the_marker_fails():
+    with pytest.raises(MeasureError):
+        operating_point_method("Note: No compatibility mode selected!\n", MARKER)
+
+
+LISTING = """onoise_total = 5.0e-06
+inoise_total_n.xlpf.xra.nr1_body thermal noise = 8.7e+01
+onoise_total_n.xlpf.xra.nr1 = 8.7e+01
+onoise_total_n.xlpf.xra.nr1_body thermal noise = 3.0e-06
+onoise_total_n.xlpf.xra.nr1_end 1 resistance thermal noise = 0.0
+onoise_total_n.xdemod.xm1.nsg13_hv_pmos = 1.2e+01
+onoise_total_n.xdemod.xm1.nsg13_hv_pmos_flicker = 0.0
+onoise_total_n.xdemod.xm1.nsg13_hv_pmos_flicker = 3.0e-06
+onoise_total_n.xdemod.xm1.nsg13_hv_pmos_idid = 4.0e-06
+onoise_total_n.xdemod.xmsn2.nsg13_hv_nmos = 3.4e+00
+onoise_total_n.xdemod.xmsn2.nsg13_hv_nmos_idid = 2.0e-08
+"""
+
+
+def test_device_terms_add_their_own_parts_and_skip_the_listed_total():
+    terms = device_terms(LISTING)
+    assert terms["n.xdemod.xm1.nsg13_hv_pmos"] == pytest.approx(5e-6)
+    assert terms["n.xlpf.xra.nr1"] == pytest.approx(3e-6)
+    assert terms["n.xdemod.xmsn2.nsg13_hv_nmos"] == pytest.approx(2e-8)
+    with pytest.raises(MeasureError):
+        device_terms("onoise_total = 1e-6\n")
+
+
+def test_negative_or_garbled_terms_are_found():
+    assert negative_terms(LISTING) == []
+    found = negative_terms(LISTING + "onoise_total_n.xdemod.xmsp2.nsg13_hv_pmos_idid = -1.0e-08\n"
+                           "onoise_total_n.xdemod.xmsp2.nsg13_hv_pmos_igig = nan\n"
+                           "onoise_total_n.xdemod.xmsp2.nsg13_hv_pmos_rgate = 1.0e-0x\n")
+    assert [key.split("_")[-1] for key, _ in found] == ["idid", "igig", "rgate"]
