@@ -30,18 +30,32 @@ gain of 9.4). The largest terms at the carrier are all in the bias network.
 | xbias.xmn2 | 5.7 % |
 | xcsa.xmnb | 4.5 % |
 
-The pseudo-resistor gate (xcsa.g) carries 2.8 uV/rtHz at 250 kHz. Its bias chain is fed from BP
-(MSRC) and from IB (MNR2), so a likely path is the bias noise on G, coupled into MASS and X through
-the gate capacitance of MRA and MRB. The output sink M12, whose gate is IB, is the other candidate.
-The path has not been confirmed by a run yet.
+To find the path we put ideal 200 pF capacitors on the charge amplifier's bias nodes in a copy of
+its netlist (noise bench at tt, schematic, density at 250 kHz). They are a diagnosis only and are
+not in the cell.
+
+| Bias nodes filtered | CSA output, nV/rtHz | Gain stage output, nV/rtHz |
+|---|---|---|
+| none | 308 | 931 |
+| IB | 165 | 503 |
+| IB and BPC, BNC (cascode biases) | 125 | 382 |
+| IB and BP | 70 | 218 |
+| IB, BP, BPC and BNC | 57 | 181 |
+
+So most of the density is bias noise on IB (the bias block's output and the amplifier's own
+mirror) and on BP. IB gates the fold sinks M3 and M4, the output sink M12 and the pseudo-resistor's
+sink MNR2, and BP gates the tail and the pseudo-resistor's source follower MSRC. Which of these
+carries the noise to OUT has not been separated. The pseudo-resistor gate (xcsa.g) carries
+2.8 uV/rtHz at 250 kHz. A capacitor from G to X made the operating point fail, so that path was not
+measured.
 
 ## Fix
 
-Not made yet. The next step is to confirm the path by filtering G (a capacitor from G to X keeps
-the pseudo-resistor's bias and shorts the gate noise to its own source) and by filtering IB into
-the charge amplifier, each on a copy of hacro_csa, and to rerun the noise bench at the three
-corners.
+Not made yet. The charge amplifier's bias lines need filtering in the cell, at least IB and BP,
+with capacitors of the kit and a check that the bias still settles within the start-up row. The
+noise bench's guess must then be written again and the bench rerun at the three corners. With all
+four nodes filtered the chopped part would scale to about 0.55 aF at tt (181 against 931 nV/rtHz).
 
-In the unchopped part the demodulator's input pair is still the largest term (0.61 aF each at tt, as the note on the
-demodulator's in-band noise expects), followed by the mirror M9 and M10 (0.26 aF each) and the
-filter's RB and RA (0.22 and 0.20 aF).
+In the unchopped part the demodulator's input pair is still the largest term (0.61 aF each at tt,
+as the note on the demodulator's in-band noise expects), followed by the mirror M9 and M10
+(0.26 aF each) and the filter's RB and RA (0.22 and 0.20 aF).
