@@ -154,6 +154,11 @@ def device_terms(listing, prefix="onoise_total_"):
     return {device: float(np.sqrt(value)) for device, value in terms.items()}
 
 
+def device_label(name):
+    """A device of the noise listing without ngspice's instance prefix."""
+    return name[2:] if name.startswith("n.") else name
+
+
 def negative_terms(listing):
     """Integrated noise terms of an ngspice 'print all' listing that are negative or not numbers."""
     found = []

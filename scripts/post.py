@@ -200,7 +200,8 @@ def noise():
     devices = noise_estimate.device_terms(listing)
     summed = np.sqrt(sum(value ** 2 for value in devices.values()))
     if abs(summed / unchopped - 1) > 0.02:
-        raise MeasureError(f"device terms add up to {1e6 * summed:.4g} uV against {1e6 * unchopped:.4g} uV")
+        raise MeasureError(f"device terms add up to {1e6 * summed:.4g} uV "
+                           f"against {1e6 * unchopped:.4g} uV")
     for device in ("xmsn2", "xmsp2"):
         found = [value for name, value in devices.items() if name.startswith(f"n.xdemod.{device}.")]
         if len(found) != 1 or not found[0] > 0:
@@ -211,9 +212,10 @@ def noise():
     if not resistors or not all(value > 0 for value in resistors.values()):
         raise MeasureError("an rppd of the demodulator or filter makes no noise")
     for name, value in sorted(resistors.items(), key=lambda item: -item[1]):
-        print(f"rppd {device_label(name)[:-4]}: {1e6 * value:.4g} uV rms at OUT")
+        print(f"rppd {noise_estimate.device_label(name)[:-4]}: {1e6 * value:.4g} uV rms at OUT")
     for name, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
-        print(f"in-band contributor {device_label(name)}: {1e6 * value:.4f} uV rms at OUT, "
+        print(f"in-band contributor {noise_estimate.device_label(name)}: {1e6 * value:.4f} uV rms "
+              f"at OUT, "
               f"{noise_estimate.input_noise_af(0.0, value, sensitivity):.4f} aF")
     carrier_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_carrier_terms.txt")
     if not os.path.isfile(carrier_path):
@@ -224,8 +226,8 @@ def noise():
     if abs(carrier_total / np.sqrt(densities[1]) - 1) > 0.02:
         raise MeasureError("the carrier terms do not add up to the density at the carrier")
     for name, value in sorted(carrier_terms.items(), key=lambda item: -item[1])[:8]:
-        print(f"carrier contributor {device_label(name)}: {1e9 * value:.2f} nV/rtHz at the gain stage, "
-              f"{100 * (value / carrier_total) ** 2:.1f} % of the density")
+        print(f"carrier contributor {noise_estimate.device_label(name)}: {1e9 * value:.2f} nV/rtHz "
+              f"at the gain stage, {100 * (value / carrier_total) ** 2:.1f} % of the density")
     for name, value in flicker_terms("noise_terms.txt", ("xdemod", "xlpf"))[:16]:
         print(f"flicker term {name}: {1e6 * value:.4f} uV rms at OUT, 1 to 100 Hz")
     print(f"operating point: {method}, estimate from .noise")
@@ -236,10 +238,6 @@ def noise():
     print(f"chopped_af = {noise_estimate.input_noise_af(chopped, 0.0, sensitivity):.5f}")
     print(f"unchopped_af = {noise_estimate.input_noise_af(0.0, unchopped, sensitivity):.5f}")
     print(f"input_noise_af = {noise_estimate.input_noise_af(chopped, unchopped, sensitivity):.5f}")
-
-
-def device_label(name):
-    return name[2:] if name.startswith("n.") else name
 
 
 def flicker_terms(name, blocks):
