@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists channel test unit signoff pending records blocks budget nodesets clean
+.PHONY: all netlists channel test unit signoff pending records blocks budget nodesets channel-nodesets clean
 
 all: channel
 
@@ -43,7 +43,20 @@ nodesets: netlists
 	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
 	  done; \
 	  $(PYTHON) scripts/nodesets.py build/records $$corner benches/nodeset_$$corner.inc; \
+	done
+	@set -e; for corner in $(NODESET_CORNERS); do \
+	  signoff sim signoff/hacro.toml noise --corner $$corner --out build/records/$$corner/noise \
+	    || echo "noise at $$corner did not run through with the old guess; its deck still seeds the new one"; \
 	  $(PYTHON) scripts/nodesets.py build/records $$corner benches/noise_nodeset_$$corner.inc --blocks; \
+	done
+
+# the channel benches' operating point alone, without the noise bench's guess
+channel-nodesets: netlists
+	@set -e; for corner in $(NODESET_CORNERS); do \
+	  for bench in $(OP_BENCHES); do \
+	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
+	  done; \
+	  $(PYTHON) scripts/nodesets.py build/records $$corner benches/nodeset_$$corner.inc; \
 	done
 
 # block benches at one corner: make blocks CORNER=ss_cold
