@@ -23,7 +23,7 @@ def record(name, columns):
 
 def plateaus(t, dcf):
     """(dC in fF, end time) of every constant stretch of dC that lasts at least MIN_PLATEAU."""
-    steady = np.abs(np.diff(dcf)) < 1e-6
+    steady = np.abs(np.diff(dcf)) < 1e-3     # fF, above the solver's own noise on the source
     found = []
     start = None
     for index, flat in enumerate(steady):
@@ -32,7 +32,7 @@ def plateaus(t, dcf):
         if (not flat or index == len(steady) - 1) and start is not None:
             end = index + 1 if flat else index
             if t[end] - t[start] >= MIN_PLATEAU:
-                found.append((float(dcf[end]), float(t[end])))
+                found.append((round(float(dcf[end]), 3), float(t[end])))
             start = None
     return found
 
@@ -124,7 +124,7 @@ def plateau_starts(t, dcf):
     """Start time of each plateau, keyed by its dC: the last time dC was elsewhere."""
     starts = {}
     for dc_ff, t_end in plateaus(t, dcf):
-        away = np.nonzero((np.abs(dcf - dc_ff) > 1e-6) & (t < t_end))[0]
+        away = np.nonzero((np.abs(dcf - dc_ff) > 1e-3) & (t < t_end))[0]
         starts[dc_ff] = float(t[away[-1]]) if len(away) else float(t[0])
     return starts
 
@@ -135,7 +135,7 @@ def transfer():
     for name in ("transfer_p200.txt", "transfer_m200.txt"):
         data = record(name, SETTLED + ["v(vcm)", "v(dcf)"])
         t = data["time"]
-        dc_ff = float(data["v(dcf)"][-1])
+        dc_ff = round(float(data["v(dcf)"][-1]), 3)
         values[dc_ff] = settled_output(data, vdd) - period_mean(t, data["v(vcm)"], t[-1])
         centres.append(carrier_centre(data, t[-1]))
     if sorted(values) != [-200.0, 200.0]:
