@@ -23,7 +23,7 @@ vdp dp 0 0
 vdn dn 0 {vdd}
 
 * channel from VCM to OUT
-xv vdd 0 ibv refp refn vcm vcmq hacro_vcm
+xv vdd 0 ibv refp refn vcm vcmq 0 hacro_vcm
 xg vdd 0 ibg in vcm gout hacro_gain
 xd vdd 0 ibd gout vcm dp dn dout hacro_demod
 xl vdd 0 ibl dout out hacro_lpf

@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 vrefp refp 0 {vdd/2+0.6}
 vrefn refn 0 {vdd/2-0.6}
 xbias vdd 0 ib_csa ib_gain ib_demod ib_lpf ib_vcm biasok hacro_bias
-xvcm vdd 0 ib_vcm refp refn vcm vcmq hacro_vcm
+xvcm vdd 0 ib_vcm refp refn vcm vcmq 0 hacro_vcm
 
 * chopped path, held in one carrier phase: PLATE1 at the driver's top rail, which carries the ac drive
 vrefp_drive refp_drive_src 0 dc {vdd/2+0.6} ac 1

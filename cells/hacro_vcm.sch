@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 280 0 0 {name=p4 lab=REFP}
 C {devices/ipin.sym} -400 340 0 0 {name=p5 lab=REFN}
 C {devices/opin.sym} -400 400 0 0 {name=p6 lab=VCM}
 C {devices/opin.sym} -400 460 0 0 {name=p7 lab=VCMQ}
+C {devices/ipin.sym} -400 520 0 0 {name=p8 lab=SETTLE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=1.9p as=3.4p pd=0.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -215,3 +216,36 @@ C {sg13g2_pr/cap_cmim.sym} 1880 980 0 0 {name=CQ model=cap_cmim w=193.2u l=193.2
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l101 sig_type=std_logic lab=VCMQ}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {56 pF, under 2 nV/rtHz at 250 kHz with bcs caps} 1920 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1300 0 0 {name=MSP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l900 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l901 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l902 sig_type=std_logic lab=settleb}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l903 sig_type=std_logic lab=VDD}
+T {settle inverter, minimum logic} 240 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1300 0 0 {name=MSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 640 1270 0 0 {name=l904 sig_type=std_logic lab=settleb}
+C {devices/lab_pin.sym} 600 1300 0 0 {name=l905 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} 640 1330 0 0 {name=l906 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1300 0 0 {name=l907 sig_type=std_logic lab=VSS}
+T {minimum logic} 660 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1300 0 0 {name=MQN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1060 1270 0 0 {name=l908 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l909 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} 1060 1330 0 0 {name=l910 sig_type=std_logic lab=VCMQ}
+C {devices/lab_pin.sym} 1060 1300 0 0 {name=l911 sig_type=std_logic lab=VSS}
+T {bypasses RQ in settle mode, a few kOhm against the 30 kOhm divider} 1080 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1300 0 0 {name=MQP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=1.36p as=1.36p pd=8.68u ps=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1480 1270 0 0 {name=l912 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1440 1300 0 0 {name=l913 sig_type=std_logic lab=settleb}
+C {devices/lab_pin.sym} 1480 1330 0 0 {name=l914 sig_type=std_logic lab=VCMQ}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=l915 sig_type=std_logic lab=VDD}
+T {PMOS half of the bypass, twice the NMOS width} 1500 1255 0 0 0.2 0.2 {}
+T {VCMQ must reach the divider before settle mode ends: the CSA output moves by 8 times any later step of VCMQ, and RQ and CQ alone take 0.5 ms} 200 1180 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@
 
 * bias and references
 xbias VDD VSS ib_csa ib_gain ib_demod ib_lpf ib_vcm biasok hacro_bias
-xvcm VDD VSS ib_vcm REFP REFN VCM vcmq hacro_vcm
+xvcm VDD VSS ib_vcm REFP REFN VCM vcmq settle hacro_vcm
 
 * phases, blanking and settle timer
 xclockgen VDD VSS CLK biasok ph1 ph2 dp dn settle hacro_clockgen

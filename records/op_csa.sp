@@ -12,7 +12,7 @@ vlow low 0 0
 vrefp refp 0 {vdd/2+0.6}
 vrefn refn 0 {vdd/2-0.6}
 xbias vdd 0 ib_csa ib_gain ib_demod ib_lpf ib_vcm biasok hacro_bias
-xvcm vdd 0 ib_vcm refp refn vcm vcmq hacro_vcm
+xvcm vdd 0 ib_vcm refp refn vcm vcmq 0 hacro_vcm
 xload_gain ib_gain ib_gain 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload_demod ib_demod ib_demod 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload_lpf ib_lpf ib_lpf 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

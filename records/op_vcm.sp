@@ -8,7 +8,7 @@ vlow low 0 0
 vrefp refp 0 {vdd/2+0.6}
 vrefn refn 0 {vdd/2-0.6}
 iib vdd ib_vcm 10u
-xvcm vdd 0 ib_vcm refp refn vcm vcmq hacro_vcm
+xvcm vdd 0 ib_vcm refp refn vcm vcmq 0 hacro_vcm
 
 .control
 op

@@ -40,37 +40,52 @@ def plateaus(t, dcf):
 def settled_output(data, vdd, t_end=None, periods=4):
     """OUT once the filter has settled, from a record that ends before it has.
 
-    The front end settles within each carrier period, but the filter takes about 0.3 ms. Its input
-    resistor only conducts while DP or DN passes, and at the settled point its mean current is zero, so
-    the filter node x equals the mean of what the switches pass over their windows: the gain stage's
-    output while DP passes and the inverter's while DN passes. These are taken on the source side of the
-    switches because the filter input itself is pulled toward an unsettled x by the switch resistance.
-    OUT is x plus the filter amplifier's own offset, which is OUT - y at the operating point, where no
-    current flows either.
+    The front end settles within each carrier period, but the filter takes about 0.3 ms. At the
+    settled point the mean current in the filter's input resistor R1 is zero, so the mean of
+    demo - x over a period is zero, where demo is the filter input and x the node behind R1. Over a
+    period that mean is linear in x while the front end is steady: the switches' resistance, the
+    charge that demo's own capacitance carries into the blanking and the switches' charge injection
+    only give it a slope and an offset. We fit that line over the last whole periods and take its
+    zero. Where x hardly moves over those periods (a filter already close to settled) the slope is
+    taken as the share of time that DP or DN pass, which is then good enough. OUT is the settled x
+    plus the filter amplifier's own offset, which is OUT - y at the operating point, where no current
+    flows either.
     """
     t = data["time"]
     if t_end is None:
         t_end = t[-1]
-    start = t_end - periods * CARRIER_PERIOD
-    if start < t[0] or t_end > t[-1] + 1e-12:
+    if t_end - periods * CARRIER_PERIOD < t[0] or t_end > t[-1] + 1e-12:
         raise MeasureError("the record is shorter than the periods it averages")
 
     # the record is on an even grid (linearize), so samples weigh time alike
     half = 0.5 * float(np.median(np.diff(t)))
-    window = (t > start + half) & (t <= t_end + half)
-    passing_dp = data["v(xdut.dp)"][window] > vdd / 2
-    passing_dn = data["v(xdut.dn)"][window] > vdd / 2
-    if np.any(passing_dp & passing_dn):
-        raise MeasureError("DP and DN pass at the same time")
-    conducting = passing_dp | passing_dn
-    if conducting.mean() < 0.5:
-        raise MeasureError(f"DP or DN pass for only {100 * conducting.mean():.0f}% of the window")
-    if passing_dp.sum() < 0.3 * conducting.sum() or passing_dn.sum() < 0.3 * conducting.sum():
-        raise MeasureError("one of DP and DN hardly passes")
-    passed = np.where(passing_dp, data["v(xdut.gaino)"][window], data["v(xdut.xdemod.inv)"][window])
-    window_mean = float(np.mean(passed[conducting]))
+    node, current, share = [], [], []
+    for index in range(periods):
+        period = ((t > t_end - (index + 1) * CARRIER_PERIOD + half) &
+                  (t <= t_end - index * CARRIER_PERIOD + half))
+        passing_dp = data["v(xdut.dp)"][period] > vdd / 2
+        passing_dn = data["v(xdut.dn)"][period] > vdd / 2
+        if np.any(passing_dp & passing_dn):
+            raise MeasureError("DP and DN pass at the same time")
+        if not np.any(passing_dp) or not np.any(passing_dn):
+            raise MeasureError("a period in which DP or DN never passes")
+        share.append(float(np.mean(passing_dp | passing_dn)))
+        x = data["v(xdut.xlpf.x)"][period]
+        node.append(float(np.mean(x)))
+        current.append(float(np.mean(data["v(xdut.demo)"][period] - x)))
+    node, current = np.array(node), np.array(current)
+    if min(share) < 0.5:
+        raise MeasureError(f"DP or DN pass for only {100 * min(share):.0f}% of a period")
+
+    if np.ptp(node) > FIT_SPREAD:
+        slope, intercept = np.polyfit(node, current, 1)
+        if not 0.3 < -slope < 1.5:
+            raise MeasureError(f"filter input current against x has a slope of {slope:.3f}, not a resistor's")
+        settled = -intercept / slope
+    else:
+        settled = float(np.mean(node) + np.mean(current) / np.mean(share))
     amplifier_offset = float(data["v(out)"][0] - data["v(xdut.xlpf.y)"][0])
-    return window_mean + amplifier_offset
+    return settled + amplifier_offset
 
 
 def carrier_centre(data, t_end):
@@ -85,8 +100,9 @@ def worst(values):
     return max(values, key=abs)
 
 
-SETTLED = ["time", "v(out)", "v(xdut.gaino)", "v(xdut.xdemod.inv)", "v(xdut.dp)", "v(xdut.dn)",
-           "v(xdut.xlpf.y)", "v(xdut.csao)", "v(xdut.vcmq)"]
+SETTLED = ["time", "v(out)", "v(xdut.demo)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.xlpf.x)", "v(xdut.xlpf.y)",
+           "v(xdut.csao)", "v(xdut.vcmq)"]
+FIT_SPREAD = 2e-3   # V of x over the fitted periods, under which the slope is taken from the duty
 # plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
 SETTLED_FROM_START = 0.24e-3     # s, from a small shift
 SETTLED_AFTER_STEP = 0.7e-3      # s

@@ -10,30 +10,28 @@ def write_record(path, t, columns):
     np.savetxt(path, rows, header=names, comments=" ")
 
 
-def channel_record(path, gain, estimate_bias=0.0, centre=0.0, ends=(250e-6, 600e-6, 1350e-6)):
-    """OUT follows gain * 3.6 mV/fF * dC through a 20 us lag; the filter input shows the settled value."""
+def channel_record(path, gain, estimate_bias=0.0, centre=0.0, ends=(100e-6, 850e-6, 1250e-6)):
+    """OUT follows gain * 3.6 mV/fF * dC through the filter model; `estimate_bias` moves OUT away from
+    where the filter input says it settles."""
     t = np.arange(0, ends[2] + 1e-9, 0.125e-6)
     dcf = np.interp(t, [0, ends[0], ends[0] + 10e-6, ends[1], ends[1] + 10e-6, ends[2]],
-                    [0, 0, -100, -100, 100, 100])
+                    [0, 0, 100, 100, -100, -100])
     vcm = np.full_like(t, 1.65)
-    target = gain * 3.6e-3 * dcf
-    lagged = np.zeros_like(t)
+    target = vcm + gain * 3.6e-3 * dcf
+    x = np.zeros_like(t)
+    x[0] = target[0]
     for index in range(1, len(t)):
-        lagged[index] = lagged[index - 1] + (target[index] - lagged[index - 1]) * 0.125e-6 / 20e-6
+        x[index] = x[index - 1] + (target[index] - x[index - 1]) * 0.125e-6 / 20e-6
     phase = np.mod(t, 4e-6)
-    dp = ((phase > 0.4e-6) & (phase < 2e-6)) * 3.3
-    dn = ((phase > 2.4e-6) & (phase < 4e-6)) * 3.3
-    conducting = (dp + dn) > 0
-    offset = 0.002
-    out = vcm + lagged
-    settled = vcm + target - offset + estimate_bias
-    gaino = np.where(dp > 0, settled, 2.9)
-    inverse = np.where(dn > 0, settled, 0.4)
-    carrier = np.where(phase < 2e-6, 1.0, -1.0) * 3.6e-3 / 3 * dcf * 0.1
-    write_record(path, t, {"v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.gaino)": gaino,
-                           "v(xdut.xdemod.inv)": inverse, "v(xdut.dp)": dp,
-                           "v(xdut.dn)": dn, "v(xdut.xlpf.y)": out - offset, "v(xdut.csao)": 1.65 + centre + carrier,
-                           "v(xdut.vcmq)": np.full_like(t, 1.65)})
+    dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
+    dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
+    passing = (dp + dn) > 0
+    demo = np.where(passing, x + 0.82 / passing.mean() * (target - x), x)
+    out = x + estimate_bias * (t > ends[0])
+    carrier = np.where(phase < 2e-6, 1.0, -1.0) * 1.2e-3 * dcf * 0.1
+    write_record(path, t, {"v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.demo)": demo, "v(xdut.dp)": dp,
+                           "v(xdut.dn)": dn, "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x,
+                           "v(xdut.csao)": 1.65 + centre + carrier, "v(xdut.vcmq)": np.full_like(t, 1.65)})
     (path.parent / "run.log").write_text("vdd_v = 3.3\n")
 
 
@@ -80,7 +78,7 @@ def test_channel_with_inverted_output_fails_the_row(tmp_path, monkeypatch, capsy
 
 
 def test_channel_with_short_plateaus_gives_no_estimate_error(tmp_path, monkeypatch, capsys):
-    channel_record(tmp_path / "channel.txt", gain=1.0, ends=(100e-6, 400e-6, 800e-6))
+    channel_record(tmp_path / "channel.txt", gain=1.0, ends=(100e-6, 500e-6, 800e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "channel"]) == 1
     assert "estimate_error_pct" not in capsys.readouterr().out
@@ -124,23 +122,49 @@ def test_flicker_terms_missing_fail(tmp_path, monkeypatch):
         post.flicker_terms("terms.txt", ("xdemod",))
 
 
-def settled_record(window_value, blanked_value, offset, periods=8):
-    t = np.arange(0, periods * 4e-6 + 1e-9, 0.125e-6)
+def filter_input(t, settled, start, injection=0.0, conductance=0.82, lag=20e-6):
+    """x approaches `settled` from `start`; demo - x has the mean conductance * (settled - x) over each
+    period, plus `injection` while both switches are open."""
     phase = np.mod(t, 4e-6)
     dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
     dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
-    gaino = np.where(dp > 0, window_value + 0.01, blanked_value)
-    inverse = np.where(dn > 0, window_value - 0.01, blanked_value)
-    y = np.full_like(t, 1.70)
-    return {"time": t, "v(out)": y + offset, "v(xdut.gaino)": gaino, "v(xdut.xdemod.inv)": inverse,
-            "v(xdut.dp)": dp, "v(xdut.dn)": dn, "v(xdut.xlpf.y)": y}
+    passing = (dp + dn) > 0
+    duty = passing.mean()
+    x = settled + (start - settled) * np.exp(-t / lag)
+    demo = np.where(passing, x + conductance / duty * (settled - x), x + injection)
+    return dp, dn, demo, x
+
+
+def settled_record(settled, offset, start=None, injection=0.0, periods=8, lag=20e-6):
+    t = np.arange(0, periods * 4e-6 - 1e-9, 0.125e-6)
+    dp, dn, demo, x = filter_input(t, settled, settled if start is None else start, injection, lag=lag)
+    return {"time": t, "v(out)": x + offset, "v(xdut.demo)": demo, "v(xdut.dp)": dp, "v(xdut.dn)": dn,
+            "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x}
+
+
+def test_settled_output_far_from_settled():
+    data = settled_record(settled=2.01, offset=0.003, start=1.65)
+    assert post.settled_output(data, 3.3) == pytest.approx(2.013, abs=20e-6)
+
+
+def test_settled_output_already_settled():
+    data = settled_record(settled=1.64, offset=-0.002)
+    assert post.settled_output(data, 3.3) == pytest.approx(1.638, abs=1e-6)
+
+
+@pytest.mark.parametrize("injection", [0.05, -0.05])
+def test_settled_output_keeps_the_injection_in_either_sign(injection):
+    data = settled_record(settled=2.0, offset=0.0, start=1.65, injection=injection, lag=200e-6)
+    passing = (data["v(xdut.dp)"] + data["v(xdut.dn)"]) > 0
+    shift = (1 - passing.mean()) * injection / 0.82
+    assert post.settled_output(data, 3.3) == pytest.approx(2.0 + shift, abs=0.01 * abs(shift))
+    assert abs(shift) > 5e-3
 
 
 def test_settled_output_at_an_earlier_end():
-    data = settled_record(window_value=2.01, blanked_value=1.70, offset=0.0, periods=16)
-    for name in ("v(xdut.gaino)", "v(xdut.xdemod.inv)"):
-        data[name] = np.where(data["time"] < 30e-6, data[name], 1.0)
-    assert post.settled_output(data, 3.3, t_end=28e-6) == pytest.approx(2.01, abs=1e-6)
+    data = settled_record(settled=2.01, offset=0.0, start=1.65, periods=16)
+    data["v(xdut.demo)"] = np.where(data["time"] < 30e-6, data["v(xdut.demo)"], 0.2)
+    assert post.settled_output(data, 3.3, t_end=28e-6) == pytest.approx(2.01, abs=20e-6)
 
 
 def test_settle_end_reads_the_last_fall():
@@ -159,26 +183,15 @@ def test_worst_keeps_the_sign_in_either_order():
     assert post.worst([0.5, -0.2]) == 0.5
 
 
-def test_settled_output_is_the_window_mean_plus_the_filter_offset():
-    data = settled_record(window_value=2.01, blanked_value=1.70, offset=0.003)
-    assert post.settled_output(data, 3.3) == pytest.approx(2.013, abs=1e-6)
-
-
-def test_settled_output_ignores_the_blanked_value():
-    low = settled_record(window_value=1.2, blanked_value=0.0, offset=0.0)
-    high = settled_record(window_value=1.2, blanked_value=3.0, offset=0.0)
-    assert post.settled_output(low, 3.3) == pytest.approx(post.settled_output(high, 3.3))
-
-
 def test_settled_output_with_overlapping_windows_fails():
-    data = settled_record(window_value=2.0, blanked_value=1.7, offset=0.0)
+    data = settled_record(settled=2.0, offset=0.0, start=1.7)
     data["v(xdut.dn)"] = np.maximum(data["v(xdut.dn)"], data["v(xdut.dp)"])
     with pytest.raises(post.MeasureError):
         post.settled_output(data, 3.3)
 
 
 def test_settled_output_without_windows_fails():
-    data = settled_record(window_value=2.0, blanked_value=1.7, offset=0.0)
+    data = settled_record(settled=2.0, offset=0.0, start=1.7)
     data["v(xdut.dp)"] = np.zeros_like(data["time"])
     data["v(xdut.dn)"] = np.zeros_like(data["time"])
     with pytest.raises(post.MeasureError):

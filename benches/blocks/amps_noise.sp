@@ -27,7 +27,7 @@ vrn rn 0 {vdd/2-0.6}
 rrp rp refp 10
 rrn rn refn 10
 ib4 vdd ib4 10u
-xv vdd 0 ib4 refp refn vcm vcmq hacro_vcm
+xv vdd 0 ib4 refp refn vcm vcmq 0 hacro_vcm
 
 .control
 noise v(dout) vin dec 20 1 100 1

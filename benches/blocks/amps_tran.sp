@@ -21,7 +21,7 @@ ib4 vdd ib4 10u
 vin in 0 pulse({vdd/2-0.24} {vdd/2+0.24} 1u 20n 20n {2u-20n} 4u)
 vdp dp 0 0
 vdn dn 0 {vdd}
-xv vddv 0 ib1 refp refn vcm vcmq hacro_vcm
+xv vddv 0 ib1 refp refn vcm vcmq 0 hacro_vcm
 xg vddg 0 ib2 in vcm gout hacro_gain
 xd vddd 0 ib3 gout vcm dp dn dout hacro_demod
 xl vddl 0 ib4 dout out hacro_lpf
@@ -47,7 +47,7 @@ xd4 vdd 0 ib9 in4 mid dp dn dout4 hacro_demod
 
 * VCM buffer: R1 current steps of +-48 uA with 2 ns edges
 ib10 vdd ib10 10u
-xv5 vdd 0 ib10 refp refn vcm5 vcmq5 hacro_vcm
+xv5 vdd 0 ib10 refp refn vcm5 vcmq5 0 hacro_vcm
 ir1 vcm5 0 pulse(-48u 48u 1u 2n 2n {2u-2n} 4u)
 
 .control

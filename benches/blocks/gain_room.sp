@@ -12,7 +12,7 @@ crn refn 0 10p
 * bias and references as in the channel
 xbias vdd 0 ib_csa ib_gain ib_demod ib_lpf ib_vcm biasok hacro_bias
 xload_csa ib_csa ib_csa 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xvcm vdd 0 ib_vcm refp refn vcm vcmq hacro_vcm
+xvcm vdd 0 ib_vcm refp refn vcm vcmq 0 hacro_vcm
 
 * the CSA output stands in as a swept source; demodulator and filter load the stage, DN state
 vin in 0 dc {vdd/2}
