@@ -1,0 +1,69 @@
+# Gain stage trim
+
+The gain stage sets G = 1 + R2/R1 from three identical rppd units of 76.77 by 4 um (two in R2, one
+in R1) and three short segments of the same width. R2G and R1G are equal, so R2 and R1 each carry
+their share of segment heads, and R2F is the trim. The cmim corners scale Cf by 1.0992 at ss_cold
+and 0.9008 at ff_hot, which leaves S at tt only a narrow band in which both corners stay inside
+the window of 3.24 to 3.96 mV/fF. We aim for 3.564 mV/fF at tt, with 3.562 to 3.566 accepted (see
+the Gain budget in the Hacro architecture, section Budgets).
+
+## What failed
+
+With R2F at 1.277 um the transfer bench gave 3.599 mV/fF at tt (schematic), and we needed 0.99027
+times that gain. G was 3.00008, so R2/R1 had to fall from 2.00008 to 1.97091, which takes about
+145 Ohm out of R2. R2F was only 100 Ohm long, and about 18 Ohm of that is its two heads, so even a
+segment of zero length could not reach the target. The trim range of the old segments ran out at
+the low end.
+
+## Fix
+
+R2G and R1G are now 4.5 um (309 Ohm) and R2F is 2.12 um (155 Ohm). R2F can now be shortened by up
+to 2.12 um, which is 0.87% of S, and lengthened as far as needed. The units are untouched. R2
+still has four segments and R1 two, so the head fraction is the same in both (0.67% and 0.66%).
+This matters because the heads have a temperature coefficient of -950 ppm/K against +170 ppm/K
+for the body and do not follow the res corner, so unequal fractions would move the ratio between
+corners.
+
+| Segment | Length, um | Resistance at tt, Ohm |
+|---|---|---|
+| R2A, R2B, R1A (units) | 76.77 | 4992.6 |
+| R2F (trim) | 2.12 | 154.9 |
+| R2G, R1G | 4.5 | 309.1 |
+
+R2 is 10449 Ohm and R1 is 5302 Ohm, which gives R2/R1 = 1.97091 and G = 2.97091 at tt from the
+kit's rppd model (scripts/budget.py works the same figure out from the lengths). The first trial
+landed inside the band, so no second one was needed.
+
+## Results
+
+Transfer bench, schematic, with the channel operating-point files written again after the change.
+The room is how far the corner's S may move beyond what the Cf corner alone gives before it leaves
+the window, and what is left is the distance from the simulated S to the nearer edge.
+
+| Corner | Cf, fF | S from Cf alone, mV/fF | Simulated S, mV/fF | Room, % | Left, % | carrier_centre_mv |
+|---|---|---|---|---|---|---|
+| tt | 499.77 | 3.5640 | 3.56403 | 9.09 down | 9.09 down | -3.912 |
+| ss_cold | 549.33 | 3.2425 | 3.24328 | 0.076 down | 0.101 down | -2.113 |
+| ff_hot | 450.18 | 3.9566 | 3.95644 | 0.086 up | 0.090 up | -6.686 |
+
+Against U·G/Cf the channel loses 0.075% at tt, 0.051% at ss_cold and 0.080% at ff_hot, so the
+corners differ from tt by -0.024% and +0.005%. Both go the helpful way, which is why a little more
+room is left than the Cf corners alone would give. `make budget` prints the same table from the
+values.csv of the runs.
+
+## Trimming again
+
+S will move again when the CSA bias changes for noise, and once more on the extracted CSA. One
+trial is normally enough if the new R2F length is worked out from the measured S. Each um of R2F
+is 64.8 Ohm and changes S by about 0.41%, so the change in length is about
+(3.564 / S - 1) x 243 um. For example, a measured 3.570 mV/fF asks for R2F to be 0.41 um shorter.
+Run `make channel-nodesets` after every change of the cell and before the channel benches.
+
+## Mismatch
+
+The trim does not cover mismatch, and the units are too small for the plan's 0.03% on R2/R1 at
+3 sigma. A 300-sample operating-point run of the six segments alone with the kit's mismatch library
+at tt (not kept in the project) gave a 1 sigma of 0.10% on R2/R1, which is 0.07% on G and on S.
+The old segments gave the same, because the units dominate. Meeting the plan would take about a
+hundred times the unit area. The sensitivity row is judged without mismatch, so it does not show
+this, but in the product it is larger than the room at either corner.
