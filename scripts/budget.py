@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Hacro budgets: noise, gain, offset, settling and supply current, with simulated figures beside them.
 
-Simulated figures come from the last signoff run's spec/values.csv, where there is one.
+Simulated figures come from signoff's spec/values.csv files, by default the last run's where there is one.
 """
 
 import argparse
@@ -13,16 +13,25 @@ import numpy as np
 from scipy import signal
 
 CARRIER = 0.6            # V, plate amplitude U
-CF_AREA_UM2 = 18.25**2   # the CSA's feedback capacitor, a square cap_cmim
-CF_PERIMETER_UM = 4 * 18.25
+CF_SIDE_UM = 18.2        # the CSA's feedback capacitor, a square cap_cmim
+CF_AREA_UM2 = CF_SIDE_UM**2
+CF_PERIMETER_UM = 4 * CF_SIDE_UM
 CMIM_AREA = 1.5e-15      # F/um2 at typical
 CMIM_PERIMETER = 40e-18  # F/um
 CMIM_TC1 = 3.6e-6        # 1/K
 CMIM_TC2 = 2e-9          # 1/K2
-GAIN = 3.0
-S_TARGET_TT = 3.564e-3   # V/fF, set on the extracted CSA
+GAIN_PLAN = 3.0
+S_TARGET_TT = 3.564e-3   # V/fF
 WINDOW = (3.24e-3, 3.96e-3)
 CORNERS = {"tt": (1.0, 27.0), "ss_cold": (1.1, -40.0), "ff_hot": (0.9, 85.0)}
+
+# gain stage rppd segments, um long and 4 um wide
+RPPD_WIDTH_UM = 4.0
+RPPD_SHEET = 260.0           # Ohm per square at typical
+RPPD_WIDTH_GAIN_UM = 0.012   # the kit adds this much to the drawn width
+RPPD_HEAD_OHM_UM = 35.0      # each head, divided by the drawn width
+R2_SEGMENTS_UM = (76.77, 76.77, 2.12, 4.5)   # R2A, R2B, R2F (the trim), R2G
+R1_SEGMENTS_UM = (76.77, 4.5)                # R1A, R1G
 
 NOISE_BUDGET_AF = {
     "CSA, pseudo-resistor, VCMQ, at the carrier": 0.45,
@@ -43,6 +52,7 @@ SAMPLE_FACTOR = 1.37     # s exceeds sigma in about 44% of 10-sample draws
 FILTER_F0 = 3e3
 FILTER_Q = 0.71
 SETTLING_LIMIT_MS = 0.5
+DEFAULT_VALUES = "build/signoff/hacro/spec/values.csv"
 
 
 def feedback_capacitance(area_scale, temp):
@@ -52,16 +62,52 @@ def feedback_capacitance(area_scale, temp):
     return nominal * (1 + CMIM_TC1 * delta + CMIM_TC2 * delta**2)
 
 
+def rppd_ohm(length_um, width_um=RPPD_WIDTH_UM):
+    """One rppd segment at typical: body plus its two heads."""
+    body = RPPD_SHEET * length_um / (width_um + RPPD_WIDTH_GAIN_UM)
+    return body + 2 * RPPD_HEAD_OHM_UM / width_um
+
+
+def stage_gain(r2_segments=R2_SEGMENTS_UM, r1_segments=R1_SEGMENTS_UM):
+    """1 + R2/R1 of the non-inverting gain stage from its segment lengths."""
+    r2 = sum(rppd_ohm(length) for length in r2_segments)
+    r1 = sum(rppd_ohm(length) for length in r1_segments)
+    return 1 + r2 / r1
+
+
+def window_room(s):
+    """How far S may fall and rise, in %, before it leaves the window."""
+    return 100 * (1 - WINDOW[0] / s), 100 * (WINDOW[1] / s - 1)
+
+
 def sensitivity_room():
-    """Room for other corner losses when S is trimmed to S_TARGET_TT at typical."""
+    """S at each corner from Cf alone when S is trimmed to S_TARGET_TT, and its room in the window."""
     typical = feedback_capacitance(*CORNERS["tt"])
     rows = []
     for corner, (scale, temp) in CORNERS.items():
         s = S_TARGET_TT * typical / feedback_capacitance(scale, temp)
-        room_low = 100 * (1 - WINDOW[0] / s)
-        room_high = 100 * (WINDOW[1] / s - 1)
-        rows.append((corner, s, room_low, room_high))
+        rows.append((corner, s) + window_room(s))
     return rows
+
+
+def sensitivity_losses(values, gain=None):
+    """Each corner's simulated S against U*G/Cf, as {corner: (ideal, simulated, loss %, loss beyond tt %)}.
+
+    A loss is how far the simulated S falls short of U*G/Cf, so a positive loss beyond tt eats the room
+    at ss_cold and a negative one eats it at ff_hot.
+    """
+    gain = stage_gain() if gain is None else gain
+    losses = {}
+    for corner, (scale, temp) in CORNERS.items():
+        simulated_s = values.get(("sensitivity", corner))
+        if simulated_s is None:
+            continue
+        ideal = CARRIER * gain / feedback_capacitance(scale, temp) * 1e-15
+        losses[corner] = [ideal, simulated_s * 1e-3, 100 * (1 - simulated_s * 1e-3 / ideal), None]
+    if "tt" in losses:
+        for row in losses.values():
+            row[3] = row[2] - losses["tt"][2]
+    return {corner: tuple(row) for corner, row in losses.items()}
 
 
 def settling_ms(f0, q, tolerance=0.02):
@@ -74,18 +120,33 @@ def settling_ms(f0, q, tolerance=0.02):
     return 1e3 * t[outside[-1] + 1]
 
 
-def simulated(path):
-    """Worst figure of each row from a values.csv, as {(row, corner): value}."""
-    if not path or not os.path.isfile(path):
-        return {}
+def simulated(paths):
+    """Figures of each row from signoff's values.csv files, as {(row, corner): value}.
+
+    A later file wins where two hold the same row and corner. A file that is named but missing, or
+    that has a row without a number, stops the script, so that a garbled run never shows as a figure.
+    """
     found = {}
-    with open(path) as handle:
-        for entry in csv.DictReader(handle):
-            try:
-                found[(entry["row"], entry["where"])] = float(entry["value"])
-            except (KeyError, ValueError):
-                continue
+    for path in paths:
+        with open(path) as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise ValueError(f"{path}: no row, where and value columns")
+            for line, entry in enumerate(reader, start=2):
+                try:
+                    found[(entry["row"], entry["where"])] = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise ValueError(f"{path}, line {line}: no number in {entry}") from None
     return found
+
+
+def netlists(paths):
+    """The netlist kinds that the figures come from, such as schematic."""
+    kinds = set()
+    for path in paths:
+        with open(path) as handle:
+            kinds.update(entry.get("netlist") or "unknown" for entry in csv.DictReader(handle))
+    return ", ".join(sorted(kinds)) or "none"
 
 
 def show(values, row, corner="tt", unit=""):
@@ -93,23 +154,49 @@ def show(values, row, corner="tt", unit=""):
     return f"{value:.4g} {unit}".strip() if value is not None else "not run"
 
 
+def percent(value):
+    return f"{value:+.3f}" if value is not None else "-"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/signoff/hacro/spec/values.csv")
-    values = simulated(parser.parse_args().values)
-    source = parser.parse_args().values if values else "none"
-    print(f"simulated figures from: {source} (schematic)")
+    parser.add_argument("--values", nargs="+", metavar="CSV",
+                        help="values.csv of signoff runs, later ones first to be overridden "
+                             f"(default {DEFAULT_VALUES} where it exists)")
+    paths = parser.parse_args().values
+    if paths is None:
+        paths = [DEFAULT_VALUES] if os.path.isfile(DEFAULT_VALUES) else []
+    values = simulated(paths)
+    if paths:
+        print(f"simulated figures from: {', '.join(paths)} ({netlists(paths)})")
+    else:
+        print("simulated figures: none")
 
+    gain = stage_gain()
     print("\nSensitivity, S = U*G/Cf")
-    s_plan = CARRIER * GAIN / feedback_capacitance(*CORNERS["tt"]) * 1e-15
-    print(f"  U*G/Cf at typical: {1e3 * s_plan:.4f} mV/fF; trimmed target {1e3 * S_TARGET_TT:.3f} mV/fF")
-    for corner, s, low, high in sensitivity_room():
-        print(f"  {corner:8s} S {1e3 * s:.4f} mV/fF, room {low:+.3f}% down, {high:+.3f}% up; "
-              f"simulated {show(values, 'sensitivity', corner, 'mV/fF')}")
+    print(f"  gain stage G = 1 + R2/R1 = {gain:.5f} from its rppd lengths (plan {GAIN_PLAN:.1f}); "
+          f"trimmed target {1e3 * S_TARGET_TT:.3f} mV/fF at tt")
+    losses = sensitivity_losses(values, gain)
+    print("  corner    Cf fF   from Cf  room down  room up  U*G/Cf  simulated  loss %  beyond tt %  left down  left up")
+    for corner, s, room_low, room_high in sensitivity_room():
+        scale, temp = CORNERS[corner]
+        cf_ff = 1e15 * feedback_capacitance(scale, temp)
+        text = f"  {corner:8s} {cf_ff:6.2f}  {1e3 * s:7.4f}  {room_low:+8.3f}  {room_high:+7.3f}"
+        if corner in losses:
+            ideal, simulated_s, loss, beyond = losses[corner]
+            left_low, left_high = window_room(simulated_s)
+            text += (f"  {1e3 * ideal:6.4f}  {1e3 * simulated_s:9.4f}  {loss:+6.3f}  {percent(beyond):>11s}"
+                     f"  {left_low:+9.3f}  {left_high:+7.3f}")
+        else:
+            text += "  not run"
+        print(text)
     total = sum(GAIN_LOSS_BUDGET_PCT.values())
     for name, pct in GAIN_LOSS_BUDGET_PCT.items():
         print(f"  loss spread {name}: {pct:.3f}%")
     print(f"  loss spread total {total:.3f}%, against the smaller room above")
+    if "ss_cold" in losses and "ff_hot" in losses:
+        spread = losses["ss_cold"][2] - losses["ff_hot"][2]
+        print(f"  simulated loss spread, ss_cold minus ff_hot: {spread:+.3f}%")
 
     print("\nNoise, aF rms from 1 to 100 Hz")
     for name, af in NOISE_BUDGET_AF.items():
