@@ -51,6 +51,13 @@ corners differ from tt by -0.024% and +0.005%. Both go the helpful way, which is
 room is left than the Cf corners alone would give. `make budget` prints the same table from the
 values.csv of the runs.
 
+## Side effects
+
+R1 and R2 are each about 4% larger, so R1 parallel to R2 rises from 3.40 to 3.52 kOhm and its
+thermal noise by 1.7%. The gain stage's phase margin is 82.9 degrees at tt, against 83.5 before,
+and the CSA's is 96.7 degrees (amp_loops and csa_loop, tt, schematic). The other corners of these
+two benches were not run again.
+
 ## Trimming again
 
 S will move again when the CSA bias changes for noise, and once more on the extracted CSA. One
