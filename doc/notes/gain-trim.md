@@ -54,7 +54,7 @@ values.csv of the runs.
 ## Side effects
 
 R1 and R2 are each about 4% larger, so R1 parallel to R2 rises from 3.40 to 3.52 kOhm and its
-thermal noise by 1.7%. The gain stage's phase margin is 82.9 degrees at tt, against 83.5 before,
+thermal noise density by 1.8%. The gain stage's phase margin is 82.9 degrees at tt, against 83.5 before,
 and the CSA's is 96.7 degrees (amp_loops and csa_loop, tt, schematic). The other corners of these
 two benches were not run again.
 
