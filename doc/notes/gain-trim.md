@@ -11,7 +11,7 @@ the Gain budget in the Hacro architecture, section Budgets).
 
 With R2F at 1.277 um the transfer bench gave 3.599 mV/fF at tt (schematic), and we needed 0.99027
 times that gain. G was 3.00008, so R2/R1 had to fall from 2.00008 to 1.97091, which takes about
-145 Ohm out of R2. R2F was only 100 Ohm long, and about 18 Ohm of that is its two heads, so even a
+150 Ohm out of R2. R2F was only 100 Ohm, and about 18 Ohm of that is its two heads, so even a
 segment of zero length could not reach the target. The trim range of the old segments ran out at
 the low end.
 
@@ -54,8 +54,8 @@ values.csv of the runs.
 ## Side effects
 
 R1 and R2 are each about 4% larger, so R1 parallel to R2 rises from 3.40 to 3.52 kOhm and its
-thermal noise density by 1.8%. The gain stage's phase margin is 82.9 degrees at tt, against 83.5 before,
-and the CSA's is 96.7 degrees (amp_loops and csa_loop, tt, schematic). The other corners of these
+thermal noise density by 1.8%. The gain stage's phase margin is 82.9 degrees at tt, against 83.5
+before, and the CSA's is 96.7 degrees (amp_loops and csa_loop, tt, schematic). The other corners of these
 two benches were not run again.
 
 ## Trimming again
@@ -68,9 +68,9 @@ Run `make channel-nodesets` after every change of the cell and before the channe
 
 ## Mismatch
 
-The trim does not cover mismatch, and the units are too small for the plan's 0.03% on R2/R1 at
-3 sigma. A 300-sample operating-point run of the six segments alone with the kit's mismatch library
+The trim does not cover mismatch, and the units are too small for the 0.03% on R2/R1 at 3 sigma
+that the Gain budget asks for. A 300-sample operating-point run of the six segments alone with the kit's mismatch library
 at tt (not kept in the project) gave a 1 sigma of 0.10% on R2/R1, which is 0.07% on G and on S.
-The old segments gave the same, because the units dominate. Meeting the plan would take about a
+The old segments gave the same, because the units dominate. Meeting the budget would take about a
 hundred times the unit area. The sensitivity row is judged without mismatch, so it does not show
-this, but in the product it is larger than the room at either corner.
+this, but in the product 3 sigma is about 0.2% of S, more than twice the room at either corner.
