@@ -22,20 +22,21 @@ the README's table and in doc/records.rst.
        first edge. The CSA output then sits off centre, the gain stage clips at ss_cold and S drops
        to about 2.9 mV/fF until the pseudo-resistor recentres it, which takes seconds when cold.
      - serious
-     - Settle mode: the pseudo-resistor drops to about 13 MOhm for 96 carrier periods after BIASOK
-       and supply-good. Benches model the sensor in charge form and reach dC with the carrier
-       running.
+     - Settle mode: the pseudo-resistor drops to about 13 MOhm for about 51 carrier periods after
+       BIASOK and supply-good, and VCMQ is tied to its divider meanwhile. Benches model the sensor
+       in charge form and reach dC with the carrier running.
      - power_up row; ``make records`` runs the old start at +-200 fF at ss_cold
-     - power_up runs outside CI (doc/records.rst). Old start: not run yet
+     - power_up: every corner in CI. Old start: not run yet
    * - R2
      - The cap_cmim corners scale the area term only, so Cf moves by x0.9006 and x1.0994 and the
        sensitivity window leaves well under 0.1% for every other corner loss.
      - serious
-     - S at typical is to be trimmed to 3.564 mV/fF on the extracted CSA by the gain stage's fine
-       segment. Other losses are held to small ss_cold to ff_hot differences.
+     - S at typical is trimmed to 3.564 mV/fF by the gain stage's fine segment, on the schematic
+       now and again on the extracted CSA. Other losses are held to small ss_cold to ff_hot
+       differences.
      - sensitivity row; ``scripts/budget.py`` prints the room at each corner
-     - budget: yes. Sensitivity: every corner in CI, unmet at ss_cold and ff_hot. Trim and
-       extraction: later
+     - budget and trim on the schematic: yes (doc/notes/gain-trim.md). Sensitivity: every corner in
+       CI. Extraction: later
    * - R3
      - Blanking of 5 tau per lag leaves a settling residue that differs between corners by about
        0.25%.
@@ -66,8 +67,7 @@ the README's table and in doc/records.rst.
      - noise row, whose bench lists the flicker terms of the inverter and filter from 1 to 100 Hz;
        benches/blocks/amps_noise.sp ranks the demodulator's and filter's devices; amplifier_phase_margin
        row
-     - amps_noise and amplifier_phase_margin: yes. The noise row's deck does not reach an operating
-       point yet, so it prints no figure
+     - amps_noise, amplifier_phase_margin and the noise row: yes, every corner in CI
    * - R7
      - The offset row takes mean + 3s over 10 samples. A design exactly on 25 mV fails in about 44%
        of seed sets.
@@ -96,11 +96,12 @@ the README's table and in doc/records.rst.
        does not count CLK periods leaves the output off centre when CLK starts late.
      - serious
      - SETTLE is held until BIASOK and a supply-good detector near 2.7 V are both high, and then
-       counts 96 CLK periods.
+       counts about 51 CLK periods with the charge-packet timer.
      - benches/blocks/settle_timer.sp; ``make records`` runs power_up with a 1 ms ramp and with CLK
        0.3 ms late
-     - records/clock_state.sp: SETTLE low by 404 us at every corner. The settle_timer bench, the slow
-       ramp and the late clock: not completed yet
+     - settle_timer bench at every corner: 50 to 51 periods with a 1 us ramp, 52 to 60 with a 1 ms
+       ramp, 49 to 51 with CLK 0.3 ms late (schematic). The channel records of the slow ramp and the
+       late clock: not run yet
    * - A2
      - The power_up row times OUT against its own final value, so a channel that comes up dead near
        VCM passes.
@@ -108,7 +109,7 @@ the README's table and in doc/records.rst.
      - No power_up figure is printed unless the final OUT - VCM lies within the sensitivity window
        at +200 fF, widened by 2% of full scale.
      - power_up row; unit test of a dead channel
-     - unit test: yes. power_up: outside CI
+     - unit test and power_up at every corner in CI: yes
    * - A3
      - No single input pair covers the unity-gain filter amplifier's input range of 0.75 to 2.25 V
        at ss_cold and 3.0 V.
@@ -116,4 +117,148 @@ the README's table and in doc/records.rst.
      - The filter amplifier has complementary input pairs of 1500 um2 each. The hand-over is
        described in doc/notes/lpf-input-stage.md.
      - function and sensitivity rows at ss_cold; amplifier_phase_margin row
+     - yes
+
+Review of the first channel
+---------------------------
+
+Runs on the channel as first landed (schematic netlists) found the cases below. Their repairs are in
+the design now, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - C1
+     - The channel bench preset its filter to the expected answer and judged OUT after 70 us, so OUT
+       stayed near the preset whatever the front end did.
+     - serious
+     - No bench presets the filter. The channel bench starts from the operating point at dC = 0
+       and judges OUT on plateaus of 0, +100 and -100 fF, the +100 fF one long enough (0.74 ms) to
+       compare OUT with the settled-filter estimate that transfer, offset and step use. That
+       estimate is now the zero of the filter input current (doc/notes/channel-filter-estimate.md).
+     - channel bench, ``estimate_error_pct``
+     - every corner in CI
+   * - C2
+     - At ss_cold the CSA carrier sat 123 mV above VCMQ and the gain stage clipped, S = 2.831 mV/fF.
+     - serious
+     - The held operating-point values came from an ideal 10 uA bias; the channel's operating point
+       is now solved in settle mode on its own bias (doc/notes/channel-operating-point.md). The
+       pseudo-resistor's rectification is cancelled by CXO and CXG, and the gain stage sources
+       190 uA (doc/notes/csa-carrier-centre.md, doc/notes/gain-output-room.md).
+     - every channel bench prints ``carrier_centre_mv``; records/blocks.toml gain_room prints the
+       room at each end
+     - yes
+   * - C3
+     - CI took 231 to 237 CPU-minutes, too long for a 2-core machine.
+     - serious
+     - The settle counter (166 MOS) became a charge-packet timer of 10 MOS, which halves the cost
+       per time point. The honest records are longer, so the total is still over 120 CPU-minutes
+       (README, CPU time).
+     - README CPU table
+     - yes; not met, listed in signoff/pending
+   * - C4
+     - The transfer bench at ss and ff with 3.0 V and 85 C gave about 0.03 mV/fF.
+     - serious
+     - Not investigated yet.
+     - a row at the crossing, to come
+     - no, listed in signoff/pending
+   * - C5
+     - Clean-clone CI failed when the step runs passed signoff's 30-minute limit with the cores
+       shared.
+     - serious
+     - The channel, step and power_up benches carry their own time-outs (``minutes``).
+     - CI on a clean clone
+     - yes
+   * - C6
+     - The noise and power_up rows had no figure.
+     - serious
+     - The noise bench reaches a true normal-mode operating point from a guess tried on the bench
+       itself (doc/notes/noise-operating-point.md). power_up runs in CI at every corner.
+     - noise and power_up rows
+     - yes
+   * - C7
+     - The leaf schematics were written by Python scripts.
+     - moderate
+     - The scripts are gone and the schematics are the source.
+     - none
+     - yes
+   * - C8
+     - Even-finger devices carried a drain perimeter of the shared strips only.
+     - minor
+     - Not mended yet.
+     - netlist read
+     - no, listed in signoff/pending
+Review of the settle timer
+--------------------------
+
+The ripple counter of the settle timer was replaced by a charge-packet timer of 10 MOS (see
+doc/notes/clockgen-settle-timer.md), which changes the plan. A reviewer who saw only the
+specification and the changed plan worked cases through it by hand. Numbers are theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - T1
+     - SETTLE falls when a packet lands, about 0.4 us after a plate edge, while the settle-mode
+       carrier droops within each half period (tau = R·Cf of 5 to 10 us). The carrier keeps its
+       0.48 V peak to peak from the level at release, so at +-200 fF it ends 14 to 25 mV off
+       centre, and at ss_cold the gain stage could clip by up to 46 mV.
+     - moderate
+     - Not changed yet. The power_up bench prints the CSA carrier's centre against VCMQ at the end
+       of its record, which shows the centre that the release leaves.
+     - power_up, ``carrier_centre_mv``
+     - power_up at tt: the centre moves from -3.6 mV in settle mode to -29 mV when SETTLE falls (schematic). Not mended, listed in signoff/pending
+   * - T2
+     - A clock that stops during settle mode keeps the partial count while the CSA relaxes. After a
+       restart only the rest of the count remains, and at +200 fF and ss_cold a stop after packet
+       40 leaves 71 mV of off-centre carrier.
+     - moderate
+     - Listed with the overload re-arm (signoff/pending, overload_rearm): a clock-loss detector on
+       the reset would restart the count.
+     - none yet
+     - no
+   * - T3
+     - The supply-good detector is not described in the plan. If its threshold lay at or above
+       3.0 V, SETTLE would never fall at ss_cold and S would drop below 3.24 mV/fF.
+     - moderate
+     - The detector is in hacro_clockgen and trips at 2.673 V (tt), 2.635 V (ss_cold) and 2.752 V
+       (ff_hot) on a 1 ms ramp (settle_timer bench, schematic).
+     - settle_timer bench
+     - yes
+   * - T4
+     - With a 1 ms ramp timed from its start, power-up could not finish within 1 ms.
+     - moderate
+     - The power_up row uses a 10 us ramp from zero state. The 1 ms ramp is a recorded case
+       (``make records``, power_up_slow), timed from the ramp's start and judged against its own
+       end.
+     - power_up row; power_up_slow record
+     - row: yes. Record: not run
+   * - T5
+     - The timer alone does not bring the channel to 20 CPU-minutes per simulated millisecond.
+     - minor
+     - Measured after the change: the cost per time point fell from about 9.1 to 4.9 ms (supply
+       bench, tt). The README's CPU table gives the channel's cost from the CI run.
+     - README CPU table
+     - yes
+   * - T6
+     - The timer has two stable states at DC, so a bench started from the operating point could
+       begin in settle mode.
+     - minor
+     - The channel benches hold the clock generator at its state after the count with .ic while the
+       operating point is solved (scripts/nodesets.py).
+     - every channel bench
      - yes
