@@ -18,36 +18,42 @@ to DC. The output is OUT = VCM + 3.6 mV/fF · dC over ±200 fF.
 
 The two techniques that set the channel apart are both in this circuit. The demodulator opens both
 switches for about 400 ns after every carrier edge, so the filter only sees the settled carrier.
-Settle mode drops the charge amplifier's pseudo-resistor to about 13 MOhm for 96 carrier periods
-after the bias and a supply-good detector (near 2.7 V) are both up, so the carrier starts centred
-whatever dC is present at power-up.
+Settle mode drops the charge amplifier's pseudo-resistor to about 13 MOhm for about 51 carrier
+periods after the bias and a supply-good detector (near 2.7 V) are both up, and ties VCMQ to its
+divider meanwhile, so the carrier starts centred whatever dC is present at power-up. A charge-packet
+timer of 10 MOS in hacro_clockgen counts the periods (doc/notes/clockgen-settle-timer.md).
+
+The channel's only logic is this transistor-level clock generator, simulated in every channel
+record. There is no synthesised logic, so there is no OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hacro.toml` on a clean clone (the CI run of
-this revision), on the schematic netlists with junction areas and estimated wire loads. Nothing has
-been drawn or extracted yet. Offsets are the worse of mean - 3 sigma and mean + 3 sigma over 10 mismatch samples at each corner.
+Every figure below comes from one clean-clone `.ci/run` of this revision's circuits and benches
+(`signoff run signoff/hacro.toml`), on the schematic netlists with junction areas and estimated wire
+loads. Nothing has been drawn or extracted yet. The sensitivity, offset and the step's final value
+are read from the settled-filter estimate, which the channel bench shows to differ from OUT itself
+by 0.23 to 0.26% (signoff/pending, estimate_agreement). Offsets are the worse of mean - 3 sigma and
+mean + 3 sigma over 10 mismatch samples at each corner. That run ended in SIGNOFF FAIL because the
+two failures at ss_cold below were not yet in signoff/pending; they are listed now.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | at most 20 % | 3.263 | | | met |
-| function | channel.tracking_error_pct | at most 20 % | 3.263 | 11.87 | 7.226 | met |
-| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.600 | 2.831 | 3.998 | unmet, pending |
-| noise | noise.input_noise_af | at most 1.5 aF rms | no figure | no figure | no figure | pending |
-| offset | offset.offset_mv | within ±25 mV | 2.991 | -3.303 | 4.037 | met |
-| settling | step.settling_ms | at most 0.5 ms | 0.303 | 0.2985 | 0.259 | met |
-| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.79 | 105.7 | 91.13 | met |
+| function_tt | channel.tracking_error_pct | at most 20 % | 0.7212 | | | met |
+| function | channel.tracking_error_pct | at most 20 % | 0.7212 | no figure | 10.22 | pending: ss_cold run stopped (timestep too small) |
+| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.5665 | 3.2452 | 3.9579 | met |
+| noise | noise.input_noise_af | at most 1.5 aF rms | 3.020 | no figure | 3.150 | unmet, pending |
+| offset | offset.offset_mv | within ±25 mV | met | met | met | met, samples from -1.1 to +1.4 mV |
+| settling | step.settling_ms | at most 0.5 ms | 0.3215 | no figure | 0.2600 | pending: ss_cold record too short |
+| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.67 | 105.56 | 91.03 | met |
 | amplifier_phase_margin | amp_loops.min_phase_margin_deg | at least 45 deg | 66.33 | 76.41 | 57.22 | met |
-| supply_current | supply.supply_ma | at most 2.2 mA | 1.850 | | | met |
+| supply_current | supply.supply_ma | at most 2.2 mA | 1.907 | | | met |
 | startup | startup.startup_us | at most 20 us | 0 | 0 | 0 | met |
-| power_up | power_up.power_up_ms | at most 1 ms | no figure | no figure | | pending, outside CI |
+| power_up | power_up.power_up_ms | at most 1 ms | 0.3691 | 0.4508 | 0.2665 | met |
 | model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | not built, pending |
 
 The start-up figure is 0 because the bias current is within 5% of its final value before each
-supply ramp ends (10.1 uA at tt, 7.2 uA at ss_cold, 14.0 uA at ff_hot). The noise bench prints no
-figure because its operating point does not converge yet; the block benches put the estimate near
-1.2 aF at tt. The power_up bench is run outside CI and has not completed. The reasons for each
-open row are in `signoff/pending`, which `make test` prints.
+supply ramp ends. The noise fix (RC filters on the CSA's bias lines, 1.305 aF at tt on a block of
+work not yet in this revision) has not run at the other corners.
 
 ## Using it
 
@@ -80,23 +86,17 @@ recorded checks kept outside CI, and `make budget` prints the budgets beside the
 
 ## CPU time
 
-Wall time of one run at tt in the same CI run, with up to eight runs sharing eight cores (the step runs ended with three), against the
-plan's estimate of 5 to 12 CPU minutes per simulated millisecond.
+The clean-clone `.ci/run` took 27 minutes on this 8-core machine and 149 CPU-minutes in all. Single
+runs cost, on the schematic: the channel bench 1.25 ms simulated, about 31 CPU-minutes at tt (25
+CPU-minutes per simulated ms); power_up 0.8 ms, about 24 CPU-minutes (31 per ms); transfer two runs
+of 24 us, about 1.5 CPU-minutes; an offset sample of 22 us, about 0.5 CPU-minutes; supply 25 us,
+about 0.5 CPU-minutes (timed single runs at tt while designing). The plan estimated 5 to 12
+CPU-minutes per simulated millisecond.
 
-| Bench | Simulated | Wall time of one run | Per simulated ms |
-|---|---|---|---|
-| channel | 3 runs of 70 us | 1201 s | 95 min |
-| transfer | 2 runs of 30 us | 404 s | 112 min |
-| offset | 30 us a sample | 179 s | 99 min |
-| step | 400 us | 1564 s | 65 min |
-| supply | 25 us | 113 s | |
-| noise | .ac and .noise, 14 us of the clock generator | 108 s | |
-| amp_loops | .ac | 17 s | |
-| csa_loop | .ac | 4 s | |
-| startup | the bias alone, 40 us and 1.05 ms | 2 s | |
-
-The channel costs ten times the plan's estimate. The kit's PSP model takes about 7 us per device
-evaluation in ngspice, the clock generator alone has 226 devices, and every channel run needs a 10 ns
-step cap (doc/notes/channel-step-cap.md). The records were cut to fit: plateaus start from a preset
-filter, and the sensitivity and offset are read from the settled filter input (scripts/post.py).
-The whole CI run took 48 minutes on this 8-core machine (237 CPU minutes). A 2-core machine would take about two hours, which is over the CI limit.
+The kit's PSP models cost the same at every time point whether a device switches or not, so the
+channel's cost per point follows its MOS count (220 since the settle counter became a timer of
+10 MOS, about 4 to 5 ms of CPU per point). Channel runs still need the 10 ns step cap
+(doc/notes/channel-step-cap.md), which gives 1,100 to 1,300 points per carrier period. No record
+starts from a preset filter any more, and the function, step and power_up rows wait for the filter
+itself, so the whole CI is over the 120 CPU-minutes that a 2-core machine would need. This is listed
+in signoff/pending (ci_time).
