@@ -82,7 +82,7 @@ ad=38p as=39.2p pd=219u ps=227.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l34 lab=TAIL}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l35 lab=BP}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l35 lab=BPF}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l36 lab=VDD}
 T {50 units, 500 uA tail} 1640 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=M1a l=0.6u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -122,7 +122,7 @@ ad=11.4p as=12p pd=71.4u ps=76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l53 lab=F1}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l55 lab=IB}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l55 lab=IBF}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
 T {30 units, 300 uA, low gm for noise} 2040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=M4 l=2u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -130,7 +130,7 @@ ad=11.4p as=12p pd=71.4u ps=76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l57 lab=F2}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 2780 400 0 0 {name=l59 lab=IB}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l59 lab=IBF}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l60 lab=VSS}
 T {30 units, 300 uA, low gm for noise} 2840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=M5 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -195,7 +195,7 @@ ad=9.8p as=9.8p pd=61.8u ps=61.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 4020 170 0 0 {name=l89 lab=OUT}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 3980 200 0 0 {name=l91 lab=IB}
+C {devices/lab_pin.sym} 3980 200 0 0 {name=l91 lab=IBF}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l92 lab=VSS}
 T {25 units, 250 uA, slews Cc at about 24 V/us} 4040 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CC0 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
@@ -285,7 +285,7 @@ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 6020 -230 0 0 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 6020 -170 0 0 {name=l130 lab=SF}
-C {devices/lab_pin.sym} 5980 -200 0 0 {name=l131 lab=BP}
+C {devices/lab_pin.sym} 5980 -200 0 0 {name=l131 lab=BPF}
 C {devices/lab_pin.sym} 6020 -200 0 0 {name=l132 lab=VDD}
 T {about 10 uA, keeps MF dense while both chains draw} 6040 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 0 0 0 {name=MF l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -317,7 +317,7 @@ ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 6420 370 0 0 {name=l145 lab=GS}
 C {devices/lab_pin.sym} 6420 430 0 0 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 6380 400 0 0 {name=l147 lab=IB}
+C {devices/lab_pin.sym} 6380 400 0 0 {name=l147 lab=IBF}
 C {devices/lab_pin.sym} 6420 400 0 0 {name=l148 lab=VSS}
 T {about 0.6 uA, 20 fingers give about 30 nA in MRA, 13 MOhm} 6440 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6800 0 0 0 {name=MR3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -341,6 +341,31 @@ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 6820 370 0 0 {name=l157 lab=GN}
 C {devices/lab_pin.sym} 6820 430 0 0 {name=l158 lab=VSS}
-C {devices/lab_pin.sym} 6780 400 0 0 {name=l159 lab=IB}
+C {devices/lab_pin.sym} 6780 400 0 0 {name=l159 lab=IBF}
 C {devices/lab_pin.sym} 6820 400 0 0 {name=l160 lab=VSS}
 T {about 30 nA} 6840 350 0 0 0.2 0.2 {}
+T {bias filters: the bias noise at the carrier otherwise dominates the CSA output} 7200 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7200 -200 0 0 {name=RFI w=0.5e-6 l=48e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}
+C {devices/lab_pin.sym} 7200 -230 0 0 {name=l201 lab=IB}
+C {devices/lab_pin.sym} 7200 -170 0 0 {name=l202 lab=IBF}
+T {1 MOhm, with MCI a 16 kHz corner} 7230 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 100 0 0 {name=MCI l=20u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=22.8p as=25.8p pd=143.8u ps=152u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 7220 70 0 0 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 7220 130 0 0 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 7180 100 0 0 {name=l205 lab=IBF}
+C {devices/lab_pin.sym} 7220 100 0 0 {name=l206 lab=VSS}
+T {about 10 pF, biased like MNB so it stays inverted at every corner} 7250 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7600 -200 0 0 {name=RFP w=0.5e-6 l=48e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}
+C {devices/lab_pin.sym} 7600 -230 0 0 {name=l207 lab=BP}
+C {devices/lab_pin.sym} 7600 -170 0 0 {name=l208 lab=BPF}
+T {1 MOhm} 7630 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7600 100 0 0 {name=MCP l=20u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=22.8p as=25.8p pd=143.8u ps=152u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 7620 70 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 7620 130 0 0 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 7580 100 0 0 {name=l211 lab=BPF}
+C {devices/lab_pin.sym} 7620 100 0 0 {name=l212 lab=VDD}
+T {about 10 pF to VDD} 7650 50 0 0 0.2 0.2 {}
