@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vdcf dcf 0 200
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
-.tran 0.125u 800u 0 10n uic
+.tran 0.125u 600u 0 10n uic
 .control
 save v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
 run

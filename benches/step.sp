@@ -8,7 +8,7 @@ vdcf dcf 0 pwl(0 0 20u 0 21u 100)
 .include settled.inc
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
-.tran 0.125u 400u 0 10n
+.tran 0.125u 550u 0 10n
 .control
 echo "vdd_v = $&vdd_v"
 save v(out) v(vcm) v(dcf) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)

@@ -14,7 +14,7 @@ from measure import (CARRIER_PERIOD, FULL_SCALE, TRACKING_REFERENCE, MeasureErro
 import noise_estimate
 
 SPEC_SENSITIVITY = (3.24e-3, 3.96e-3)   # V/fF, the window of the sensitivity row
-MIN_PLATEAU = 50e-6                     # s
+MIN_PLATEAU = 20e-6                     # s
 
 
 def record(name, columns):
@@ -105,30 +105,36 @@ SETTLED = ["time", "v(out)", "v(xdut.demo)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut
 FIT_SPREAD = 2e-3   # V of x over the fitted periods, under which the slope is taken from the duty
 # plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
 SETTLED_FROM_START = 0.24e-3     # s, from a small shift
-SETTLED_AFTER_STEP = 0.7e-3      # s
+SETTLED_AFTER_STEP = 0.5e-3      # s
 
 
-def channel():
-    vdd = read_echo("vdd_v")
-    data = record("channel.txt", SETTLED + ["v(vcm)", "v(dcf)"])
-    t = data["time"]
-    found = plateaus(t, data["v(dcf)"])
-    if sorted(dc for dc, _ in found) != [-100.0, 0.0, 100.0]:
-        raise MeasureError(f"expected plateaus at -100, 0 and +100 fF, found {[dc for dc, _ in found]}")
-    output = data["v(out)"] - data["v(vcm)"]
+def channel(folders=None):
+    """Plateau figures of the channel bench's two runs, one to +100 fF and one to -100 fF."""
+    if folders is None:
+        folders = [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in ("p100", "m100")]
     values, errors, centres = [], [], []
-    starts = plateau_starts(t, data["v(dcf)"])
-    for dc_ff, t_end in found:
-        direct = period_mean(t, output, t_end)
-        vcm = period_mean(t, data["v(vcm)"], t_end)
-        estimate = settled_output(data, vdd, t_end) - vcm
-        values.append((dc_ff, direct))
-        centres.append(carrier_centre(data, t_end))
-        print(f"plateau_{label(dc_ff)}_mv = {1e3 * direct:.4f}")
-        print(f"estimate_{label(dc_ff)}_mv = {1e3 * estimate:.4f}")
-        needed = SETTLED_FROM_START if starts[dc_ff] <= t[0] else SETTLED_AFTER_STEP
-        if t_end - starts[dc_ff] >= needed:
-            errors.append(100.0 * (estimate - direct) / TRACKING_REFERENCE)
+    for folder in folders:
+        vdd = read_echo("vdd_v", folder)
+        data = read_wrdata(os.path.join(folder, "channel.txt"), SETTLED + ["v(vcm)", "v(dcf)"])
+        t = data["time"]
+        output = data["v(out)"] - data["v(vcm)"]
+        starts = plateau_starts(t, data["v(dcf)"])
+        for dc_ff, t_end in plateaus(t, data["v(dcf)"]):
+            direct = period_mean(t, output, t_end)
+            vcm = period_mean(t, data["v(vcm)"], t_end)
+            estimate = settled_output(data, vdd, t_end) - vcm
+            values.append((dc_ff, direct))
+            centres.append(carrier_centre(data, t_end))
+            if dc_ff != 0.0:
+                print(f"plateau_{label(dc_ff)}_mv = {1e3 * direct:.4f}")
+                print(f"estimate_{label(dc_ff)}_mv = {1e3 * estimate:.4f}")
+            needed = SETTLED_FROM_START if starts[dc_ff] <= t[0] else SETTLED_AFTER_STEP
+            if t_end - starts[dc_ff] >= needed:
+                errors.append(100.0 * (estimate - direct) / TRACKING_REFERENCE)
+    if sorted(dc for dc, _ in values) != [-100.0, 0.0, 0.0, 100.0]:
+        raise MeasureError(f"expected plateaus at 0 and +100 fF, and at 0 and -100 fF, found {[dc for dc, _ in values]}")
+    zero = [direct for dc_ff, direct in values if dc_ff == 0.0]
+    print(f"plateau_0ff_mv = {1e3 * worst(zero):.4f}")
     print(f"tracking_error_pct = {tracking_error_pct(values):.4f}")
     if not errors:
         raise MeasureError("no plateau is long enough to compare OUT with the settled-filter-input estimate")
@@ -353,9 +359,9 @@ def label(dc_ff):
     return f"{'m' if dc_ff < 0 else 'p'}{abs(dc_ff):.0f}ff"
 
 
-def read_echo(name):
+def read_echo(name, folder=None):
     """A value that the deck echoed as 'name = value' into run.log."""
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    path = os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), "run.log")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     found = None

@@ -10,29 +10,32 @@ def write_record(path, t, columns):
     np.savetxt(path, rows, header=names, comments=" ")
 
 
-def channel_record(path, gain, estimate_bias=0.0, centre=0.0, ends=(100e-6, 850e-6, 1250e-6)):
-    """OUT follows gain * 3.6 mV/fF * dC through the filter model; `estimate_bias` moves OUT away from
-    where the filter input says it settles."""
-    t = np.arange(0, ends[2] + 1e-9, 0.125e-6)
-    dcf = np.interp(t, [0, ends[0], ends[0] + 10e-6, ends[1], ends[1] + 10e-6, ends[2]],
-                    [0, 0, 100, 100, -100, -100])
-    vcm = np.full_like(t, 1.65)
-    target = vcm + gain * 3.6e-3 * dcf
-    x = np.zeros_like(t)
-    x[0] = target[0]
-    for index in range(1, len(t)):
-        x[index] = x[index - 1] + (target[index] - x[index - 1]) * 0.125e-6 / 20e-6
-    phase = np.mod(t, 4e-6)
-    dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
-    dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
-    passing = (dp + dn) > 0
-    demo = np.where(passing, x + 0.82 / passing.mean() * (target - x), x)
-    out = x + estimate_bias * (t > ends[0])
-    carrier = np.where(phase < 2e-6, 1.0, -1.0) * 1.2e-3 * dcf * 0.1
-    write_record(path, t, {"v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.demo)": demo, "v(xdut.dp)": dp,
-                           "v(xdut.dn)": dn, "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x,
-                           "v(xdut.csao)": 1.65 + centre + carrier, "v(xdut.vcmq)": np.full_like(t, 1.65)})
-    (path.parent / "run.log").write_text("vdd_v = 3.3\n")
+def channel_records(base, gain, estimate_bias=0.0, centre=0.0, hold=560e-6):
+    """One run to +100 fF and one to -100 fF; OUT follows gain * 3.6 mV/fF * dC through the filter model,
+    and `estimate_bias` moves OUT away from where the filter input says it settles."""
+    for name, target in (("p100", 100.0), ("m100", -100.0)):
+        folder = base / name
+        folder.mkdir()
+        t = np.arange(0, hold + 1e-9, 0.125e-6)
+        dcf = np.interp(t, [0, 24e-6, 30e-6, hold], [0, 0, target, target])
+        vcm = np.full_like(t, 1.65)
+        target_out = vcm + gain * 3.6e-3 * dcf
+        x = np.zeros_like(t)
+        x[0] = target_out[0]
+        for index in range(1, len(t)):
+            x[index] = x[index - 1] + (target_out[index] - x[index - 1]) * 0.125e-6 / 20e-6
+        phase = np.mod(t, 4e-6)
+        dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
+        dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
+        passing = (dp + dn) > 0
+        demo = np.where(passing, x + 0.82 / passing.mean() * (target_out - x), x)
+        out = x + estimate_bias * (t > 24e-6)
+        carrier = np.where(phase < 2e-6, 1.0, -1.0) * 1.2e-3 * dcf * 0.1
+        write_record(folder / "channel.txt", t, {
+            "v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.demo)": demo, "v(xdut.dp)": dp,
+            "v(xdut.dn)": dn, "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x,
+            "v(xdut.csao)": 1.65 + centre + carrier, "v(xdut.vcmq)": np.full_like(t, 1.65)})
+        (folder / "run.log").write_text("vdd_v = 3.3\n")
 
 
 def figure(output, name):
@@ -52,7 +55,7 @@ def test_plateaus_are_found_by_their_ends():
 
 
 def test_channel_figures(tmp_path, monkeypatch, capsys):
-    channel_record(tmp_path / "channel.txt", gain=0.9, centre=0.004)
+    channel_records(tmp_path, gain=0.9, centre=0.004)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.channel()
     output = capsys.readouterr().out
@@ -64,21 +67,21 @@ def test_channel_figures(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("bias", [1e-3, -1e-3])
 def test_channel_estimate_error_either_sign(tmp_path, monkeypatch, capsys, bias):
-    channel_record(tmp_path / "channel.txt", gain=1.0, estimate_bias=bias)
+    channel_records(tmp_path, gain=1.0, estimate_bias=bias)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.channel()
     assert figure(capsys.readouterr().out, "estimate_error_pct") == pytest.approx(100 / 360, abs=0.002)
 
 
 def test_channel_with_inverted_output_fails_the_row(tmp_path, monkeypatch, capsys):
-    channel_record(tmp_path / "channel.txt", gain=-1.0)
+    channel_records(tmp_path, gain=-1.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.channel()
     assert figure(capsys.readouterr().out, "tracking_error_pct") == pytest.approx(200.0, abs=0.01)
 
 
 def test_channel_with_short_plateaus_gives_no_estimate_error(tmp_path, monkeypatch, capsys):
-    channel_record(tmp_path / "channel.txt", gain=1.0, ends=(100e-6, 500e-6, 800e-6))
+    channel_records(tmp_path, gain=1.0, hold=300e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "channel"]) == 1
     assert "estimate_error_pct" not in capsys.readouterr().out
@@ -196,3 +199,11 @@ def test_settled_output_without_windows_fails():
     data["v(xdut.dn)"] = np.zeros_like(data["time"])
     with pytest.raises(post.MeasureError):
         post.settled_output(data, 3.3)
+
+
+def test_channel_with_one_run_missing_gives_no_figure(tmp_path, monkeypatch, capsys):
+    channel_records(tmp_path, gain=1.0)
+    (tmp_path / "m100" / "channel.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "channel"]) == 1
+    assert "tracking_error_pct" not in capsys.readouterr().out

@@ -51,11 +51,14 @@ measured.
 
 ## Fix
 
-Not made yet. The charge amplifier's bias lines need filtering in the cell, at least IB and BP,
-with capacitors of the kit and a check that the bias still settles within the start-up row. The
-noise bench's guess must then be written again and the bench rerun at the three corners. With all
-four nodes filtered the chopped part would scale to about 0.55 aF at tt (181 against 931 nV/rtHz).
+Every bias line of the charge amplifier now passes an RC filter in the cell. IB goes through RFI
+(rppd, about 1 MOhm) to IBF, which MCI (an NMOS capacitor of about 10 pF, biased like the diode
+MNB) holds, and BP goes through RFP to BPF with MCP to VDD. The corner is about 16 kHz. IBF gates the
+fold sinks M3 and M4, the output sink M12, the pseudo-resistor's sinks MNR and MNR2 and the cascode
+bias MNC, and BPF gates the tail MT, the follower's source MSRC and the cascode bias MPN.
 
-In the unchopped part the demodulator's input pair is still the largest term (0.61 aF each at tt,
-as the note on the demodulator's in-band noise expects), followed by the mirror M9 and M10
-(0.26 aF each) and the filter's RB and RA (0.22 and 0.20 aF).
+With only the fold, output, tail and follower lines filtered, the noise bench at tt gave 1.631 aF
+(chopped part 1.183 aF), and the largest carrier terms were still the bias block's devices, through
+the cascode biases BNC and BPC. With MNC and MPN moved to the filtered lines it gave 1.308 aF, with
+the chopped part at 0.671 aF and 2.39 uV rms at OUT (noise bench, tt, schematic, from the bench's
+own operating point). The other corners are in the README's table.
