@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Channel bench: benches/channel.sp once at +100 fF and once at -100 fF, each its own ngspice run."""
+"""Channel bench: benches/channel.sp at +100 fF and at -100 fF, two ngspice runs side by side."""
 
 import os
 import re
@@ -47,14 +47,17 @@ def compose(target, header, netlist):
     return "\n".join(deck) + "\n"
 
 
-def simulate(folder, deck):
+def start(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def check(folder, returncode):
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
+    if returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
         raise MeasureError(f"{folder.name}: ngspice did not finish the run (see {folder / 'run.log'})")
     if not (folder / "channel.txt").is_file():
         raise MeasureError(f"{folder.name}: the run wrote no record")
@@ -68,8 +71,9 @@ def main():
         print(f"channel_runs.py: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        for name, target in TARGETS.items():
-            simulate(directory / name, compose(target, header, netlist))
+        runs = {name: start(directory / name, compose(target, header, netlist)) for name, target in TARGETS.items()}
+        for name, process in runs.items():
+            check(directory / name, process.wait())
         post.channel([directory / name for name in TARGETS])
     except MeasureError as error:
         print(f"channel: {error}", file=sys.stderr)

@@ -19,3 +19,18 @@ The estimate now averages the switches' source side, the gain stage output while
 inverter output while DN passes. At the settled point the mean current in R1 is zero, so x equals
 that mean whatever x is at the time. The same runs then give 3.6007 mV/fF with no preset. The channel
 bench compares the estimate with OUT itself on its settled plateaus (estimate_error_pct).
+
+## Agreement with OUT
+
+The estimate in scripts/post.py now fits the mean of demo - x against the mean of x over the last
+four periods and takes the zero of that line, and adds the filter amplifier's offset (OUT - y at the
+operating point). The channel bench prints it beside OUT on each plateau.
+
+In the channel bench at tt (two runs of 0.56 ms, schematic) the estimate on the +100 fF plateau
+read 357.37 mV 24 us after the step, 357.23 to 357.27 mV from 200 us on, and 357.26 mV at the
+plateau's end, where OUT read 357.63 mV. OUT was still ringing there: 359.99 mV at 400 us, 357.37 mV
+at 500 us and 357.63 mV at 559 us, with x still 0.22 mV from y. So the printed difference of 0.103%
+of the 360 mV response is mostly the filter's own residue at the end of a 0.53 ms plateau, and the
+bench can't show an agreement within 0.05% without a longer plateau. The amplifier's error term
+OUT - y stayed within 0.012 mV of its value at the operating point over the whole record, so it is
+not the cause of the 0.23% seen on the earlier 0.74 ms plateau.
