@@ -32,5 +32,5 @@ plateau's end, where OUT read 357.63 mV. OUT was still ringing there: 359.99 mV 
 at 500 us and 357.63 mV at 559 us, with x still 0.22 mV from y. So the printed difference of 0.103%
 of the 360 mV response is mostly the filter's own residue at the end of a 0.53 ms plateau, and the
 bench can't show an agreement within 0.05% without a longer plateau. The amplifier's error term
-OUT - y stayed within 0.012 mV of its value at the operating point over the whole record, so it is
-not the cause of the 0.23% seen on the earlier 0.74 ms plateau.
+OUT - y stayed within 0.012 mV of its value at the operating point over the whole record. The 0.23%
+seen on the earlier circuit's 0.74 ms plateau was not analysed before the circuit changed.
