@@ -61,7 +61,7 @@ channel-nodesets: netlists
 
 # block benches at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt
-BLOCK_BENCHES := csa_open csa_pseudo_r gain_room amps_tran amps_ac amps_noise clockgen settle_timer
+BLOCK_BENCHES := csa_open csa_pseudo_r gain_room gain_ratio amps_tran amps_ac amps_noise clockgen settle_timer
 blocks: netlists
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim records/blocks.toml $$bench --corner $(CORNER); done
 

@@ -198,27 +198,31 @@ C {sg13g2_pr/rppd.sym} 200 980 0 0 {name=RLB w=10u l=1.27u model=rppd body=VSS s
 C {devices/lab_pin.sym} 200 950 0 0 {name=l93 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 200 1010 0 0 {name=l94 sig_type=std_logic lab=g1}
 T {40 Ohm gate lead, the loop-break point of amp_loops} 240 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 980 0 0 {name=R2A w=4u l=76.77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 980 0 0 {name=R2A w=44u l=844.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 950 0 0 {name=l95 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 620 1010 0 0 {name=l96 sig_type=std_logic lab=r2a}
-T {R2 unit 5 kOhm} 660 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 980 0 0 {name=R2B w=4u l=76.77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2 unit 5 kOhm, its area holds R2/R1 to 0.03% at 3 sigma} 660 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 980 0 0 {name=R2B w=44u l=844.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1040 950 0 0 {name=l97 sig_type=std_logic lab=r2a}
 C {devices/lab_pin.sym} 1040 1010 0 0 {name=l98 sig_type=std_logic lab=r2b}
-T {R2 unit 5 kOhm} 1080 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 980 0 0 {name=R2F w=4u l=2.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2 unit 5 kOhm, its area holds R2/R1 to 0.03% at 3 sigma} 1080 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 980 0 0 {name=R2F w=44u l=16.76u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1460 950 0 0 {name=l99 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} 1460 1010 0 0 {name=l100 sig_type=std_logic lab=r2c}
 T {R2 fine segment, the trim, sets S at tt to 3.564 mV/fF so that both Cf corners stay in the window} 1500 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1880 980 0 0 {name=R2G w=4u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 980 0 0 {name=R2G w=44u l=49.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l101 sig_type=std_logic lab=r2c}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l102 sig_type=std_logic lab=fb}
 T {R2 segment, equal to R1G} 1920 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 980 0 0 {name=R1A w=4u l=76.77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 980 0 0 {name=R1A w=44u l=844.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2300 950 0 0 {name=l103 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2300 1010 0 0 {name=l104 sig_type=std_logic lab=r1a}
-T {R1 unit 5 kOhm, noise 7 nV/rtHz with R2} 2340 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 980 0 0 {name=R1G w=4u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1 unit, as R2A, noise 7 nV/rtHz with R2} 2340 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 980 0 0 {name=R1G w=44u l=49.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2720 950 0 0 {name=l105 sig_type=std_logic lab=r1a}
 C {devices/lab_pin.sym} 2720 1010 0 0 {name=l106 sig_type=std_logic lab=VCM}
 T {R1 segment, equal to R2G and long enough that R2F can trim both ways} 2760 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 980 0 0 {name=C2 model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3140 950 0 0 {name=l107 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 3140 1010 0 0 {name=l108 sig_type=std_logic lab=OUT}
+T {4 pF across R2, holds the loop's phase margin against the 11 pF that R1 and R2 carry to VSS} 3180 935 0 0 0.2 0.2 {}

@@ -33,10 +33,11 @@ the README's table and in doc/records.rst.
      - serious
      - S at typical is trimmed to 3.564 mV/fF by the gain stage's fine segment, on the schematic
        now and again on the extracted CSA. Other losses are held to small ss_cold to ff_hot
-       differences.
-     - sensitivity row; ``scripts/budget.py`` prints the room at each corner
+       differences, and the gain stage's R2/R1 to 0.03% at 3 sigma.
+     - sensitivity row; ``scripts/budget.py`` prints the room at each corner;
+       benches/blocks/gain_ratio.sp with 300 mismatch samples
      - budget and trim on the schematic: yes (doc/notes/gain-trim.md). Sensitivity: every corner in
-       CI. Extraction: later
+       CI. R2/R1: 0.027% at 3 sigma (doc/notes/gain-ratio-mismatch.md). Extraction: later
    * - R3
      - Blanking of 5 tau per lag leaves a settling residue that differs between corners by about
        0.25%.
@@ -58,7 +59,8 @@ the README's table and in doc/records.rst.
      - minor
      - The rule is stated against PLATE1: DN passes while PLATE1 is high. DP and DN come from PH1
        inside hacro_clockgen.
-     - function_tt; the clockgen bench checks that DN lies inside PLATE1 high
+     - function_tt; the clockgen bench checks that DN lies inside PLATE1 high; the planted fault
+       dp_dn_swapped, which the sensitivity row catches
      - yes
    * - R6
      - The inverter's 1/f noise is not chopped. A 40 um2 pair alone gives 2.5 aF.
@@ -88,8 +90,8 @@ the README's table and in doc/records.rst.
      - serious
      - The start-up figure is printed only if the current reaches half its design value.
      - unit tests of the start-up measurement (a flat zero gives no figure, a step at 8 us reads
-       8 us); the start-up fault, later
-     - tests: yes. Fault: later
+       8 us); the planted fault startup_tied_off
+     - tests: yes. Fault: caught at every corner
    * - A1
      - Settle mode started from BIASOK alone can end while a 1 ms supply ramp is still rising, so
        the plates' mid-point moves after the CSA was centred and the gain stage clips. A timer that

@@ -25,13 +25,13 @@ S_TARGET_TT = 3.564e-3   # V/fF
 WINDOW = (3.24e-3, 3.96e-3)
 CORNERS = {"tt": (1.0, 27.0), "ss_cold": (1.1, -40.0), "ff_hot": (0.9, 85.0)}
 
-# gain stage rppd segments, um long and 4 um wide
-RPPD_WIDTH_UM = 4.0
+# gain stage rppd segments, um long and 44 um wide
+RPPD_WIDTH_UM = 44.0
 RPPD_SHEET = 260.0           # Ohm per square at typical
 RPPD_WIDTH_GAIN_UM = 0.012   # the kit adds this much to the drawn width
 RPPD_HEAD_OHM_UM = 35.0      # each head, divided by the drawn width
-R2_SEGMENTS_UM = (76.77, 76.77, 2.12, 4.5)   # R2A, R2B, R2F (the trim), R2G
-R1_SEGMENTS_UM = (76.77, 4.5)                # R1A, R1G
+R2_SEGMENTS_UM = (844.47, 844.47, 16.76, 49.5)   # R2A, R2B, R2F (the trim), R2G
+R1_SEGMENTS_UM = (844.47, 49.5)                  # R1A, R1G
 
 NOISE_BUDGET_AF = {
     "CSA, pseudo-resistor, VCMQ, at the carrier": 0.45,

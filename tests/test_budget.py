@@ -22,9 +22,11 @@ def test_cmim_corners_scale_the_area_term_only():
 
 
 def test_rppd_unit_matches_the_kit_model():
-    # 4992.6 Ohm and 99.90 Ohm from an operating point of the kit's rppd at typical
-    assert budget.rppd_ohm(76.77) == pytest.approx(4992.6, abs=0.5)
-    assert budget.rppd_ohm(1.271) == pytest.approx(99.90, abs=0.05)
+    # 4992.6, 99.90, 4990.3 and 100.6 Ohm from operating points of the kit's rppd at typical
+    assert budget.rppd_ohm(76.77, 4.0) == pytest.approx(4992.6, abs=0.5)
+    assert budget.rppd_ohm(1.271, 4.0) == pytest.approx(99.90, abs=0.05)
+    assert budget.rppd_ohm(844.47) == pytest.approx(4990.3, abs=0.5)
+    assert budget.rppd_ohm(16.76) == pytest.approx(100.6, abs=0.1)
 
 
 def test_stage_gain_is_one_plus_r2_over_r1():
@@ -33,7 +35,7 @@ def test_stage_gain_is_one_plus_r2_over_r1():
 
 
 def test_trimmed_stage_gain():
-    assert budget.stage_gain() == pytest.approx(2.9709, abs=2e-4)
+    assert budget.stage_gain() == pytest.approx(2.9634, abs=2e-4)
 
 
 def test_window_room():

@@ -55,6 +55,28 @@ The start-up figure is 0 because the bias current is within 5% of its final valu
 supply ramp ends. The noise fix (RC filters on the CSA's bias lines, 1.305 aF at tt on a block of
 work not yet in this revision) has not run at the other corners.
 
+Since that run, the CSA's bias filters raised S by about 0.2% and took ff_hot over the window, and
+the gain stage got larger resistors for matching (doc/notes/gain-ratio-mismatch.md) with R2F trimmed
+again. On this revision the transfer bench gives 3.5640 mV/fF at tt, 3.2422 at ss_cold and 3.9559 at
+ff_hot, and the least margin of amp_loops is 55.48 deg at ff_hot (`signoff sim`, schematic). The
+other rows have not run again since.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the faults check applies to a copy of the project
+before it rebuilds the netlists and runs the row named. A fault counts only if that row goes from
+met to missed. All four were caught in one run of the faults check on this revision (schematic):
+
+| Fault | What the patch does | Row | Figure with the fault (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| undersized_miller | CSA Miller units CC0 to CC3 drawn 4.08 um square instead of 40.8 um | csa_phase_margin | -38.07, -38.23, -34.53 deg |
+| gain_r2_equals_r1 | R2A ends on r2c, so R2 equals R1 and the gain is 2 | sensitivity | 2.4055, 2.1882, 2.6699 mV/fF |
+| startup_tied_off | gate of the start-up device MS4 on VSS | startup | no figure, the bias stays under 1 nA |
+| dp_dn_swapped | outputs of the DP and DN gates of hacro_clockgen swapped | sensitivity | -3.5640, -3.2422, -3.9559 mV/fF |
+
+With one Miller unit of four left in place, csa_phase_margin still gave 80, 87 and 75 degrees, so
+that slip would not be caught.
+
 ## Using it
 
 Two commands, from the repository root:
@@ -82,6 +104,8 @@ recorded checks kept outside CI, and `make budget` prints the budgets beside the
 | `records/` | runs kept outside CI, and the block runs behind the operating-point files |
 | `scripts/` | figure extraction, the noise estimate, the budget and the nodeset generator |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
+| `tests/` | unit tests of the measurement and budget scripts |
+| `tests/faults/` | the planted faults, as patches |
 | `doc/` | the design review, the records and one note per design failure |
 
 ## CPU time
@@ -100,3 +124,9 @@ channel's cost per point follows its MOS count (220 since the settle counter bec
 starts from a preset filter any more, and the function, step and power_up rows wait for the filter
 itself, so the whole CI is over the 120 CPU-minutes that a 2-core machine would need. This is listed
 in signoff/pending (ci_time).
+
+The faults check adds about 10.5 CPU-minutes to a whole run, because it reuses the clean rows of
+the same run. It reruns the transfer bench at three corners for each of the two faults on the
+sensitivity row, and the AC and start-up benches cost seconds. The figure comes from a timed run of
+the faults check alone on a configuration with only its three rows (16.9 CPU-minutes), less a run
+of those rows alone (6.5 CPU-minutes), with two cores.

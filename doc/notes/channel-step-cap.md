@@ -11,3 +11,8 @@ Every channel bench now caps the step at 10 ns with reltol 1e-4, which ran the s
 ff_hot and the channel bench at tt without a fault. The cost is about 3.5 CPU seconds per simulated
 microsecond for the whole channel, so the records were shortened: plateaus start from a preset
 filter, and offset runs last 60 us.
+
+The same stop was seen in the transfer bench at tt with the 10 ns cap (13.4 us into the -200 fF
+run, trouble with node refp) when DP and DN were swapped at the ports of hacro_clockgen as a planted
+fault. With the same swap made at the outputs of the DP and DN gates instead, the bench ran at all
+three corners, so the faults check uses that form.

@@ -30,6 +30,10 @@ corners.
 | R2F (trim) | 2.12 | 154.9 |
 | R2G, R1G | 4.5 | 309.1 |
 
+All segments have since become 11 times wider and longer for matching (see the note Gain stage:
+R2/R1 mismatch over its budget), and R2F was trimmed again to 16.76 um at 44 um wide. The figures
+in the rest of this section are those of the first trim at 4 um.
+
 R2 is 10449 Ohm and R1 is 5302 Ohm, which gives R2/R1 = 1.97091 and G = 2.97091 at tt from the
 kit's rppd model (scripts/budget.py works the same figure out from the lengths). The first trial
 landed inside the band, so no second one was needed.
@@ -61,16 +65,14 @@ two benches were not run again.
 ## Trimming again
 
 S will move again when the CSA bias changes for noise, and once more on the extracted CSA. One
-trial is normally enough if the new R2F length is worked out from the measured S. Each um of R2F
-is 64.8 Ohm and changes S by about 0.41%, so the change in length is about
-(3.564 / S - 1) x 243 um. For example, a measured 3.570 mV/fF asks for R2F to be 0.41 um shorter.
+trial is normally enough if the new R2F length is worked out from the measured S. At 44 um wide,
+each um of R2F is 5.91 Ohm and changes S by about 0.038%, so the change in length is about
+(3.564 / S - 1) x 2650 um. For example, a measured 3.570 mV/fF asks for R2F to be 4.5 um shorter.
+R2F can be shortened by 0.63% of S at most.
 Run `make channel-nodesets` after every change of the cell and before the channel benches.
 
 ## Mismatch
 
-The trim does not cover mismatch, and the units are too small for the 0.03% on R2/R1 at 3 sigma
-that the Gain budget asks for. A 300-sample operating-point run of the six segments alone with the kit's mismatch library
-at tt (not kept in the project) gave a 1 sigma of 0.10% on R2/R1, which is 0.07% on G and on S.
-The old segments gave the same, because the units dominate. Meeting the budget would take about a
-hundred times the unit area. The sensitivity row is judged without mismatch, so it does not show
-this, but in the product 3 sigma is about 0.2% of S, more than twice the room at either corner.
+The trim does not cover mismatch. With the units of 4 by 76.77 um, R2/R1 mismatched by 0.10% at one
+sigma, more than the 0.03% at 3 sigma that the Gain budget asks for. The note Gain stage: R2/R1
+mismatch over its budget gives the larger units that meet it.
