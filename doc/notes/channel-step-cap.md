@@ -12,6 +12,11 @@ ff_hot and the channel bench at tt without a fault. The cost is about 3.5 CPU se
 microsecond for the whole channel, so the records were shortened: plateaus start from a preset
 filter, and offset runs last 60 us.
 
+The same stop was seen in the transfer bench at tt with the 10 ns cap (13.4 us into the -200 fF
+run, trouble with node refp) when DP and DN were swapped at the ports of hacro_clockgen as a planted
+fault. With the same swap made at the outputs of the DP and DN gates instead, the bench ran at all
+three corners, so the faults check uses that form.
+
 ## Larger steps, tried again
 
 The cap was tried again on the supply deck (the whole channel at dC = 0), with the plate references
