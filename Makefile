@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists channel test unit signoff pending records blocks budget nodesets channel-nodesets clean
+.PHONY: all netlists channel test unit signoff pending records crossings blocks budget nodesets channel-nodesets clean
 
 all: channel
 
@@ -73,6 +73,15 @@ records: netlists
 	signoff sim records/hacro_records.toml old_start --corner ss_cold
 	signoff sim records/hacro_records.toml power_up_slow --corner ss_cold
 	signoff sim records/hacro_records.toml power_up_late_clock --corner tt
+
+# transfer bench with the passives of one extreme and the transistors of the other, and its copy with a 5 ns step cap
+# Both --at values are given because the crossing rows of signoff/hacro.toml would otherwise add runs at 3.0 V and 85 C.
+crossings: netlists
+	@status=0; \
+	signoff sim records/hacro_records.toml transfer --corner ss_cold_bcs --at vdd=3.0 --at temp=-40 -j 1 --out build/records/ss_cold_bcs/transfer || status=1; \
+	signoff sim records/hacro_records.toml transfer --corner ff_hot_wcs --at vdd=3.6 --at temp=85 -j 1 --out build/records/ff_hot_wcs/transfer || status=1; \
+	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j 1 --out build/records/crossings/transfer_fine_step || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

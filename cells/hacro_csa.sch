@@ -195,9 +195,10 @@ ad=9.8p as=9.8p pd=61.8u ps=61.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 4020 170 0 0 {name=l89 lab=OUT}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 3980 200 0 0 {name=l91 lab=IBF}
+C {devices/lab_pin.sym} 3980 200 0 0 {name=l91 lab=IB}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l92 lab=VSS}
 T {25 units, 250 uA, slews Cc at about 24 V/us} 4040 150 0 0 0.2 0.2 {}
+T {gate on the unfiltered IB, because through its Cgd the output carrier rode on IBF and raised S by 0.2%} 4040 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CC0 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4400 -30 0 0 {name=l93 lab=CZ}
 C {devices/lab_pin.sym} 4400 30 0 0 {name=l94 lab=OUT}

@@ -166,9 +166,13 @@ the design now, except where the last column says otherwise.
    * - C4
      - The transfer bench at ss and ff with 3.0 V and 85 C gave about 0.03 mV/fF.
      - serious
-     - Not investigated yet.
-     - a row at the crossing, to come
-     - no, listed in signoff/pending
+     - Does not recur with the changed clock generator, CSA, VCM and gain stage. The runs showed
+       instead that the CSA's bias filters had raised S by 0.2% at every corner, past the window at
+       ff_hot. M12's gate is back on the unfiltered IB and R2F is trimmed again
+       (doc/notes/csa-bias-filter-gain.md).
+     - rows sensitivity_fast_low_supply and sensitivity_slow_hot; ``make crossings`` for the
+       crossed passives
+     - rows: once each on the schematic. Crossings: doc/records.rst
    * - C5
      - Clean-clone CI failed when the step runs passed signoff's 30-minute limit with the cores
        shared.

@@ -55,6 +55,13 @@ The start-up figure is 0 because the bias current is within 5% of its final valu
 supply ramp ends. The noise fix (RC filters on the CSA's bias lines, 1.305 aF at tt on a block of
 work not yet in this revision) has not run at the other corners.
 
+Since that run, the CSA's bias filters are in, M12's gate is back on the unfiltered IB and R2F is
+trimmed again, and two rows keep the crossings of supply and temperature on the transfer bench.
+Single runs of the transfer bench on the schematic give 3.5651 mV/fF at tt, 3.2438 at ss_cold,
+3.9562 at ff_hot, 3.9562 at ff_hot with 3.0 V (sensitivity_fast_low_supply) and 3.2430 at ss_cold
+with 85 C (sensitivity_slow_hot). Of the other rows, only csa_phase_margin (91.17 to 105.61 deg)
+and noise at tt (1.632 aF) have run on these cells (doc/notes/csa-bias-filter-gain.md).
+
 ## Using it
 
 Two commands, from the repository root:
@@ -69,7 +76,8 @@ ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signo
 off. While items stay in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 Other targets: `make nodesets` rewrites the channel benches' operating-point files, `make records` runs the
-recorded checks kept outside CI, and `make budget` prints the budgets beside the last run's figures.
+recorded checks kept outside CI, `make crossings` runs the transfer bench with the passives of one extreme
+and the transistors of the other, and `make budget` prints the budgets beside the last run's figures.
 
 ## Layout of the repository
 

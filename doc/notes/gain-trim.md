@@ -66,6 +66,31 @@ is 64.8 Ohm and changes S by about 0.41%, so the change in length is about
 (3.564 / S - 1) x 243 um. For example, a measured 3.570 mV/fF asks for R2F to be 0.41 um shorter.
 Run `make channel-nodesets` after every change of the cell and before the channel benches.
 
+## Second trim
+
+With the CSA's bias filters in place and M12 back on IB (see the note CSA bias filter raised the
+sensitivity), S at tt was 3.5668 mV/fF, above the accepted band. The extremes of S are now the
+crossings of passives and transistors rather than the CI corners. Slow, cold transistors with bcs
+passives give the highest S, and fast, hot ones with wcs passives the lowest (doc/records.rst).
+Before this trim they stood at 3.9600 and 3.2434 mV/fF, which leaves 0.106% for the trim to place.
+We set S at tt to about 3.565 mV/fF, which puts both crossings 0.05% inside the window and is
+still inside the accepted band. R2F went from 2.12 to 1.99 um, and G from 2.97091 to 2.96932.
+
+| Run (schematic) | S before, mV/fF | S after, mV/fF | Left after, % |
+|---|---|---|---|
+| transfer, tt | 3.56678 | 3.56509 | 9.1 down |
+| transfer, ss_cold | 3.24558 | 3.24380 | 0.117 down |
+| transfer, ff_hot | 3.95836 | 3.95624 | 0.095 up |
+| transfer, ff_hot at vdd = 3.0 | 3.95835 | 3.95623 | 0.095 up |
+| transfer, ss_cold at temp = 85 | 3.24475 | 3.24299 | 0.092 down |
+| transfer, ff_hot_wcs | 3.24344 | 3.24162 | 0.050 down |
+| ss_cold_bcs | 3.95998 | 3.95793 | 0.052 up |
+
+The transfer bench stops with "timestep too small" at ss_cold_bcs. The figure before the trim
+comes from a copy of it with 1 nF on each plate reference, which gave 3.24555 mV/fF at ss_cold
+against the bench's 3.24558 (run folder, not kept). After the trim that copy stopped as well, and
+the figure comes from transfer_fine_step in records/, the bench with a 5 ns step cap.
+
 ## Mismatch
 
 The trim does not cover mismatch, and the units are too small for the 0.03% on R2/R1 at 3 sigma
