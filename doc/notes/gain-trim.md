@@ -96,6 +96,23 @@ comes from a copy of it with 1 nF on each plate reference, which gave 3.24555 mV
 against the bench's 3.24558 (run folder, not kept). After the trim that copy stopped as well, and
 the figure comes from transfer_fine_step in records/, the bench with a 5 ns step cap.
 
+## Third trim
+
+The second trim and the larger R1 and R2 units of the note on the R2/R1 mismatch were made side by
+side, each on its own copy of the CSA, and the CSA then got its cascode biases on the filtered lines
+too. With all of them together R2F, now 44 um wide, was set from the 0.17% that M12's move takes
+off S: 21.38 um, G = 2.9686 in scripts/budget.py.
+
+| Run (schematic, transfer) | S, mV/fF | Left, % |
+|---|---|---|
+| tt | 3.56408 | 9.1 down |
+| ss_cold | 3.24292 | 0.090 down |
+| ff_hot | 3.95532 | 0.118 up |
+| ff_hot at vdd = 3.0 | 3.95523 | 0.120 up |
+| ss_cold at temp = 85 | 3.24220 | 0.068 down |
+
+The crossings of passives and transistors were not run again after this trim.
+
 ## Mismatch
 
 The trim does not cover mismatch. With the units of 4 by 76.77 um, R2/R1 mismatched by 0.10% at one
