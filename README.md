@@ -28,10 +28,11 @@ record. There is no synthesised logic, so there is no OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of this revision's circuits and benches
-(`signoff run signoff/hacro.toml`), on the schematic netlists with junction areas and estimated wire
-loads. Nothing has been drawn or extracted yet. The sensitivity, offset and the step's final value
-are read from the settled-filter estimate, which the channel bench shows to differ from OUT itself
+Every figure below comes from one clean-clone `.ci/run` of the circuits and benches before the
+charge amplifier was drawn (`signoff run signoff/hacro.toml`), on the schematic netlists with
+junction areas and estimated wire loads. The channel configuration now simulates the CSA's
+extracted layout instead, and the table has not been run again on it. The sensitivity, offset and
+the step's final value are read from the settled-filter estimate, which the channel bench shows to differ from OUT itself
 by 0.23 to 0.26% (signoff/pending, estimate_agreement). Offsets are the worse of mean - 3 sigma and
 mean + 3 sigma over 10 mismatch samples at each corner. That run ended in SIGNOFF FAIL because the
 two failures at ss_cold below were not yet in signoff/pending; they are listed now.
@@ -51,6 +52,11 @@ two failures at ss_cold below were not yet in signoff/pending; they are listed n
 | power_up | power_up.power_up_ms | at most 1 ms | 0.3691 | 0.4508 | 0.2665 | met |
 | model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | not built, pending |
 
+The drawn CSA (doc/notes/csa-layout.md) is 421 x 152 um and passes DRC and LVS. On its extracted
+netlist the csa_loop phase margin is 97.28 deg at tt, 108.19 at ss_cold and 90.27 at ff_hot
+(`signoff run signoff/hacro_csa.toml`), and the supply bench at tt gives 1.9073 mA
+(`signoff sim signoff/hacro.toml supply --corner tt`).
+
 The start-up figure is 0 because the bias current is within 5% of its final value before each
 supply ramp ends. The noise fix (RC filters on the CSA's bias lines, 1.305 aF at tt on a block of
 work not yet in this revision) has not run at the other corners.
@@ -64,18 +70,21 @@ Two commands, from the repository root:
 | `make` | netlists the leaf cells and runs the channel bench at typical, printing its figures |
 | `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
 
-The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem and the
-ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off. While items stay in `signoff/pending`, the last line is `SIGNOFF OPEN`.
+The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Magic,
+KLayout, netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. While items stay in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 Other targets: `make nodesets` rewrites the channel benches' operating-point files, `make records` runs the
 recorded checks kept outside CI, and `make budget` prints the budgets beside the last run's figures.
+`make layout` draws the CSA into build/layout, and `make drc`, `make lvs` and `make pex` check it with
+the kit's KLayout decks, Magic with netgen, and a capacitance-only extraction that ngspice solves.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | the eight leaf cells as xschem schematics |
+| `layout/` | the CSA's Magic script, its extraction script, the netgen set-up and the extraction's check deck |
 | `netlist/` | the channel `hacro` in SPICE, and its estimated wire loads |
 | `benches/` | ngspice decks of the specification's rows, the sensor model and the channel rig |
 | `benches/blocks/` | block benches used while sizing |
