@@ -232,7 +232,7 @@ def write_guess(path, guess, title):
             handle.write(f".nodeset v({name})={value:.12g}\n")
 
 
-COPY_GMIN = ("1e-15", "1e-14", "1e-13", "1e-12")
+COPY_GMIN = ("1e-15", "1e-14", "1e-13", "1e-12", "1e-16", "1e-11", "1e-17")
 COPY_RUNS = [("the copy in the bench", None)] + [(f"the copy alone at gmin {gmin}", gmin)
                                                  for gmin in COPY_GMIN]
 
