@@ -24,7 +24,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
-channel: netlists $(LAYOUT)
+channel: netlists
 	signoff sim signoff/hacro.toml channel --corner tt
 
 unit:

@@ -30,8 +30,9 @@ in build/noise_seed/CORNER and runs ngspice on the deck as signoff composed it:
    guess. If the bench does not converge, the copy is solved again on its own (alone in a deck
    with the corner's models) at gmin 1e-15, 1e-14, 1e-13 and 1e-12 in turn.
 
-In the last runs the first candidate was kept at ss_cold, tt needed the copy alone at gmin 1e-15,
-and ff_hot the copy alone at gmin 1e-13. Newton then took 837 iterations at tt, 587 at ss_cold and
+After the CSA's bias filters and the larger gain resistors, tt and ss_cold took the copy alone at
+gmin 1e-15, and at ff_hot no candidate down to gmin 1e-12 reached the operating point. The copy
+alone at gmin 1e-16, added to the list then, did. Newton then took 837 iterations at tt, 587 at ss_cold and
 271 at ff_hot, so the iteration limit is raised to 1,000 (itl1).
 
 The script must be run again after any change to the bench or to a cell, including the clock
