@@ -141,10 +141,12 @@ the design now, except where the last column says otherwise.
      - The channel bench preset its filter to the expected answer and judged OUT after 70 us, so OUT
        stayed near the preset whatever the front end did.
      - serious
-     - No bench presets the filter. The channel bench starts from the operating point at dC = 0
-       and judges OUT on plateaus of 0, +100 and -100 fF, the +100 fF one long enough (0.74 ms) to
-       compare OUT with the settled-filter estimate that transfer, offset and step use. That
-       estimate is now the zero of the filter input current (doc/notes/channel-filter-estimate.md).
+     - No bench presets the filter. The channel bench runs twice from the operating point at
+       dC = 0, once to +100 fF and once to -100 fF, and judges OUT on the 0 fF plateau and on each
+       0.53 ms plateau, longer than the filter's settling at every corner. It prints the
+       settled-filter estimate that transfer, offset and step use beside OUT. OUT still rings by
+       about 0.3 mV at the plateau's end, so the 0.05% agreement is not shown yet
+       (doc/notes/channel-filter-estimate.md, signoff/pending estimate_agreement).
      - channel bench, ``estimate_error_pct``
      - every corner in CI
    * - C2

@@ -28,50 +28,56 @@ record. There is no synthesised logic, so there is no OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of the circuits and benches before the
-charge amplifier was drawn (`signoff run signoff/hacro.toml`), on the schematic netlists with
-junction areas and estimated wire loads. The channel configuration now simulates the CSA's
-extracted layout instead, and the table has not been run again on it. The sensitivity, offset and
-the step's final value are read from the settled-filter estimate, which the channel bench shows to differ from OUT itself
-by 0.23 to 0.26% (signoff/pending, estimate_agreement). Offsets are the worse of mean - 3 sigma and
-mean + 3 sigma over 10 mismatch samples at each corner. That run ended in SIGNOFF FAIL because the
-two failures at ss_cold below were not yet in signoff/pending; they are listed now.
+Every figure below comes from one clean-clone `.ci/run` of this revision, with an empty HOME, on
+this 8-core machine: `signoff run signoff/hacro.toml` (the channel, on the schematic netlists with
+junction areas and estimated wire loads) and `signoff run signoff/hacro_csa.toml` (the drawn CSA
+alone, on its capacitance-only extraction). The channel configuration ended in SIGNOFF OPEN, with
+only the model's row open, and the CSA's configuration in SIGNOFF PASS. The channel rows have not
+yet run on the extracted CSA (signoff/pending, csa_extracted_channel).
+
+Sensitivity, offset and the step's final value are read from the settled-filter estimate. The
+channel bench prints it beside OUT at the end of each 0.53 ms plateau, where the two differ by 0.12%
+of the 360 mV response at tt, 0.05% at ss_cold and 0.29% at ff_hot (signoff/pending,
+estimate_agreement). Offsets are the worse of mean - 3 sigma and mean + 3 sigma over 10 mismatch
+samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | at most 20 % | 0.7212 | | | met |
-| function | channel.tracking_error_pct | at most 20 % | 0.7212 | no figure | 10.22 | pending: ss_cold run stopped (timestep too small) |
-| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.5665 | 3.2452 | 3.9579 | met |
-| noise | noise.input_noise_af | at most 1.5 aF rms | 3.020 | no figure | 3.150 | unmet, pending |
-| offset | offset.offset_mv | within ±25 mV | met | met | met | met, samples from -1.1 to +1.4 mV |
-| settling | step.settling_ms | at most 0.5 ms | 0.3215 | no figure | 0.2600 | pending: ss_cold record too short |
-| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.67 | 105.56 | 91.03 | met |
-| amplifier_phase_margin | amp_loops.min_phase_margin_deg | at least 45 deg | 66.33 | 76.41 | 57.22 | met |
+| function_tt | channel.tracking_error_pct | at most 20 % | 1.026 | | | met |
+| function | channel.tracking_error_pct | at most 20 % | 1.026 | 9.939 | 10.17 | met |
+| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.5641 | 3.2429 | 3.9553 | met |
+| sensitivity_fast_low_supply (own) | transfer, ff_hot at 3.0 V | 3.24 to 3.96 mV/fF | | | 3.9552 | met |
+| sensitivity_slow_hot (own) | transfer, ss_cold at 85 C | 3.24 to 3.96 mV/fF | | 3.2422 | | met |
+| noise | noise.input_noise_af | at most 1.5 aF rms | 1.308 | 1.235 | 1.326 | met |
+| noise_stretch | noise.input_noise_af | at most 0.6 aF rms at tt | 1.308 | | | stretch, missed |
+| offset | offset.offset_mv | within ±25 mV | -1.69 to 2.88 | -1.47 to 2.62 | -1.96 to 3.05 | met, samples from -0.88 to +1.68 mV |
+| settling | step.settling_ms | at most 0.5 ms | 0.322 | 0.390 | 0.2605 | met |
+| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.52 | 105.36 | 90.91 | met |
+| csa_phase_margin, extracted CSA | csa_loop.phase_margin_deg | at least 50 deg | 96.50 | 107.28 | 89.57 | met |
+| amplifier_phase_margin | amp_loops.min_phase_margin_deg | at least 45 deg | 60.44 | 65.40 | 55.48 | met |
 | supply_current | supply.supply_ma | at most 2.2 mA | 1.907 | | | met |
 | startup | startup.startup_us | at most 20 us | 0 | 0 | 0 | met |
-| power_up | power_up.power_up_ms | at most 1 ms | 0.3691 | 0.4508 | 0.2665 | met |
+| power_up | power_up.power_up_ms | at most 1 ms | 0.370 | 0.462 | 0.269 | met |
 | model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | not built, pending |
 
-The drawn CSA (doc/notes/csa-layout.md) is 421 x 152 um and passes DRC and LVS. On its extracted
-netlist the csa_loop phase margin is 97.28 deg at tt, 108.19 at ss_cold and 90.27 at ff_hot
-(`signoff run signoff/hacro_csa.toml`), and the supply bench at tt gives 1.9073 mA
-(`signoff sim signoff/hacro.toml supply --corner tt`).
-
 The start-up figure is 0 because the bias current is within 5% of its final value before each
-supply ramp ends. The noise fix (RC filters on the CSA's bias lines, 1.305 aF at tt on a block of
-work not yet in this revision) has not run at the other corners.
+supply ramp ends. At the end of the power_up record the CSA carrier sits -31 mV (tt), -17 mV
+(ss_cold) and -50 mV (ff_hot) from VCMQ, because settle mode ends early in a half period
+(signoff/pending, review_t1_settle_release). The sensitivity leaves 0.09% of the window at ss_cold
+and 0.12% at ff_hot. The gain stage's trim and the reasons for it are in doc/notes/gain-trim.md.
 
-Since that run, the CSA's bias filters raised S by about 0.2% and took ff_hot over the window, and
-the gain stage got larger resistors for matching (doc/notes/gain-ratio-mismatch.md) with R2F trimmed
-again. On this revision the transfer bench gives 3.5640 mV/fF at tt, 3.2422 at ss_cold and 3.9559 at
-ff_hot, and the least margin of amp_loops is 55.48 deg at ff_hot (`signoff sim`, schematic). The
-other rows have not run again since.
+The drawn CSA (doc/notes/csa-layout.md, doc/hacro_csa_layout.png) is 421 x 152 um and passes the
+kit's KLayout DRC decks and LVS against the schematic. Its MASS node carries 382 fF of wiring
+against the 30 fF that the channel's wire-load estimate gives it.
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that the faults check applies to a copy of the project
 before it rebuilds the netlists and runs the row named. A fault counts only if that row goes from
-met to missed. All four were caught in one run of the faults check on this revision (schematic):
+met to missed. All four were caught in the clean-clone CI run above, and the layout fault of the
+CSA's configuration (the pseudo-resistor's halves drawn in parallel) was refused by LVS there. The
+figures with each fault come from an earlier run of the faults check alone, on the gain stage before
+its last trim (schematic):
 
 | Fault | What the patch does | Row | Figure with the fault (tt, ss_cold, ff_hot) |
 |---|---|---|---|
@@ -119,23 +125,31 @@ the kit's KLayout decks, Magic with netgen, and a capacitance-only extraction th
 
 ## CPU time
 
-The clean-clone `.ci/run` took 27 minutes on this 8-core machine and 149 CPU-minutes in all. Single
-runs cost, on the schematic: the channel bench 1.25 ms simulated, about 31 CPU-minutes at tt (25
-CPU-minutes per simulated ms); power_up 0.8 ms, about 24 CPU-minutes (31 per ms); transfer two runs
-of 24 us, about 1.5 CPU-minutes; an offset sample of 22 us, about 0.5 CPU-minutes; supply 25 us,
-about 0.5 CPU-minutes (timed single runs at tt while designing). The plan estimated 5 to 12
-CPU-minutes per simulated millisecond.
+The clean-clone `.ci/run` of this revision took 57 minutes of wall time and 335 CPU-minutes on this
+8-core machine (`time` over the whole run). signoff ran the corners side by side and the channel
+bench starts two ngspice runs of its own, so up to 11 simulations shared the 8 cores, and each run
+took about 1.5 times the CPU that it takes alone. The CI is therefore far over the 120 CPU-minutes
+that a 2-core machine allows (signoff/pending, ci_time). The CPU per bench was not recorded in that
+run. Single runs timed while designing, on the schematic, each with two to seven other simulations
+on the machine:
 
-The kit's PSP models cost the same at every time point whether a device switches or not, so the
-channel's cost per point follows its MOS count (220 since the settle counter became a timer of
-10 MOS, about 4 to 5 ms of CPU per point). Channel runs still need the 10 ns step cap
-(doc/notes/channel-step-cap.md), which gives 1,100 to 1,300 points per carrier period. No record
-starts from a preset filter any more, and the function, step and power_up rows wait for the filter
-itself, so the whole CI is over the 120 CPU-minutes that a 2-core machine would need. This is listed
-in signoff/pending (ci_time).
+| Bench (one corner) | Simulated time | CPU-minutes | Run |
+|---|---|---|---|
+| channel, two runs | 2 x 0.56 ms | 38 (tt) | `signoff sim ... channel --corner tt` |
+| step | 0.55 ms | 19.4 (ss_cold) | `signoff sim ... step --corner ss_cold` |
+| supply | 25 us | 0.6 (tt) | ngspice with rusage, alone |
+| transfer, two runs | 2 x 24 us | about 1.5 (tt) | earlier timed run |
+| one offset sample | 22 us | about 0.5 (tt) | earlier timed run |
 
-The faults check adds about 10.5 CPU-minutes to a whole run, because it reuses the clean rows of
-the same run. It reruns the transfer bench at three corners for each of the two faults on the
-sensitivity row, and the AC and start-up benches cost seconds. The figure comes from a timed run of
-the faults check alone on a configuration with only its three rows (16.9 CPU-minutes), less a run
-of those rows alone (6.5 CPU-minutes), with two cores.
+The plan estimated 5 to 12 CPU-minutes per simulated millisecond. The channel costs about 23
+CPU-minutes per simulated millisecond when it runs alone (supply deck at tt, 34 s for 25 us) and
+about 35 with the machine loaded. A time point takes about 5 ms of CPU, almost all of it in the
+kit's PSP models, and a carrier period takes about 900 accepted and 220 rejected points, because the
+10 ns step cap is still needed (doc/notes/channel-step-cap.md, which lists what was tried to lift
+it). No run in CI is longer than 0.6 ms of simulated time, but at the loaded rate the channel,
+step and power_up runs each take 19 to 22 CPU-minutes, over the 12 that three corners on two cores
+would allow.
+
+The faults check adds the transfer bench at three corners for each of the two faults on the
+sensitivity row, and AC and start-up runs that cost seconds; in this run it took 231 s of wall
+time.
