@@ -163,8 +163,9 @@ the design now, except where the last column says otherwise.
      - CI took 231 to 237 CPU-minutes, too long for a 2-core machine.
      - serious
      - The settle counter (166 MOS) became a charge-packet timer of 10 MOS, which halves the cost
-       per time point. The honest records are longer, so the total is still over 120 CPU-minutes
-       (README, CPU time).
+       per time point, and no channel record is longer than 0.6 ms (the channel bench is two runs).
+       The honest records and the 10 ns step cap still put the clean-clone CI at 335 CPU-minutes on
+       a loaded 8-core machine (README, CPU time).
      - README CPU table
      - yes; not met, listed in signoff/pending
    * - C4
