@@ -66,18 +66,23 @@ The planted fault draws MRA and MRB in parallel between OUT and MASS
 
 ## Results on the extracted CSA
 
-Figures from signoff's own extraction (capacitance only), `signoff run signoff/hacro_csa.toml`
-for the phase margin and `signoff sim signoff/hacro.toml supply --corner tt` for the current. The
-schematic figures are the CI run's in the README.
+Figures from signoff's own extraction (capacitance only). The phase margins come from the
+clean-clone CI run's `signoff run signoff/hacro_csa.toml` and `signoff run signoff/hacro.toml`,
+after the cascode biases MNC and MPN moved to the filtered lines and M12 back to IB. The supply
+current comes from `signoff sim signoff/hacro.toml supply --corner tt` with the layout key set, on
+the layout before that change.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| csa_loop.phase_margin_deg, extracted | 97.28 | 108.19 | 90.27 |
-| csa_loop.phase_margin_deg, schematic | 96.67 | 105.56 | 91.03 |
-| supply.supply_ma, extracted CSA | 1.9073 | | |
+| csa_loop.phase_margin_deg, extracted | 96.50 | 107.28 | 89.57 |
+| csa_loop.phase_margin_deg, schematic | 96.52 | 105.36 | 90.91 |
+| supply.supply_ma, extracted CSA (earlier layout) | 1.9073 | | |
 | supply.supply_ma, schematic | 1.907 | | |
 
-At tt the extracted loop crosses unity at 5.55 MHz with a feedback factor of 0.0935, where the
+The channel configuration still simulates the CSA's schematic (signoff/pending,
+csa_extracted_channel).
+
+On the earlier layout, at tt the extracted loop crossed unity at 5.55 MHz with a feedback factor of 0.0935, where the
 schematic of this revision gives 4.39 MHz, 0.0843 and 97.03 deg (`signoff sim signoff/hacro.toml
 csa_loop --corner tt --schematic`). Most of the change comes from pre_layout=0, which drops the hv
 models' own gate fringe and part of their overlap capacitance. The same schematic deck run by hand
