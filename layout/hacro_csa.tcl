@@ -25,23 +25,16 @@ proc via1 {x y {along x} {length 0.3}} {
     cut via1 $x $y
 }
 
-proc via2 {x y} {
-    cut metal2 $x $y 0.2 0.3
-    cut metal3 $x $y 0.3 0.3
-    cut via2 $x $y
+# a cut between two metals, each with its pad (widths along x and y)
+proc stack {via lower lower_pad upper upper_pad x y} {
+    cut $lower $x $y {*}$lower_pad
+    cut $upper $x $y {*}$upper_pad
+    cut $via $x $y
 }
 
-proc via3 {x y} {
-    cut metal3 $x $y 0.3 0.3
-    cut metal4 $x $y 0.4 0.4
-    cut via3 $x $y
-}
-
-proc via4 {x y} {
-    cut metal4 $x $y 0.4 0.4
-    cut metal5 $x $y 0.4 0.4
-    cut via4 $x $y
-}
+proc via2 {x y} { stack via2 metal2 {0.2 0.3} metal3 {0.3 0.3} $x $y }
+proc via3 {x y} { stack via3 metal3 {0.3 0.3} metal4 {0.4 0.4} $x $y }
+proc via4 {x y} { stack via4 metal4 {0.4 0.4} metal5 {0.4 0.4} $x $y }
 
 proc at {inst label} {
     box 0 0 0 0
