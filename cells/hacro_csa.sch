@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=BPC}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 lab=IBF}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
-T {one unit, 10 uA} 840 -50 0 0 0.2 0.2 {}
+T {one unit, 10 uA, from IBF so the cascode bias carries no bias noise} 840 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1220 -230 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l22 lab=BNC}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l23 lab=BPF}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l24 lab=VDD}
-T {one PMOS unit, 10 uA} 1240 -250 0 0 0.2 0.2 {}
+T {one PMOS unit, 10 uA, from BPF for the same reason} 1240 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNC1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

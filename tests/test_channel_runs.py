@@ -22,3 +22,32 @@ def test_include_of_a_missing_file_fails(tmp_path):
 def test_without_signoff_environment_it_refuses(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert channel_runs.main() == 2
+
+
+def finished_run(folder, log="vdd_v = 3.3\n"):
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    (folder / "channel.txt").write_text("time v(out)\n0 0\n")
+
+
+def test_a_finished_run_passes(tmp_path):
+    finished_run(tmp_path / "p100")
+    channel_runs.check(tmp_path / "p100", 0)
+
+
+@pytest.mark.parametrize("log, code", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 9e-06\n", 0),
+    ("run simulation(s) aborted\n", 0),
+    ("vdd_v = 3.3\n", 1),
+])
+def test_a_stopped_run_fails(tmp_path, log, code):
+    finished_run(tmp_path / "m100", log)
+    with pytest.raises(channel_runs.MeasureError):
+        channel_runs.check(tmp_path / "m100", code)
+
+
+def test_a_run_without_its_record_fails(tmp_path):
+    finished_run(tmp_path / "p100")
+    (tmp_path / "p100" / "channel.txt").unlink()
+    with pytest.raises(channel_runs.MeasureError):
+        channel_runs.check(tmp_path / "p100", 0)

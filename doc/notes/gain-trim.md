@@ -103,7 +103,7 @@ side, each on its own copy of the CSA, and the CSA then got its cascode biases o
 too. With all of them together R2F, now 44 um wide, was set from the 0.17% that M12's move takes
 off S: 21.38 um, G = 2.9686 in scripts/budget.py.
 
-| Run (schematic, transfer) | S, mV/fF | Left, % |
+| Transfer bench (schematic, `signoff sim`, one run per corner) | S, mV/fF | Left, % |
 |---|---|---|
 | tt | 3.56408 | 9.1 down |
 | ss_cold | 3.24292 | 0.090 down |
