@@ -13,9 +13,10 @@ vdcf dcf 0 0
 echo "vdd_v = $&vdd_v"
 save v(out) v(refp) v(refn) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
 run
-linearize v(out) v(refp) v(refn) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
+let demo_x_integral = integ(v(xdut.demo) - v(xdut.xlpf.x))
+linearize v(out) v(refp) v(refn) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq) demo_x_integral
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(out) v(refp) v(refn) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq)
+wrdata offset.txt v(out) v(refp) v(refn) v(xdut.demo) v(xdut.dp) v(xdut.dn) v(xdut.xlpf.x) v(xdut.xlpf.y) v(xdut.csao) v(xdut.vcmq) demo_x_integral
 .endc
 .end

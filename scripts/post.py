@@ -50,6 +50,11 @@ def settled_output(data, vdd, t_end=None, periods=4):
     taken as the share of time that DP or DN pass, which is then good enough. OUT is the settled x
     plus the filter amplifier's own offset, which is OUT - y at the operating point, where no current
     flows either.
+
+    The mean of demo - x comes from its integral over the simulator's own time points, which the deck
+    writes beside the even grid. demo's edges fall between the grid's 125 ns points at the same phase
+    in every period, so the grid's own mean read the windows a grid step long or short. In the
+    transfer runs at ff_hot (schematic) it was 2.5% off the integral.
     """
     t = data["time"]
     if t_end is None:
@@ -70,9 +75,10 @@ def settled_output(data, vdd, t_end=None, periods=4):
         if not np.any(passing_dp) or not np.any(passing_dn):
             raise MeasureError("a period in which DP or DN never passes")
         share.append(float(np.mean(passing_dp | passing_dn)))
-        x = data["v(xdut.xlpf.x)"][period]
-        node.append(float(np.mean(x)))
-        current.append(float(np.mean(data["v(xdut.demo)"][period] - x)))
+        node.append(float(np.mean(data["v(xdut.xlpf.x)"][period])))
+        ends = t_end - np.array([index + 1, index]) * CARRIER_PERIOD
+        drive = np.interp(ends, t, data["demo_x_integral"])
+        current.append(float(drive[1] - drive[0]) / CARRIER_PERIOD)
     node, current = np.array(node), np.array(current)
     if min(share) < 0.5:
         raise MeasureError(f"DP or DN pass for only {100 * min(share):.0f}% of a period")
@@ -101,7 +107,7 @@ def worst(values):
 
 
 SETTLED = ["time", "v(out)", "v(xdut.demo)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.xlpf.x)", "v(xdut.xlpf.y)",
-           "v(xdut.csao)", "v(xdut.vcmq)"]
+           "v(xdut.csao)", "v(xdut.vcmq)", "demo_x_integral"]
 FIT_SPREAD = 2e-3   # V of x over the fitted periods, under which the slope is taken from the duty
 # plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
 SETTLED_FROM_START = 0.24e-3     # s, from a small shift

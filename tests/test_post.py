@@ -10,6 +10,11 @@ def write_record(path, t, columns):
     np.savetxt(path, rows, header=names, comments=" ")
 
 
+def integral(t, y):
+    """Running integral of a gridded record, as the decks write demo_x_integral."""
+    return np.concatenate([[0.0], np.cumsum(y[:-1] * np.diff(t))])
+
+
 def channel_records(base, gain, estimate_bias=0.0, centre=0.0, hold=560e-6):
     """One run to +100 fF and one to -100 fF; OUT follows gain * 3.6 mV/fF * dC through the filter model,
     and `estimate_bias` moves OUT away from where the filter input says it settles."""
@@ -34,7 +39,8 @@ def channel_records(base, gain, estimate_bias=0.0, centre=0.0, hold=560e-6):
         write_record(folder / "channel.txt", t, {
             "v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.demo)": demo, "v(xdut.dp)": dp,
             "v(xdut.dn)": dn, "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x,
-            "v(xdut.csao)": 1.65 + centre + carrier, "v(xdut.vcmq)": np.full_like(t, 1.65)})
+            "v(xdut.csao)": 1.65 + centre + carrier, "v(xdut.vcmq)": np.full_like(t, 1.65),
+            "demo_x_integral": integral(t, demo - x)})
         (folder / "run.log").write_text("vdd_v = 3.3\n")
 
 
@@ -142,7 +148,7 @@ def settled_record(settled, offset, start=None, injection=0.0, periods=8, lag=20
     t = np.arange(0, periods * 4e-6 - 1e-9, 0.125e-6)
     dp, dn, demo, x = filter_input(t, settled, settled if start is None else start, injection, lag=lag)
     return {"time": t, "v(out)": x + offset, "v(xdut.demo)": demo, "v(xdut.dp)": dp, "v(xdut.dn)": dn,
-            "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x}
+            "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x, "demo_x_integral": integral(t, demo - x)}
 
 
 def test_settled_output_far_from_settled():
@@ -167,7 +173,16 @@ def test_settled_output_keeps_the_injection_in_either_sign(injection):
 def test_settled_output_at_an_earlier_end():
     data = settled_record(settled=2.01, offset=0.0, start=1.65, periods=16)
     data["v(xdut.demo)"] = np.where(data["time"] < 30e-6, data["v(xdut.demo)"], 0.2)
+    data["demo_x_integral"] = integral(data["time"], data["v(xdut.demo)"] - data["v(xdut.xlpf.x)"])
     assert post.settled_output(data, 3.3, t_end=28e-6) == pytest.approx(2.01, abs=20e-6)
+
+
+def test_settled_output_takes_the_mean_from_the_integral():
+    # a narrow edge between grid points shows only in the integral that the deck takes on its own points
+    data = settled_record(settled=1.64, offset=0.0)
+    data["demo_x_integral"] = data["demo_x_integral"] + 1e-3 * data["time"]
+    passing = (data["v(xdut.dp)"] + data["v(xdut.dn)"]) > 0
+    assert post.settled_output(data, 3.3) == pytest.approx(1.64 + 1e-3 / passing.mean(), abs=2e-6)
 
 
 def test_settle_end_reads_the_last_fall():
