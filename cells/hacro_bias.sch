@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {unit device, Vov near 0.25 V at 10 uA} -60 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=MN2 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=2.72p as=4.08p pd=17.36u ps=26.04u
+ad=3.04p as=4.24p pd=17.52u ps=26.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=vn}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {sets 10 uA at tt, about 12.7 kOhm} 580 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MP1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=vp}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
 T {long L for output resistance, Vov near 0.25 V} 900 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l16 sig_type=std_logic lab=vp}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 2240 -30 0 0 {name=l23 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2240 30 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {holds vn at VSS during a fast ramp} 2180 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=MO1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l26 sig_type=std_logic lab=vp}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=IB_CSA}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {copy of MP2, 10 uA} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 240 0 0 {name=MO2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 340 210 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 240 0 0 {name=l30 sig_type=std_logic lab=vp}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 340 270 0 0 {name=l31 sig_type=std_logic lab=IB_GAIN}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {copy of MP2, 10 uA} 260 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 240 0 0 {name=MO3 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 660 210 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l34 sig_type=std_logic lab=vp}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 660 270 0 0 {name=l35 sig_type=std_logic lab=IB_DEMOD}
 C {devices/lab_pin.sym} 660 240 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {copy of MP2, 10 uA} 580 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 240 0 0 {name=MO4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 980 210 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l38 sig_type=std_logic lab=vp}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 980 270 0 0 {name=l39 sig_type=std_logic lab=IB_LPF}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {copy of MP2, 10 uA} 900 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 240 0 0 {name=MO5 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1300 210 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 240 0 0 {name=l42 sig_type=std_logic lab=vp}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 20 510 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {start-up device, pulls vp down while the core is off} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 480 0 0 {name=MK1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=2.72p as=5.44p pd=16.68u ps=33.36u
+ad=3.04p as=5.44p pd=16.76u ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 340 450 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 480 0 0 {name=l62 sig_type=std_logic lab=vp}

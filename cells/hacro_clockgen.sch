@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 340 270 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {second stage} 260 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 240 0 0 {name=MPb3 l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=3.4p as=3.4p pd=21.36u ps=21.36u
+ad=3.6p as=3.6p pd=21.44u ps=21.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 660 210 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l42 sig_type=std_logic lab=nb2}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 660 270 0 0 {name=l43 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 660 240 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {drives the plate driver gates, about 100 fF} 580 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 240 0 0 {name=MNb3 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.02p as=2.04p pd=6.68u ps=13.36u
+ad=1.14p as=2.04p pd=6.76u ps=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 980 210 0 0 {name=l45 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l46 sig_type=std_logic lab=nb2}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 980 270 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {drives the plate driver gates, about 100 fF} 900 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 240 0 0 {name=MPa3 l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=3.4p as=3.4p pd=21.36u ps=21.36u
+ad=3.6p as=3.6p pd=21.44u ps=21.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1300 210 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 240 0 0 {name=l50 sig_type=std_logic lab=na2}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1300 270 0 0 {name=l51 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 1300 240 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {drives the plate driver gates, about 100 fF} 1220 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 240 0 0 {name=MNa3 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.02p as=2.04p pd=6.68u ps=13.36u
+ad=1.14p as=2.04p pd=6.76u ps=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 210 0 0 {name=l53 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l54 sig_type=std_logic lab=na2}
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 980 990 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 960 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {restores polarity} 900 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 960 0 0 {name=MPdna l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.7p as=3.4p pd=10.68u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1300 930 0 0 {name=l137 sig_type=std_logic lab=dn_x}
 C {devices/lab_pin.sym} 1260 960 0 0 {name=l138 sig_type=std_logic lab=nb1}
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 1300 990 0 0 {name=l139 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1300 960 0 0 {name=l140 sig_type=std_logic lab=VDD}
 T {drives 50 fF switch gates} 1220 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 960 0 0 {name=MPdnb l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.7p as=3.4p pd=10.68u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l141 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 960 0 0 {name=l142 sig_type=std_logic lab=dlyn}
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 2260 990 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 960 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {drives 50 fF switch gates} 2180 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPdpa l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.7p as=3.4p pd=10.68u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l153 sig_type=std_logic lab=dp_x}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l154 sig_type=std_logic lab=na1}
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l155 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {drives 50 fF switch gates} -60 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MPdpb l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.7p as=3.4p pd=10.68u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 340 1170 0 0 {name=l157 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l158 sig_type=std_logic lab=dlyp}

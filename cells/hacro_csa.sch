@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 7200 -230 0 0 {name=l201 lab=IB}
 C {devices/lab_pin.sym} 7200 -170 0 0 {name=l202 lab=IBF}
 T {1 MOhm, with MCI a 16 kHz corner} 7230 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7200 100 0 0 {name=MCI l=20u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=22.8p as=25.8p pd=143.8u ps=152u
+ad=22.8p as=25.8p pd=124.56u ps=145.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 7220 70 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 7220 130 0 0 {name=l204 lab=VSS}
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 7600 -230 0 0 {name=l207 lab=BP}
 C {devices/lab_pin.sym} 7600 -170 0 0 {name=l208 lab=BPF}
 T {1 MOhm} 7630 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7600 100 0 0 {name=MCP l=20u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=22.8p as=25.8p pd=143.8u ps=152u
+ad=22.8p as=25.8p pd=124.56u ps=145.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 7620 70 0 0 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 7620 130 0 0 {name=l210 lab=VDD}

@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 400 0 0 {name=p6 lab=DP}
 C {devices/ipin.sym} -400 460 0 0 {name=p7 lab=DN}
 C {devices/opin.sym} -400 520 0 0 {name=p8 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.9p as=3.4p pd=0.76u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 3160 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {weak diode, cascode gate above the sinks' saturation} 3180 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=MT l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=22p as=22p pd=42.2u ps=42.2u
+ad=22p as=22p pd=122.2u ps=122.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l32 sig_type=std_logic lab=vbp}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {tail 50 uA} 240 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 460 0 0 {name=M1 l=2.5u w=600u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l35 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l36 sig_type=std_logic lab=g1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 640 430 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 640 460 0 0 {name=l38 sig_type=std_logic lab=tail}
 T {1500 um2 for 1/f, weak inversion; larger spoils the slew recovery} 660 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 460 0 0 {name=M2 l=2.5u w=600u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1060 490 0 0 {name=l39 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 1020 460 0 0 {name=l40 sig_type=std_logic lab=VCM}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {sink diode, W/L 0.2 per uA} 1920 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 460 0 0 {name=M5 l=40u w=440u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=83.6p as=89.6p pd=8.36u ps=88.96u
+ad=83.6p as=89.6p pd=448.36u ps=488.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l51 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 2280 460 0 0 {name=l52 sig_type=std_logic lab=vbs}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 2320 490 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 460 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {sink 55 uA, 17600 um2, long for low gm and 1/f} 2340 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2720 460 0 0 {name=M6 l=40u w=440u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=83.6p as=89.6p pd=8.36u ps=88.96u
+ad=83.6p as=89.6p pd=448.36u ps=488.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2740 430 0 0 {name=l55 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 2700 460 0 0 {name=l56 sig_type=std_logic lab=vbs}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 220 750 0 0 {name=l65 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {NMOS cascode} 240 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 720 0 0 {name=M9 l=4u w=48u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=9.12p as=16.32p pd=0.76u ps=97.36u
+ad=9.12p as=16.32p pd=48.76u ps=97.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 640 750 0 0 {name=l67 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 600 720 0 0 {name=l68 sig_type=std_logic lab=d1}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 640 690 0 0 {name=l69 sig_type=std_logic lab=sm1}
 C {devices/lab_pin.sym} 640 720 0 0 {name=l70 sig_type=std_logic lab=sm1}
 T {top mirror 30 uA, short enough for its pole} 660 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 720 0 0 {name=M10 l=4u w=48u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=9.12p as=16.32p pd=0.76u ps=97.36u
+ad=9.12p as=16.32p pd=48.76u ps=97.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l71 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 1020 720 0 0 {name=l72 sig_type=std_logic lab=d1}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 2740 690 0 0 {name=l85 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 2740 720 0 0 {name=l86 sig_type=std_logic lab=ps2}
 T {PMOS cascode, own well} 2760 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 720 0 0 {name=M13 l=1u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=6.84p as=9.54p pd=1.52u ps=38.12u
+ad=6.84p as=9.54p pd=37.52u ps=56.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 3160 690 0 0 {name=l87 sig_type=std_logic lab=inv}
 C {devices/lab_pin.sym} 3120 720 0 0 {name=l88 sig_type=std_logic lab=o1}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 3160 750 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 720 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {output driver, 106 uA class A} 3180 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 980 0 0 {name=M14 l=2u w=212u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=43.17p as=43.17p pd=43.03u ps=43.03u
+ad=43.171p as=43.171p pd=235.753u ps=235.753u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l91 sig_type=std_logic lab=inv}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l92 sig_type=std_logic lab=vbp}

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -400 280 0 0 {name=p4 lab=IN}
 C {devices/ipin.sym} -400 340 0 0 {name=p5 lab=VCM}
 C {devices/opin.sym} -400 400 0 0 {name=p6 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.9p as=3.4p pd=0.76u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 2740 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {weak diode, cascode gate above the sinks' saturation} 2760 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3140 200 0 0 {name=MT l=2u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=22.8p as=28.8p pd=2.28u ps=82.88u
+ad=22.8p as=28.8p pd=122.28u ps=162.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 3160 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3120 200 0 0 {name=l30 sig_type=std_logic lab=vbp}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 3160 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3160 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {tail 60 uA} 3180 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=M1 l=1u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=76p as=82p pd=7.6u ps=88.2u
+ad=76p as=82p pd=407.6u ps=448.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l33 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=g1}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {gm/Id about 16 for low white noise} 240 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 460 0 0 {name=M2 l=1u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=76p as=82p pd=7.6u ps=88.2u
+ad=76p as=82p pd=407.6u ps=448.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l37 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l38 sig_type=std_logic lab=IN}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1480 490 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {sink diode, W/L 0.2 per uA} 1500 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 460 0 0 {name=M5 l=4u w=49.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=9.424p as=16.86p pd=0.76u ps=100.6u
+ad=9.424p as=16.864p pd=50.36u ps=100.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l49 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l50 sig_type=std_logic lab=vbs}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {sink 62 uA, 198 um2, strong inversion, low gm for noise} 1920 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 460 0 0 {name=M6 l=4u w=49.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=9.424p as=16.86p pd=0.76u ps=100.6u
+ad=9.424p as=16.864p pd=50.36u ps=100.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l53 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 2280 460 0 0 {name=l54 sig_type=std_logic lab=vbs}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1480 690 0 0 {name=l79 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l80 sig_type=std_logic lab=ps2}
 T {PMOS cascode, own well} 1500 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 720 0 0 {name=M13 l=1u w=48u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=10.56p as=10.56p pd=21.4u ps=21.4u
+ad=10.56p as=10.56p pd=59.8u ps=59.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1900 690 0 0 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1860 720 0 0 {name=l82 sig_type=std_logic lab=o1}

@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 220 0 0 {name=p3 lab=IB}
 C {devices/ipin.sym} -400 280 0 0 {name=p4 lab=IN}
 C {devices/opin.sym} -400 340 0 0 {name=p5 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.9p as=3.4p pd=0.76u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 3160 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3160 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {tail 8 uA} 3180 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=M1 l=2.5u w=600u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l33 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=OUT}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {1500 um2 for 1/f, rail to rail with MN1 MN2} 240 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 460 0 0 {name=M2 l=2.5u w=600u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l37 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l38 sig_type=std_logic lab=y}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1060 490 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 460 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {NMOS tail 8 uA} 1080 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 460 0 0 {name=MN1 l=2.5u w=600u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l45 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 1440 460 0 0 {name=l46 sig_type=std_logic lab=OUT}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1480 490 0 0 {name=l47 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {1500 um2 for 1/f, takes over above 1.8 V} 1500 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 460 0 0 {name=MN2 l=2.5u w=600u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=114p as=123p pd=7.6u ps=128.2u
+ad=114p as=123p pd=607.6u ps=668.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l49 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l50 sig_type=std_logic lab=y}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 2740 490 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 460 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {sink diode, W/L 0.2 per uA} 2760 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 460 0 0 {name=M5 l=20u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=6.08p as=10.88p pd=0.76u ps=65.36u
+ad=6.08p as=10.88p pd=32.76u ps=65.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 3160 430 0 0 {name=l61 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 3120 460 0 0 {name=l62 sig_type=std_logic lab=vbs}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 3160 490 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 460 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {sink 8 uA, 640 um2, low gm, 1/f} 3180 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 720 0 0 {name=M6 l=20u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=6.08p as=10.88p pd=0.76u ps=65.36u
+ad=6.08p as=10.88p pd=32.76u ps=65.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l65 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 180 720 0 0 {name=l66 sig_type=std_logic lab=vbs}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 3160 750 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 720 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {output driver, 40 uA class A} 3180 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 980 0 0 {name=M14 l=2u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=15.2p as=21.2p pd=1.52u ps=82.12u
+ad=15.2p as=21.2p pd=81.52u ps=122.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l97 sig_type=std_logic lab=ao}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l98 sig_type=std_logic lab=vbp}

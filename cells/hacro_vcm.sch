@@ -13,7 +13,7 @@ C {devices/opin.sym} -400 400 0 0 {name=p6 lab=VCM}
 C {devices/opin.sym} -400 460 0 0 {name=p7 lab=VCMQ}
 C {devices/ipin.sym} -400 520 0 0 {name=p8 lab=SETTLE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.9p as=3.4p pd=0.76u ps=21.36u
+ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 2740 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {weak diode, cascode gate above the sinks' saturation} 2760 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3140 200 0 0 {name=MT l=2u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=15.2p as=21.2p pd=1.52u ps=82.12u
+ad=15.2p as=21.2p pd=81.52u ps=122.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 3160 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3120 200 0 0 {name=l30 sig_type=std_logic lab=vbp}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 3160 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3160 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {tail 40 uA} 3180 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=M1 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=38p as=44p pd=3.8u ps=84.4u
+ad=38p as=44p pd=203.8u ps=244.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l33 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=g1}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {gm/Id about 17, 200 um2 for offset} 240 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 460 0 0 {name=M2 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=38p as=44p pd=3.8u ps=84.4u
+ad=38p as=44p pd=203.8u ps=244.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l37 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l38 sig_type=std_logic lab=VCMQ}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1480 490 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {sink diode, W/L 0.2 per uA} 1500 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 460 0 0 {name=M5 l=4u w=35.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=6.688p as=11.97p pd=0.76u ps=71.76u
+ad=6.688p as=11.968p pd=35.96u ps=71.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l49 sig_type=std_logic lab=fn1}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l50 sig_type=std_logic lab=vbs}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {sink 44 uA, 141 um2, above the tail, low gm for noise} 1920 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 460 0 0 {name=M6 l=4u w=35.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=6.688p as=11.97p pd=0.76u ps=71.76u
+ad=6.688p as=11.968p pd=35.96u ps=71.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l53 sig_type=std_logic lab=fn2}
 C {devices/lab_pin.sym} 2280 460 0 0 {name=l54 sig_type=std_logic lab=vbs}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1480 690 0 0 {name=l79 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l80 sig_type=std_logic lab=ps2}
 T {PMOS cascode, own well} 1500 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 720 0 0 {name=M13 l=1u w=32u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=7.68p as=7.68p pd=22.77u ps=22.77u
+ad=7.68p as=7.68p pd=44.107u ps=44.107u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1900 690 0 0 {name=l81 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1860 720 0 0 {name=l82 sig_type=std_logic lab=o1}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1900 750 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 720 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {output driver, 90 uA class A} 1920 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 720 0 0 {name=M14 l=2u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=37.2p as=37.2p pd=43.72u ps=43.72u
+ad=37.2p as=37.2p pd=203.72u ps=203.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2320 750 0 0 {name=l85 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 2280 720 0 0 {name=l86 sig_type=std_logic lab=vbp}

@@ -201,9 +201,10 @@ the design now, except where the last column says otherwise.
    * - C8
      - Even-finger devices carried a drain perimeter of the shared strips only.
      - minor
-     - Not mended yet.
-     - netlist read
-     - no, listed in signoff/pending
+     - Every device carries the junction areas and perimeters of the kit's own formula
+       (doc/notes/junction-perimeters.md).
+     - netlist read against the kit's formula; transfer at tt before and after
+     - yes
 Review of the settle timer
 --------------------------
 
