@@ -13,5 +13,4 @@ Each device now carries the values that the kit's model card computes when none 
 strips 0.34 um and inner strips 0.38 um wide, and each strip's whole outline as its perimeter
 (the same as the kit's Magic generator and its extraction, where a shared strip is split between
 two fingers). A device with an even number of fingers has all its drain strips inside. 56 devices
-changed. The transfer bench at tt gave
-3.5713 mV/fF before and after (schematic).
+changed. The transfer bench at tt gave 3.5713 mV/fF before and after (schematic).
