@@ -34,3 +34,21 @@ of the 360 mV response is mostly the filter's own residue at the end of a 0.53 m
 bench can't show an agreement within 0.05% without a longer plateau. The amplifier's error term
 OUT - y stayed within 0.012 mV of its value at the operating point over the whole record. The 0.23%
 seen on the earlier circuit's 0.74 ms plateau was not analysed before the circuit changed.
+
+## The mean of demo - x on the simulator's points
+
+At ff_hot the estimate stayed 0.29% under OUT on both plateaus, while x had settled to within
+0.02 mV and OUT - y stayed at its operating-point value. The mean of demo - x over the last periods
+was still 0.93 mV at +100 fF, so the estimate placed the settled point 1 mV below the x that had
+already settled there. The mean was taken over the record's even 125 ns grid. demo's edges at the
+blanking ends fall between its points at the same phase in every period, so the grid counted each
+window a fraction of a step long or short. In the transfer runs at ff_hot the grid's mean was 2.5%
+larger than the true one. Most of that error scales with the signal and cancels in the fitted zero,
+which is why it showed only as a few tenths of a percent.
+
+The decks now write the running integral of demo - x, taken by ngspice over its own time points
+(`integ`), and the estimate takes each period's mean from that integral. The channel bench at
+ff_hot (schematic) then gave 396.61 mV against 396.62 mV of OUT at +100 fF and -395.70 against
+-395.72 mV at -100 fF, so `estimate_error_pct` fell from 0.286 to 0.005. The transfer bench's S
+rose by 0.20% at tt (3.5641 to 3.5713 mV/fF) and by 0.22% at ff_hot (3.9553 to 3.9641 mV/fF), so
+the gain trim had to come down with it (doc/notes/gain-trim.md).
