@@ -99,7 +99,9 @@ not safe either. Through `signoff sim` at tt (schematic) it gave these results:
 | offset samples 4, 6, 8 and 9 | 0.7183, 1.3138, 1.7402, 1.3350 mV | stopped at 1.00, 9.40, 15.39 and 19.39 us |
 
 At 85 C the sensitivity moved by 0.18%, and four offset samples stopped, one of them at the first
-CLK edge. Both tolerances therefore stay at the values of signoff/hacro.toml.
+CLK edge. Both tolerances therefore stay at the values of signoff/hacro.toml. `.option newtrunc`
+changed nothing in this ngspice (the same 5594 and 1313 points on the supply deck, and the same stop
+at 9.34 us without a cap).
 
 ## Keeping the step short only at the crossings
 
