@@ -62,8 +62,9 @@ The other suspects are ruled out as a cause:
 
 - Junction geometry can't give a negative sidewall. PSP takes the STI sidewall as PD/NF minus the
   finger width (SWJUNCAP = 3 in the kit) and clips it at zero. Devices with PD below their width,
-  such as XMB0, XM1, XM2, XM5 and XM6 of the amplifiers, get no sidewall at all. That is a question
-  of junction estimates (signoff/pending, junction_estimate_even_fingers), not of the stall.
+  such as XMB0, XM1, XM2, XM5 and XM6 of the amplifiers, got no sidewall at all. That was a question
+  of junction estimates, not of the stall, and those perimeters have since been mended
+  (doc/notes/junction-perimeters.md).
 - The sensor model's behavioural sources and the reference B-sources were replaced in the third run,
   and the run still stopped.
 - The clock generator's internal nodes had 2 fF each in the fourth run, and the run stopped at the
