@@ -533,7 +533,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=MPset l=0.4u w=5u ng=1 m=1 mo
 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l259 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 1920 0 0 {name=l260 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1580 1920 0 0 {name=l260 sig_type=std_logic lab=release}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l261 sig_type=std_logic lab=SETTLE}
 C {devices/lab_pin.sym} 1620 1920 0 0 {name=l262 sig_type=std_logic lab=VDD}
 T {drives the pseudo-resistor gate bias} 1540 1830 0 0 0.2 0.2 {}
@@ -541,7 +541,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1920 0 0 {name=MNset l=0.45u w=2u ng=1 m=1 m
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1940 1890 0 0 {name=l263 sig_type=std_logic lab=SETTLE}
-C {devices/lab_pin.sym} 1900 1920 0 0 {name=l264 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1900 1920 0 0 {name=l264 sig_type=std_logic lab=release}
 C {devices/lab_pin.sym} 1940 1950 0 0 {name=l265 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 1920 0 0 {name=l266 sig_type=std_logic lab=VSS}
 T {drives the pseudo-resistor gate bias} 1860 1830 0 0 0.2 0.2 {}
@@ -553,3 +553,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 2160 0 0 {name=Ccount model=cap_cmim w=55e-6 l=55e-
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l269 sig_type=std_logic lab=count}
 C {devices/lab_pin.sym} 0 2190 0 0 {name=l270 sig_type=std_logic lab=VSS}
 T {about 4.5 pF, the ratio to Cpacket sets the count} -60 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2160 0 0 {name=Rrel w=0.5e-6 l=57.5e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {devices/lab_pin.sym} 320 2130 0 0 {name=l271 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 320 2190 0 0 {name=l272 sig_type=std_logic lab=release}
+T {the blanking's RC again, moves the release to mid half period} 260 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2160 0 0 {name=Crel model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2130 0 0 {name=l273 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 640 2190 0 0 {name=l274 sig_type=std_logic lab=VSS}
+T {2.9 pF, SETTLE falls about 0.6 us after the trip} 580 2070 0 0 0.2 0.2 {}

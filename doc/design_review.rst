@@ -228,10 +228,12 @@ specification and the changed plan worked cases through it by hand. Numbers are 
        0.48 V peak to peak from the level at release, so at +-200 fF it ends 14 to 25 mV off
        centre, and at ss_cold the gain stage could clip by up to 46 mV.
      - moderate
-     - Not changed yet. The power_up bench prints the CSA carrier's centre against VCMQ at the end
-       of its record, which shows the centre that the release leaves.
+     - The count detector reaches the SETTLE driver through an RC (Rrel, Crel 2.9 pF), so SETTLE
+       falls about 0.6 us later, near the point of the half period where the drooping carrier is
+       centred (doc/notes/clockgen-settle-release.md).
      - power_up, ``carrier_centre_mv``
-     - power_up at tt: the centre moves from -3.6 mV in settle mode to -29 mV when SETTLE falls (schematic). Not mended, listed in signoff/pending
+     - power_up at every corner (schematic): the centre at the end of the record went from -31,
+       -17 and -50 mV to -5.0, -0.2 and +0.6 mV at tt, ss_cold and ff_hot
    * - T2
      - A clock that stops during settle mode keeps the partial count while the CSA relaxes. After a
        restart only the rest of the count remains, and at +200 fF and ss_cold a stop after packet
