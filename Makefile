@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/hacro_csa.gds
 
-.PHONY: all netlists channel test unit signoff pending records crossings blocks budget nodesets channel-nodesets clean
+.PHONY: all netlists channel test unit signoff pending records offset100 blanking crossings blocks budget nodesets channel-nodesets clean
 .PHONY: layout drc lvs pex
 
 all: channel
@@ -73,10 +73,39 @@ budget:
 	$(PYTHON) scripts/budget.py
 
 # runs kept outside CI; copy their figures into doc/records.rst
-records: netlists
-	signoff sim records/hacro_records.toml old_start --corner ss_cold
-	signoff sim records/hacro_records.toml power_up_slow --corner ss_cold
-	signoff sim records/hacro_records.toml power_up_late_clock --corner tt
+# Each run has its own folder, so two of them can run side by side (make -j 2 records).
+RECORDS := old_start/ss_cold power_up_slow/ss_cold power_up_late_clock/tt
+records: $(RECORDS:%=record/%)
+
+record/%: netlists
+	signoff sim records/hacro_records.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 \
+	  --out build/records/$(word 2,$(subst /, ,$*))/$(word 1,$(subst /, ,$*))
+
+# offset at ss_cold over 100 mismatch samples (CI takes 10); JOBS=2 runs two samples at once
+JOBS ?= 1
+offset100: netlists
+	signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100 -j $(JOBS) --out build/records/ss_cold/offset100
+
+# transfer bench at each corner with the blanking stretched from 300 to 600 ns. The make target
+# resizes the delay's capacitors (XCn, XCp) on its own copy of hacro_clockgen and of the channel,
+# so the product netlists keep theirs.
+BLANKING_CORNERS := tt,ss_cold,ff_hot
+BLANKING_NS := 300,400,500,600
+BLANKING_COPY := build/records/blanking
+blanking: netlists
+	@mkdir -p $(BLANKING_COPY)
+	sed -e 's/^\*\*\.subckt hacro_clockgen /.subckt hacro_clockgen_blanking /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  -e '/^XC[np] / s/w=[^ ]* l=[^ ]*/w={blanking_side} l={blanking_side}/' \
+	  build/xschem/hacro_clockgen.spice >$(BLANKING_COPY)/hacro_clockgen.sp
+	@test "$$(grep -c blanking_side $(BLANKING_COPY)/hacro_clockgen.sp)" = 2 || \
+	  { echo "the blanking capacitors XCn and XCp were not found in hacro_clockgen"; exit 1; }
+	sed -e 's/^\.subckt hacro /.subckt hacro_blanking /' -e 's/^\.ends hacro$$/.ends hacro_blanking/' \
+	  -e 's/ hacro_clockgen$$/ hacro_clockgen_blanking/' netlist/hacro.sp >$(BLANKING_COPY)/hacro.sp
+	sed -e 's#^\.include \.\./netlist/hacro\.sp#.include hacro.sp\n.include hacro_clockgen.sp#' \
+	  -e 's#^\.include \.\./#.include ../../../#' -e 's#^\.include sensor\.inc#.include ../../../benches/sensor.inc#' \
+	  -e 's/ hacro$$/ hacro_blanking/' benches/rig.inc >$(BLANKING_COPY)/rig.inc
+	signoff sim records/hacro_records.toml blanking --corner $(BLANKING_CORNERS) --at blanking_ns=$(BLANKING_NS) \
+	  -j $(JOBS) --out build/records/blanking/runs
 
 # transfer bench with the passives of one extreme and the transistors of the other, and its copy with a 5 ns step cap
 # Both --at values are given because the crossing rows of signoff/hacro.toml would otherwise add runs at 3.0 V and 85 C.

@@ -2,7 +2,9 @@ Records
 =======
 
 Runs that are too long for CI, or that feed generated files, are kept here with their results. They
-are started with ``make records``, ``make crossings`` and ``make nodesets``.
+are started with ``make records``, ``make offset100``, ``make blanking``, ``make crossings`` and
+``make nodesets``. Unless a figure says otherwise, it comes from the schematic netlists at commit
+f653405, where the channel simulates every cell as schematic with its estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -26,18 +28,221 @@ are started with ``make records``, ``make crossings`` and ``make nodesets``.
    * - ``old_start`` at ss_cold
      - the channel started from its operating point with +-200 fF already present, without settle
        mode
-     - not run yet
+     - S of 3.007 mV/fF, 7% under the window (section Old start). The +200 fF run stopped with
+       "timestep too small" at 595.45 us, so signoff gives no figure
    * - ``power_up_slow`` at ss_cold
      - power-up with a 1 ms supply ramp and +200 fF held
-     - not run yet
+     - power_up_ms 1.1346 from the start of the ramp, SETTLE falls at 1084.5 us, carrier centre
+       -17.9 mV (section Power-up records)
    * - ``power_up_late_clock`` at tt
      - power-up with CLK starting 0.3 ms after the supply
+     - power_up_ms 0.4985 from the supply, SETTLE falls at 500.6 us, carrier centre -23.5 mV
+       (section Power-up records)
+   * - ``offset100`` at ss_cold
+     - the offset row's bench over 100 mismatch samples, against the +-25 mV of the offset row
      - not run yet
+   * - ``blanking`` at tt, ss_cold and ff_hot
+     - the transfer bench with the blanking stretched from 300 to 600 ns
+     - S rises with the blanking by 0.085% (tt), 0.104% (ss_cold) and 0.084% (ff_hot), against
+       the 0.02% of the design review's R3 (section Blanking sweep)
    * - ``crossings`` at ss_cold_bcs and ff_hot_wcs
      - the transfer bench with the passives of one extreme and the transistors of the other, and
        ``transfer_fine_step``, the same bench with a 5 ns step cap
-     - S stays in the window at both, 0.05% from its edges (table below). At ss_cold_bcs the
-       transfer bench stops with "timestep too small", so ``make crossings`` fails
+     - at f653405, S is 3.96418 mV/fF at ss_cold_bcs, above the window, and 3.25030 mV/fF at
+       ff_hot_wcs (section Crossings)
+
+Old start
+---------
+
+``records/old_start.sp`` starts the channel from its operating point with dC already at +200 fF,
+and again at -200 fF, with SETTLE low throughout. This is the start that settle mode replaces. Each
+run lasts 0.8 ms. The figures below are OUT - VCM averaged over the four carrier periods before each
+time, read from the runs' own records (``make records``, ss_cold, schematic). The run took 62
+CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Time, us
+     - +200 fF, mV
+     - -200 fF, mV
+     - S, mV/fF
+   * - 300
+     - 612.01
+     - -629.78
+     - 3.1045
+   * - 400
+     - 602.96
+     - -614.36
+     - 3.0433
+   * - 500
+     - 597.29
+     - -605.00
+     - 3.0057
+   * - 595
+     - 598.44
+     - -604.41
+     - 3.0071
+   * - 800
+     - no figure
+     - -606.82
+     -
+
+With settle mode the transfer bench gives 3.2495 to 3.2509 mV/fF at ss_cold near the drawn
+blanking (section Blanking sweep), which puts OUT - VCM at about +-650 mV for +-200 fF. Without settle mode OUT peaks at 612 and -630 mV near 300 us and then falls back, and S is
+still 7% low and out of the window 0.6 ms after the start. The +200 fF run stopped with "timestep
+too small" at 595.45 us (trouble with node refp), 453 ns after a carrier edge, where the blanking
+ends at ss_cold. That is the stop of doc/notes/channel-step-cap.md, so signoff voided the run and
+printed no figure, and the figures above come from the record written before the stop. The deck
+saves only OUT, VCM and dC, so the stage that loses the gain was not found (doc/notes/channel-old-start.md).
+
+Power-up records
+----------------
+
+Both runs start from zero state with +200 fF held and judge OUT as the power_up row does. Time is
+counted from the start of the supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - SETTLE falls, us
+     - power_up_ms
+     - OUT - VCM at the end, mV
+     - carrier centre, mV
+   * - ``power_up_slow`` (ss_cold, 1 ms ramp, 2.2 ms)
+     - 1084.5
+     - 1.1346
+     - 649.54
+     - -17.90
+   * - ``power_up_late_clock`` (tt, CLK at 0.3 ms, 1.5 ms)
+     - 500.6
+     - 0.4985
+     - 713.89
+     - -23.46
+
+With the 1 ms ramp, SETTLE falls 207 us after the count starts near 878 us, as the settle_timer
+bench predicts (doc/notes/clockgen-settle-timer.md), and OUT is within 2% of full scale of its final
+value 0.135 ms after the supply is up, 50 us after settle mode ends. The final OUT of 649.54 mV is
+3.2477 mV/fF, within 0.1% of what the transfer bench gives at ss_cold, and the carrier leaves settle
+mode 17.9 mV off centre, as in the power_up row (review_t1_settle_release in signoff/pending). The
+run took 73 CPU-minutes.
+
+With CLK 0.3 ms late, SETTLE stays high until the clock runs and falls 200.6 us (50 periods) after
+the first CLK edge, and OUT settles 0.1985 ms after that edge. The final OUT of 713.89 mV is 3.5695
+mV/fF. The carrier centre is -3.6 mV at 0.5 ms, as settle mode ends, and drifts on to -19.8 mV at
+0.8 ms and -23.5 mV at 1.5 ms, still moving by about 0.4 mV per 0.1 ms at the end. The run took 55
+CPU-minutes.
+
+Offset over 100 samples
+-----------------------
+
+``make offset100`` runs the offset row's bench at ss_cold over 100 mismatch samples with signoff's
+fixed seeds (``signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100``). It has
+not been run yet. At about 0.8 CPU-minutes for each 22 us sample at ss_cold on a loaded machine, it
+takes about 80 CPU-minutes, or 40 minutes with ``JOBS=2``.
+
+Blanking sweep
+--------------
+
+``make blanking`` runs ``records/blanking.sp``, the transfer bench on a copy of the channel in
+build/records/blanking. The make target writes that copy from the netlists of the product with the
+blanking capacitors XCn and XCp of hacro_clockgen resized, so the product itself keeps its 36.5 um
+capacitors. The deck asks for 300, 400, 500 and 600 ns (``blanking_ns``) and scales the capacitors'
+area from the blanking that the clockgen block bench gives at each corner. The blanking obtained is
+measured in the same runs from PLATE1 crossing mid-supply to DN rising (after PLATE1 rises) and to
+DP rising (after PLATE1 falls) near 17 and 19 us.
+
+The obtained range covers the four DN and DP edges of both runs. Each line is one point of
+``make blanking`` (schematic), which took 26 CPU-minutes for the twelve points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 16 34
+
+   * - Corner
+     - Asked, ns
+     - Obtained, ns
+     - S, mV/fF
+     - Note
+   * - tt
+     - 300
+     - 303.2 to 303.4
+     - 3.57275
+     -
+   * - tt
+     - 400
+     - 400.0 to 400.2
+     - 3.57140
+     -
+   * - tt
+     - 500
+     - 496.7 to 496.8
+     - 3.57276
+     -
+   * - tt
+     - 600
+     - 593.3 to 593.5
+     - 3.57445
+     - spread 0.085%
+   * - ss_cold
+     - 300
+     - 347.3 to 347.5
+     - no figure
+     - the -200 fF run stopped with "timestep too small" at 15.348 us, as the blanking ended
+   * - ss_cold
+     - 400
+     - 458.6 to 458.8
+     - 3.24954
+     -
+   * - ss_cold
+     - 500
+     - 569.8 to 570.0
+     - 3.25091
+     -
+   * - ss_cold
+     - 600
+     - 680.9 to 681.2
+     - 3.25293
+     - spread 0.104%
+   * - ff_hot
+     - 300
+     - 256.9 to 257.1
+     - 3.96325
+     -
+   * - ff_hot
+     - 400
+     - 338.5 to 338.7
+     - 3.96411
+     -
+   * - ff_hot
+     - 500
+     - 420.0 to 420.2
+     - 3.96512
+     -
+   * - ff_hot
+     - 600
+     - 501.5 to 501.6
+     - 3.96657
+     - spread 0.084%
+
+S is not flat within 0.02% at any corner. Between the shortest and the longest blanking it rises by
+0.085% at tt, 0.104% at ss_cold and 0.084% at ff_hot, about 0.03 to 0.04% per 100 ns, except that at
+tt S at 303 ns lies above S at 400 ns. The cause is not found (doc/notes/demod-blanking-sweep.md).
+
+The capacitors' area was scaled from the clockgen block bench's blanking (394.2, 452.0 and 333.6
+ns), but in the channel the drawn capacitors give about 394, 516 and 284 ns (tt, ss_cold, ff_hot,
+read from a straight line through the points above). The sweep therefore covers 347 to 681 ns at
+ss_cold and 257 to 502 ns at ff_hot rather than 300 to 600 ns.
+
+Note that every S here is about 0.2% above the sensitivity row's figures in the README (3.5641,
+3.2429 and 3.9553 mV/fF), which predate the settled-filter estimate of commit f653405, and that at
+ff_hot every point lies above the window's 3.96 mV/fF. The transfer bench itself
+(``signoff sim signoff/hacro.toml transfer --corner ff_hot``, schematic, f653405) gives 3.96407
+mV/fF at ff_hot, so the sensitivity row is missed there at this commit, and 3.96338 mV/fF at ff_hot
+at 3.0 V, so sensitivity_fast_low_supply is missed as well (doc/notes/sensitivity-estimate-shift.md).
 
 Crossings
 ---------
@@ -46,8 +251,40 @@ The sensitivity window leaves about 0.1% beyond what the cap_cmim corners take, 
 passives and transistors set the trim of R2F (doc/notes/gain-trim.md). The two crossings of supply
 and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
-(ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml. All figures come from
-the schematic, with M12 on IB and R2F at 1.99 um.
+(ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
+
+The figures below come from ``make crossings`` at commit f653405 (schematic), with R2F at 44 by
+21.38 um and the settled-filter estimate of that commit. R2F will be trimmed again, so they hold for
+this R2F only. The transfer bench ran through at ss_cold_bcs this time, and S lies above the window
+there, as it does at ff_hot (doc/notes/sensitivity-estimate-shift.md), so ``make crossings`` still
+exits with an error. The four points took 8 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18 34
+
+   * - Corner
+     - Bench
+     - S, mV/fF
+     - Note
+   * - ss_cold_bcs
+     - transfer
+     - 3.96418
+     - 0.11% above the top of the window, carrier centre -3.2 mV
+   * - ss_cold_bcs
+     - transfer_fine_step
+     - 3.96415
+     - agrees with the transfer bench within 0.001%
+   * - ff_hot_wcs
+     - transfer
+     - 3.25030
+     - 0.32% above the bottom of the window, carrier centre -4.6 mV
+   * - ff_hot_wcs
+     - transfer_fine_step
+     - 3.25033
+     - agrees with the transfer bench within 0.001%
+
+The earlier run below had M12 on IB and R2F at 1.99 um, with the estimate before f653405.
 
 .. list-table::
    :header-rows: 1

@@ -102,8 +102,9 @@ The project needs `signoff`, the sign-off command of this machine, besides ngspi
 KLayout, netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. While items stay in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
-Other targets: `make nodesets` rewrites the channel benches' operating-point files, `make records` runs the
-recorded checks kept outside CI, and `make budget` prints the budgets beside the last run's figures.
+Other targets: `make nodesets` rewrites the channel benches' operating-point files, and `make budget`
+prints the budgets beside the last run's figures. `make records`, `make offset100`, `make blanking`
+and `make crossings` run the recorded checks kept outside CI, whose figures are in doc/records.rst.
 `make layout` draws the CSA into build/layout, and `make drc`, `make lvs` and `make pex` check it with
 the kit's KLayout decks, Magic with netgen, and a capacitance-only extraction that ngspice solves.
 
