@@ -17,12 +17,12 @@ doc/records.rst, section Blanking sweep.
 
 ## Cause
 
-Not found. Apart from one point, S rises with the blanking by about 0.03 to 0.04% per 100 ns, which is what a settling residue of
-the CSA, gain stage and VCM lags would do (R3). At tt, though, S at 303 ns is higher than at 400 ns
+Not found. Apart from one point, S rises with the blanking by about 0.03 to 0.04% per 100 ns,
+which is what a settling residue of the CSA, gain stage and VCM lags would do (R3). At tt, though, S at 303 ns is higher than at 400 ns
 (3.57275 against 3.57140 mV/fF), with the -200 fF plateau moving by 0.8 mV and the +200 fF plateau
-by 0.26 mV, which a residue alone does not explain. S is read from the settled-filter estimate, and
-that estimate still differs from OUT by 0.12% of the response at tt (estimate_agreement in
-signoff/pending), so part of the spread may be the estimate itself. The two were not separated.
+by 0.26 mV, which a residue alone does not explain. S is read from the settled-filter estimate, which
+differed from OUT by 0.12% of the response at tt in the last CI run, before its change in f653405
+(estimate_agreement in signoff/pending), so part of the spread may be the estimate itself. The two were not separated.
 
 ## Fix
 
