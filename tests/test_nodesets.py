@@ -131,3 +131,58 @@ def test_latched_or_off_centre_seed_runs_fail(tmp_path):
     write_seed(tmp_path, SETTLE, dict(SEED, vcmq_seed=1.65))
     with pytest.raises(MeasureError):
         nodesets.noise_guess(str(tmp_path))
+
+
+CELLS = """* The cells of bench noise
+* hacro_csa, extracted by Magic
+.subckt hacro_csa VDD VSS IB MASS VCMQ SETTLE OUT
+X29 x OUT cap_cmim l=8.1u w=8.1u
+X1 f1 MASS tail tail sg13_hv_pmos w=25u l=0.6u
+Rfloat0 net_213_94_1_45 0 1e15
+.ends hacro_csa
+* hacro_gain
+.subckt hacro_gain VDD VSS IB IN VCM OUT
+XCC fb OUT cap_cmim w=10u l=10u m=1
+.ends
+"""
+
+BENCH = """* run at tt, 3.3 V, 27 C
+.lib /opt/models.lib mos_tt
+.include cells.spice
+vdd vdd 0 3.3
+xcsa vdd 0 ib_csa mass vcmq settle csao hacro_csa
+xgain vdd 0 ib_gain csao vcm
++ gaino hacro_gain
+.control
+print all > noise_op.txt
+.endc
+.end
+"""
+
+RIG = """.subckt hacro VDD VSS MASS OUT
+xcsa VDD VSS ib_csa MASS vcmq settle csao hacro_csa
+.ends
+xdut vdd 0 mass out hacro
+"""
+
+
+def test_extracted_cell_placed_by_the_deck_has_its_own_nets_only(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(BENCH)
+    netlist = nodesets.circuits([str(tmp_path / "run.sp")])
+    assert netlist[None] == {"hacro_csa"}
+    for name in ("mass", "csao", "xcsa.tail", "xcsa.net_213_94_1_45", "xgain.fb", "xgain.xcc.1"):
+        assert nodesets.node_exists(name, netlist), name
+    for name in ("xcsa.x29.1", "xcsa.xcf.1", "xcsa.xrfi.dt", "noise_op.txt", "xgain.nowhere"):
+        assert not nodesets.node_exists(name, netlist), name
+
+
+def test_extracted_cell_below_the_channel_keeps_its_device_nodes(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "rig.inc").write_text(RIG)
+    netlist = nodesets.circuits([str(tmp_path / "rig.inc"), str(tmp_path / "cells.spice")])
+    assert nodesets.node_exists("xdut.xcsa.x29.1", netlist)
+    assert nodesets.node_exists("xdut.csao", netlist) and nodesets.node_exists("mass", netlist)
+    assert not nodesets.node_exists("xdut.xcsa.xcc0.1", netlist)
+    guess = {"xdut.xcsa.x29.1": 1.65, "xdut.xcsa.xcc0.1": 2.07, "mass": 1.65}
+    assert nodesets.existing(guess, netlist, "the rig") == {"xdut.xcsa.x29.1": 1.65, "mass": 1.65}

@@ -28,12 +28,14 @@ record. There is no synthesised logic, so there is no OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of this revision, with an empty HOME, on
-this 8-core machine: `signoff run signoff/hacro.toml` (the channel, on the schematic netlists with
-junction areas and estimated wire loads) and `signoff run signoff/hacro_csa.toml` (the drawn CSA
-alone, on its capacitance-only extraction). The channel configuration ended in SIGNOFF OPEN, with
-only the model's row open, and the CSA's configuration in SIGNOFF PASS. The channel rows have not
-yet run on the extracted CSA (signoff/pending, csa_extracted_channel).
+Every figure below comes from one clean-clone `.ci/run` of the revision before the channel moved
+to the extracted CSA, with an empty HOME, on this 8-core machine: `signoff run signoff/hacro.toml`
+(the channel, then on the schematic netlists with junction areas and estimated wire loads) and
+`signoff run signoff/hacro_csa.toml` (the drawn CSA alone, on its capacitance-only extraction). The
+channel configuration ended in SIGNOFF OPEN, with only the model's row open, and the CSA's
+configuration in SIGNOFF PASS. The channel configuration now simulates the extracted CSA, with the
+other seven blocks as schematics. The rows that have run on it are in doc/notes/csa-layout.md, and
+those that have not are listed in signoff/pending (csa_extracted_channel).
 
 Sensitivity, offset and the step's final value are read from the settled-filter estimate. The
 channel bench prints it beside OUT at the end of each 0.53 ms plateau, where the two differ by 0.12%
@@ -68,7 +70,7 @@ and 0.12% at ff_hot. The gain stage's trim and the reasons for it are in doc/not
 
 The drawn CSA (doc/notes/csa-layout.md, doc/hacro_csa_layout.png) is 421 x 152 um and passes the
 kit's KLayout DRC decks and LVS against the schematic. Its MASS node carries 382 fF of wiring
-against the 30 fF that the channel's wire-load estimate gives it.
+against the 30 fF that the channel's wire-load estimate gave it.
 
 ## Planted faults
 

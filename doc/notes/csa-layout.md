@@ -64,6 +64,16 @@ kit's meander of 40 stripes of 48 um (csa-layout-meander.md).
 The planted fault draws MRA and MRB in parallel between OUT and MASS
 (tests/faults/pseudo_r_parallel.patch), and LVS refuses it.
 
+The four Miller units are drawn from one side length, miller_side, from which the script also
+takes their pitch, the two Metal6 bars on their top plates and both plate taps. At 40.8 um the GDS
+is the same as before this was parametrised. The channel's planted fault undersized_miller
+(tests/faults/undersized_miller.patch) gives the units 4.08 um in the schematic and in the script
+alike, and its build draws the layout again, because the channel's csa_phase_margin row runs on the
+extraction. With only the schematic changed, signoff refuses to extract the CSA (XCC0 has an area
+of 66.6 um2 in the schematic and 6658.6 um2 in the layout), so the fault never reaches the row.
+With both views changed, LVS matches and csa_loop gives -50.72 deg at tt (extracted CSA, run in a
+copy of the project with the patch applied).
+
 ## Results on the extracted CSA
 
 Figures from signoff's own extraction (capacitance only). The phase margins come from the
@@ -79,9 +89,6 @@ the layout before that change.
 | supply.supply_ma, extracted CSA (earlier layout) | 1.9073 | | |
 | supply.supply_ma, schematic | 1.907 | | |
 
-The channel configuration still simulates the CSA's schematic (signoff/pending,
-csa_extracted_channel).
-
 On the earlier layout, at tt the extracted loop crossed unity at 5.55 MHz with a feedback factor of 0.0935, where the
 schematic of this revision gives 4.39 MHz, 0.0843 and 97.03 deg (`signoff sim signoff/hacro.toml
 csa_loop --corner tt --schematic`). Most of the change comes from pre_layout=0, which drops the hv
@@ -91,4 +98,21 @@ back.
 
 The extraction puts 3.76 pF of wiring capacitance in the cell. MASS carries 382 fF, most of it
 from the pair's gate lines to TAIL (248 fF) and F1 (76 fF), where the removed estimate was 30 fF.
-OUT carries 189 fF. The noise bench has not been run on the extracted CSA.
+OUT carries 189 fF. MASS also has 2.0 fF to OUT and 1.7 fF to x, which lie across Cf and lower S by
+about 0.6% (doc/notes/gain-trim.md, Fourth trim).
+
+## The channel on the extracted CSA
+
+The channel configuration simulates the extracted CSA, with the other seven blocks as schematics,
+and the wire-load estimates on MASS and csao are gone from netlist/hacro_wires.sp and
+benches/noise.sp. signoff's log lists the seven schematics and labels such figures "on the
+schematic", but cells.spice of each run holds the CSA as extracted by Magic. Every figure below
+comes from `signoff sim signoff/hacro.toml BENCH --corner C`, one bench at one corner, after the
+fourth gain trim (R2F at 32.6 um) and with the operating-point files written on the extraction.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+CHANNELROWS
+
+The rows that have not run on the extraction are listed in signoff/pending
+(csa_extracted_channel).

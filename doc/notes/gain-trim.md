@@ -113,6 +113,37 @@ off S: 21.38 um, G = 2.9686 in scripts/budget.py.
 
 The crossings of passives and transistors were not run again after this trim.
 
+## Fourth trim
+
+Two changes moved S after the third trim. The settled-filter estimate now takes the mean of
+demo - x from an integral on the simulator's own points, and with it the schematic's transfer bench
+gave 3.5713 mV/fF at tt and 3.9641 at ff_hot, which is over the window. Then the channel
+configuration moved to the extracted CSA, and with R2F still at 21.38 um the transfer bench gave
+3.5490 mV/fF at tt, 0.62% under the schematic's figure.
+
+Most of that loss is wiring that the extraction puts in parallel with Cf. MASS has 2.0 fF to OUT and
+1.7 fF to x, the middle of the pseudo-resistor, which CXO and CXG hold at about half of OUT's swing.
+Together they act as about 2.9 fF across the 500 fF of Cf, which is 0.58% of S. The other 350 fF
+that MASS gained over the old estimate only lower the loop gain, and the loop still settles within
+the blanking. These wiring capacitors do not follow the cmim corner, so they take a larger share at
+ff_hot, where Cf is smallest, and a smaller one at ss_cold. That squeezes the corners towards tt by
+about 0.06% each, which is room gained at both edges of the window.
+
+R2F is now 32.6 um, worked out from the 3.5490 mV/fF with the rule above (11.2 um longer), so G is
+2.9811 in scripts/budget.py. The first trial landed in the band. Figures below are from the
+transfer bench with the extracted CSA and every other block as schematic (`signoff sim
+signoff/hacro.toml transfer --corner C -j 1`, one run per line).
+
+| Transfer bench, extracted CSA | S, mV/fF | Left, % | carrier_centre_mv |
+|---|---|---|---|
+| tt | 3.56399 | 9.09 down | -5.081 |
+| ss_cold | 3.24472 | 0.146 down | -3.080 |
+| ff_hot | 3.95312 | 0.174 up | -8.148 |
+| ff_hot at vdd = 3.0 | 3.95252 | 0.189 up | -8.168 |
+| ss_cold at temp = 85 | 3.24367 | 0.113 down | -5.708 |
+
+The crossings of passives and transistors (make crossings) have not been run on the extracted CSA.
+
 ## Mismatch
 
 The trim does not cover mismatch. With the units of 4 by 76.77 um, R2/R1 mismatched by 0.10% at one
