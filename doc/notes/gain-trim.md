@@ -68,7 +68,7 @@ S will move again when the CSA bias changes for noise, and once more on the extr
 trial is normally enough if the new R2F length is worked out from the measured S. At 44 um wide,
 each um of R2F is 5.91 Ohm and changes S by about 0.038%, so the change in length is about
 (3.564 / S - 1) x 2650 um. For example, a measured 3.570 mV/fF asks for R2F to be 4.5 um shorter.
-R2F can be shortened by 0.63% of S at most.
+At 32.6 um, R2F can be shortened by about 1.2% of S at most.
 Run `make channel-nodesets` after every change of the cell and before the channel benches.
 
 ## Second trim
@@ -141,6 +141,14 @@ signoff/hacro.toml transfer --corner C -j 1`, one run per line).
 | ff_hot | 3.95312 | 0.174 up | -8.148 |
 | ff_hot at vdd = 3.0 | 3.95252 | 0.189 up | -8.168 |
 | ss_cold at temp = 85 | 3.24367 | 0.113 down | -5.708 |
+
+`make budget` finds no values.csv of a whole run in build/signoff/hacro, so it lists no simulated S.
+scripts/budget.py with the values.csv of these transfer runs (--values) puts the loss against
+U·G/Cf at 0.349% at ss_cold and 0.505% at ff_hot. Their spread of -0.156% is over the 0.065% of the
+loss budget, but it goes the way that adds room, as the wiring across Cf predicts. The tt figure
+was run again with `--at vdd=3.3 --at temp=27` to leave out the crossing rows (3.56399 mV/fF
+again), and budget.py does not read that row, labelled "tt temp=27.0 vdd=3.3". Against U·G/Cf of
+3.5790 mV/fF its loss is 0.42%.
 
 The crossings of passives and transistors (make crossings) have not been run on the extracted CSA.
 
