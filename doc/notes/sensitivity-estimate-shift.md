@@ -19,5 +19,5 @@ a grid step long or short (scripts/post.py), so the old trim rests on the less e
 
 ## Fix
 
-Not made yet. R2F must be trimmed again so that S at tt comes back to about 3.564 mV/fF with the
-new estimate, and the sensitivity rows run again at every corner.
+R2F was trimmed again, on the extracted CSA, to 32.6 um (doc/notes/gain-trim.md, Fourth trim). The
+transfer bench then gave 3.56399 mV/fF at tt, 3.24472 at ss_cold and 3.95312 at ff_hot.
