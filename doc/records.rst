@@ -40,7 +40,8 @@ f653405, where the channel simulates every cell as schematic with its estimated 
        (section Power-up records)
    * - ``offset100`` at ss_cold
      - the offset row's bench over 100 mismatch samples, against the +-25 mV of the offset row
-     - not run yet
+     - mean +- 3 sigma from -2.63 to +2.59 mV, samples from -2.35 to +2.09 mV (section Offset
+       over 100 samples)
    * - ``blanking`` at tt, ss_cold and ff_hot
      - the transfer bench with the blanking stretched from 300 to 600 ns
      - S rises with the blanking by 0.085% (tt), 0.104% (ss_cold) and 0.084% (ff_hot), against
@@ -140,9 +141,29 @@ Offset over 100 samples
 -----------------------
 
 ``make offset100`` runs the offset row's bench at ss_cold over 100 mismatch samples with signoff's
-fixed seeds (``signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100``). It has
-not been run yet. At about 0.8 CPU-minutes for each 22 us sample at ss_cold on a loaded machine, it
-takes about 80 CPU-minutes, or 40 minutes with ``JOBS=2``.
+fixed seeds (``signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100``). It ran at
+commit 34224e3, with every block as schematic (the CSA's schematic with its estimated wire loads,
+R2F at 21.38 um), four samples at a time, in 21.7 minutes and 85 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Figure
+     - ss_cold, 100 samples
+   * - mean
+     - -0.017 mV
+   * - sigma
+     - 0.87 mV
+   * - mean - 3 sigma, mean + 3 sigma
+     - -2.63 mV, +2.59 mV
+   * - lowest and highest sample
+     - -2.35 mV, +2.09 mV
+   * - CSA carrier centre against VCMQ
+     - -3.79 to -0.86 mV (sigma 0.58 mV)
+
+Every sample is inside the offset row's +-25 mV by a factor of ten, and the ten samples of the CI
+run at ss_cold (-1.47 to +2.62 mV for mean +- 3 sigma) agree with this spread.
 
 Blanking sweep
 --------------
