@@ -162,8 +162,8 @@ R2F at 21.38 um), four samples at a time, in 21.7 minutes and 85 CPU-minutes.
    * - CSA carrier centre against VCMQ
      - -3.79 to -0.86 mV (sigma 0.58 mV)
 
-Every sample is inside the offset row's +-25 mV by a factor of ten, and the ten samples of the CI
-run at ss_cold (-1.47 to +2.62 mV for mean +- 3 sigma) agree with this spread.
+Every sample is inside the offset row's +-25 mV by a factor of ten. The ten samples of the earlier
+CI run at ss_cold gave -1.47 to +2.62 mV for mean +- 3 sigma.
 
 Blanking sweep
 --------------
