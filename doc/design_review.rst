@@ -26,7 +26,9 @@ the README's table and in doc/records.rst.
        BIASOK and supply-good, and VCMQ is tied to its divider meanwhile. Benches model the sensor
        in charge form and reach dC with the carrier running.
      - power_up row; ``make records`` runs the old start at +-200 fF at ss_cold
-     - power_up: every corner in CI. Old start: not run yet
+     - power_up: every corner in CI. Old start at ss_cold (schematic): S about 3.007 mV/fF from the
+       partial records, and the +200 fF run stopped with "timestep too small" at 595 us
+       (doc/records.rst)
    * - R2
      - The cap_cmim corners scale the area term only, so Cf moves by x0.9006 and x1.0994 and the
        sensitivity window leaves well under 0.1% for every other corner loss.
@@ -43,8 +45,9 @@ the README's table and in doc/records.rst.
        0.25%.
      - serious
      - Every lag has tau <= 40 ns at typical and the blanking is about 400 ns.
-     - blanking sweep of 300 to 600 ns at each corner
-     - later, with the corners
+     - blanking sweep of 300 to 600 ns at each corner (``make blanking``)
+     - yes, at every corner (schematic, before the last trim). S spreads by 0.085%, 0.104% and
+       0.084% at tt, ss_cold and ff_hot against 0.02%; not met, listed in signoff/pending
    * - R4
      - While both switches are open the filter input floats, so R1 acts as R1/d. At ss_cold the
        blanking stretches, f0 drops and the chopped noise rises by 1/sqrt(d).
@@ -102,8 +105,9 @@ the README's table and in doc/records.rst.
      - benches/blocks/settle_timer.sp; ``make records`` runs power_up with a 1 ms ramp and with CLK
        0.3 ms late
      - settle_timer bench at every corner: 50 to 51 periods with a 1 us ramp, 52 to 60 with a 1 ms
-       ramp, 49 to 51 with CLK 0.3 ms late (schematic). The channel records of the slow ramp and the
-       late clock: not run yet
+       ramp, 49 to 51 with CLK 0.3 ms late (schematic). Channel records (schematic): power_up_ms
+       1.135 from the start of a 1 ms ramp at ss_cold, 0.499 from the supply with CLK 0.3 ms late
+       at tt (doc/records.rst)
    * - A2
      - The power_up row times OUT against its own final value, so a channel that comes up dead near
        VCM passes.
