@@ -49,8 +49,8 @@ f653405, where the channel simulates every cell as schematic with its estimated 
    * - ``crossings`` at ss_cold_bcs and ff_hot_wcs
      - the transfer bench with the passives of one extreme and the transistors of the other, and
        ``transfer_fine_step``, the same bench with a 5 ns step cap
-     - at f653405, S is 3.96418 mV/fF at ss_cold_bcs, above the window, and 3.25030 mV/fF at
-       ff_hot_wcs (section Crossings)
+     - with the extracted CSA and the fourth trim, S is 3.95333 mV/fF at ss_cold_bcs and 3.24545
+       mV/fF at ff_hot_wcs, both inside the window (section Crossings)
 
 Old start
 ---------
@@ -274,11 +274,34 @@ and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
 (ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
 
-The figures below come from ``make crossings`` at commit f653405 (schematic), with R2F at 44 by
-21.38 um and the settled-filter estimate of that commit. R2F will be trimmed again, so they hold for
-this R2F only. The transfer bench ran through at ss_cold_bcs this time, and S lies above the window
-there, as it does at ff_hot (doc/notes/sensitivity-estimate-shift.md), so ``make crossings`` still
-exits with an error. The four points took 8 CPU-minutes.
+The figures below come from ``make crossings`` at commit 608004e, with the extracted CSA and every
+other block as schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth trim), on a machine
+shared with a CI run. Both crossings lie inside the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18 34
+
+   * - Corner
+     - Bench
+     - S, mV/fF
+     - Note
+   * - ss_cold_bcs
+     - transfer
+     - 3.95333
+     - 0.17% below the top of the window, carrier centre -4.3 mV
+   * - ff_hot_wcs
+     - transfer
+     - 3.24545
+     - 0.17% above the bottom of the window, carrier centre -5.7 mV
+   * - ss_cold_bcs, ff_hot_wcs
+     - transfer_fine_step
+     - FINESTEP
+     - the same bench with a 5 ns step cap
+
+The run before, at commit f653405 (schematic), had R2F at 44 by 21.38 um and the settled-filter
+estimate of that commit. The transfer bench ran through at ss_cold_bcs there, and S lay above the
+window, as it did at ff_hot (doc/notes/sensitivity-estimate-shift.md).
 
 .. list-table::
    :header-rows: 1
