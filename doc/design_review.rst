@@ -148,9 +148,11 @@ the design now, except where the last column says otherwise.
      - No bench presets the filter. The channel bench runs twice from the operating point at
        dC = 0, once to +100 fF and once to -100 fF, and judges OUT on the 0 fF plateau and on each
        0.53 ms plateau, longer than the filter's settling at every corner. It prints the
-       settled-filter estimate that transfer, offset and step use beside OUT. OUT still rings by
-       about 0.3 mV at the plateau's end, so the 0.05% agreement is not shown yet
-       (doc/notes/channel-filter-estimate.md, signoff/pending estimate_agreement).
+       settled-filter estimate that transfer, offset and step use beside OUT. The estimate now takes
+       the mean of demo - x from its integral on the simulator's own points, and agrees with OUT
+       within 0.005% at ff_hot. At tt and ss_cold it has not run again, and OUT still rings by
+       about 0.3 mV at the plateau's end at tt (doc/notes/channel-filter-estimate.md,
+       signoff/pending estimate_agreement).
      - channel bench, ``estimate_error_pct``
      - every corner in CI
    * - C2

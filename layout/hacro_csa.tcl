@@ -522,30 +522,23 @@ foreach {net channels} {
 }
 
 # Miller capacitors on shared plates
-# The units abut on their bottom plates (OUT), and two Metal6 bars join their top plates (CZ).
 
-set miller_side 40.8
-set miller_pitch [expr {$miller_side + 1.2}]
 set xmiller [expr {$xright + $i + 8.0}]
 set ymiller 8.0
-foreach {name dx dy} [list CC0 0 0 CC1 $miller_pitch 0 CC2 0 $miller_pitch CC3 $miller_pitch $miller_pitch] {
-    cap $name [expr {$xmiller + $dx}] [expr {$ymiller + $dy}] $miller_side
+foreach {name dx dy} {CC0 0 0 CC1 42 0 CC2 0 42 CC3 42 42} {
+    cap $name [expr {$xmiller + $dx}] [expr {$ymiller + $dy}] 40.8
 }
-set bar0 [expr {$miller_side - 0.8}]
-set bar1 [expr {$miller_side + 3.2}]
-set reach [expr {2 * $miller_pitch - 0.8}]
-rect metal6 [expr {$xmiller + $bar0}] [expr {$ymiller + 0.8}] [expr {$xmiller + $bar1}] [expr {$ymiller + $reach}]
-rect metal6 [expr {$xmiller + 0.8}] [expr {$ymiller + $bar0}] [expr {$xmiller + $reach}] [expr {$ymiller + $bar1}]
-lassign [topplate left $xmiller [expr {$ymiller + $miller_pitch + $miller_side / 2 - 0.4}]] x yp
+rect metal6 [expr {$xmiller + 40.0}] [expr {$ymiller + 0.8}] [expr {$xmiller + 44.0}] [expr {$ymiller + 83.2}]
+rect metal6 [expr {$xmiller + 0.8}] [expr {$ymiller + 40.0}] [expr {$xmiller + 83.2}] [expr {$ymiller + 44.0}]
+lassign [topplate left $xmiller [expr {$ymiller + 62.0}]] x yp
 rect metal3 [expr {$trunk_x(CZ) - 0.25}] [expr {$yp - 0.15}] [expr {$x + 0.25}] [expr {$yp + 0.15}]
 via3 $x $yp
 via3 $trunk_x(CZ) $yp
 rect metal4 [expr {$trunk_x(CZ) - 0.2}] $track(CB,CZ) [expr {$trunk_x(CZ) + 0.2}] [expr {$yp + 0.2}]
-lassign [bottomplate left $xmiller [expr {$ymiller + $miller_side / 2 - 0.4}]] x yp
+lassign [bottomplate left $xmiller [expr {$ymiller + 20.0}]] x yp
 rect metal3 [expr {$trunk_x(OUT) - 0.25}] [expr {$yp - 0.15}] [expr {$x + 0.25}] [expr {$yp + 0.15}]
 via3 $x $yp
 via3 $trunk_x(OUT) $yp
-rect metal4 [expr {$trunk_x(OUT) - 0.2}] $track(CN1,OUT) [expr {$trunk_x(OUT) + 0.2}] [expr {$yp + 0.2}]
 
 # VSS guard ring around the pair and MASS
 # The kit's ring is 0.3 um of diffusion, and its thick-oxide cover comes out under the 0.86 um

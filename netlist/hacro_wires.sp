@@ -4,8 +4,10 @@
 .subckt hacro_wires VSS MASS vcmq csao gaino demo OUT VCM PLATE1 PLATE2 ph1 ph2 dp dn settle biasok
 + ib_csa ib_gain ib_demod ib_lpf ib_vcm
 
-* sensitive nodes, short and shielded (MASS and csao come with the extracted CSA)
+* sensitive nodes, short and shielded
+cw_mass MASS VSS 30f
 cw_vcmq vcmq VSS 20f
+cw_csao csao VSS 30f
 
 * signal path
 cw_gaino gaino VSS 40f

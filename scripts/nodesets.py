@@ -19,10 +19,6 @@ them. With --blocks the guess is written for the noise bench instead. It comes f
 deck as signoff last ran it at CORNER (in RUNS/CORNER/noise, else in build/signoff), solved twice
 with ngspice in build/noise_seed/CORNER: the bench in settle mode, then the charge amplifier alone in
 normal mode at the bench's bias and VCMQ.
-
-Either guess names only nodes of the netlist that the benches simulate. The extracted charge
-amplifier has other device names and no inner nodes of the schematic's capacitors, so a name that
-the netlist lacks is left out rather than ignored by ngspice with a warning.
 """
 
 import os
@@ -257,8 +253,6 @@ def make_noise_guess(run_folder, corner):
     with open(os.path.join(run_folder, "run.sp")) as handle:
         deck = handle.read()
 
-    netlist = circuits([os.path.join(run_folder, "run.sp")])
-
     run_ngspice(folder, "settle.sp", seed_deck(deck), "noise_seed_settle.txt")
     settle = read_print(os.path.join(folder, "noise_seed_settle.txt"))
     tried = []
@@ -268,7 +262,7 @@ def make_noise_guess(run_folder, corner):
             copy = "noise_seed_csa.txt"
             run_ngspice(folder, "copy.sp", copy_deck(deck, settle["ib_csa"], settle["vcmq"], gmin), copy)
         try:
-            guess = existing(noise_guess(folder, copy), netlist, "the noise bench")
+            guess = noise_guess(folder, copy)
         except MeasureError as error:
             tried.append(f"{label}: {error}")
             continue
@@ -288,7 +282,7 @@ def make_noise_guess(run_folder, corner):
                 print(f"nodesets: the guess at {corner} is {label}, {step}")
                 return guess
             tried.append(f"{label}, {step}: only with stepping")
-            guess = existing(solved, netlist, "the noise bench")
+            guess = solved
     raise MeasureError(f"no guess reaches the operating point at {corner} ({'; '.join(tried)})")
 
 
@@ -339,129 +333,6 @@ def noise_guess(folder, copy_listing="noise_seed_csa.txt"):
     return guess
 
 
-def spice_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined and its relative .include files read in.
-
-    Includes by absolute path (the kit's models) and files that do not exist are skipped.
-    """
-    seen = set() if seen is None else seen
-    path = os.path.normpath(path)
-    if path in seen or not os.path.isfile(path):
-        return []
-    seen.add(path)
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    joined = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".include" and len(words) > 1 and not os.path.isabs(words[1].strip("'\"")):
-            joined += spice_lines(os.path.join(os.path.dirname(path), words[1].strip("'\"")), seen)
-        else:
-            joined.append(line)
-    return joined
-
-
-# nets of each element kind that is not a subcircuit
-ELEMENT_NETS = {"m": 4, "q": 3, "e": 4, "g": 4}
-
-
-def extracted_cells(paths):
-    """Cells that signoff's cells.spice marks as extracted ('* hacro_csa, extracted by Magic')."""
-    cells = set()
-    for path in paths:
-        if os.path.isfile(path):
-            with open(path) as handle:
-                for line in handle:
-                    found = re.match(r"\*\s*(\S+), extracted", line)
-                    if found:
-                        cells.add(found.group(1).lower())
-    return cells
-
-
-def circuits(paths):
-    """Nets and instances of every subcircuit in the files, as {name: (nets, {instance: subcircuit})};
-    the top level is '', and the extracted cells are listed under None."""
-    found = {"": (set(), {})}
-    scope = ""
-    control = False
-    for path in paths:
-        lines = spice_lines(path)
-        for line in lines:
-            words = line.lower().replace("(", " ").replace(")", " ").split()
-            kind = words[0][0]
-            if words[0] in (".control", ".endc"):
-                control = words[0] == ".control"
-            elif control:
-                continue
-            elif words[0] == ".subckt" and len(words) > 1:
-                scope = words[1]
-                found[scope] = ({word for word in words[2:] if "=" not in word}, {})
-            elif words[0] == ".ends":
-                scope = ""
-            elif kind == "x":
-                terminals = []
-                for word in words[1:]:
-                    if "=" in word:
-                        break
-                    terminals.append(word)
-                if terminals:
-                    found[scope][0].update(terminals[:-1])
-                    found[scope][1][words[0]] = terminals[-1]
-            elif kind.isalpha() and kind != "k":
-                found[scope][0].update(words[1:1 + ELEMENT_NETS.get(kind, 2)])
-    folders = {os.path.dirname(os.path.normpath(path)) for path in paths}
-    found[None] = extracted_cells([os.path.join(folder, "cells.spice") for folder in folders] + list(paths))
-    return found
-
-
-def node_exists(name, netlist, scope=""):
-    """Whether a node such as xdut.xcsa.x29.1 is in the netlist as signoff runs it.
-
-    Inner nodes of the kit's own subcircuits and devices are taken on trust once their instance
-    exists. Below an extracted cell that the deck places itself, signoff rewrites xcsa.x29.1 into
-    xcsa.x29_1 for the flat extraction, so there only the cell's own nets can be named.
-    """
-    nets, instances = netlist[scope]
-    if name in nets:
-        return True
-    instance, dot, rest = name.partition(".")
-    if not dot or instance not in instances:
-        return False
-    cell = instances[instance]
-    if cell not in netlist:
-        return True
-    if scope == "" and cell in netlist[None]:
-        return rest.replace(".", "_") in netlist[cell][0]
-    return node_exists(rest, netlist, cell)
-
-
-def existing(guess, netlist, label):
-    """The guess without names that the netlist lacks, and a line naming the first of those."""
-    kept = {name: value for name, value in guess.items() if node_exists(name.lower(), netlist)}
-    missing = sorted(set(guess) - set(kept))
-    if missing:
-        print(f"nodesets: {len(missing)} names are not in {label} and are left out, first {missing[0]}")
-    return kept
-
-
-def channel_netlist(runs, corner):
-    """The channel benches' netlist: the rig with the cells as the block runs at this corner got them."""
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    paths = [os.path.join(root, "benches", "rig.inc")]
-    for bench in [f"op_{block}" for block in BLOCKS] + ["clock_state"]:
-        cells = record_path(runs, corner, bench, "cells.spice")
-        if not os.path.isfile(cells):
-            raise MeasureError(f"{cells}: no such file")
-        paths.append(cells)
-    return circuits(paths)
-
-
 def main(argv):
     blocks = "--blocks" in argv
     argv = [arg for arg in argv if arg != "--blocks"]
@@ -473,7 +344,7 @@ def main(argv):
         if blocks:
             guess = make_noise_guess(noise_run_folder(runs, corner), corner)
         else:
-            guess = existing(collect(runs, corner), channel_netlist(runs, corner), "the channel netlist")
+            guess = collect(runs, corner)
     except (MeasureError, OSError, ValueError) as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1

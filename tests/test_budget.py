@@ -35,7 +35,7 @@ def test_stage_gain_is_one_plus_r2_over_r1():
 
 
 def test_trimmed_stage_gain():
-    assert budget.stage_gain() == pytest.approx(2.9811, abs=2e-4)
+    assert budget.stage_gain() == pytest.approx(2.9625, abs=2e-4)
 
 
 def test_window_room():

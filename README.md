@@ -28,20 +28,29 @@ record. There is no synthesised logic, so there is no OpenROAD flow.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of the revision before the channel moved
-to the extracted CSA, with an empty HOME, on this 8-core machine: `signoff run signoff/hacro.toml`
-(the channel, then on the schematic netlists with junction areas and estimated wire loads) and
-`signoff run signoff/hacro_csa.toml` (the drawn CSA alone, on its capacitance-only extraction). The
-channel configuration ended in SIGNOFF OPEN, with only the model's row open, and the CSA's
-configuration in SIGNOFF PASS. The channel configuration now simulates the extracted CSA, with the
-other seven blocks as schematics. The rows that have run on it are in doc/notes/csa-layout.md, and
-those that have not are listed in signoff/pending (csa_extracted_channel).
+The table comes from the clean-clone `.ci/run` of commit 2674493, with an empty HOME, on this
+8-core machine: `signoff run signoff/hacro.toml` (the channel, on the schematic netlists with
+junction areas and estimated wire loads) and `signoff run signoff/hacro_csa.toml` (the drawn CSA
+alone, on its capacitance-only extraction). The channel configuration ended in SIGNOFF OPEN, with
+only the model's row open, and the CSA's configuration in SIGNOFF PASS. No clean-clone run of this
+revision has completed. The one started on commit 2f61622, with the channel on the extracted CSA,
+was stopped when its channel runs passed signoff's 60 minutes (doc/notes/csa-extracted-channel-cost.md).
 
-Sensitivity, offset and the step's final value are read from the settled-filter estimate. The
-channel bench prints it beside OUT at the end of each 0.53 ms plateau, where the two differ by 0.12%
-of the 360 mV response at tt, 0.05% at ss_cold and 0.29% at ff_hot (signoff/pending,
-estimate_agreement). Offsets are the worse of mean - 3 sigma and mean + 3 sigma over 10 mismatch
-samples at each corner.
+Since that run the circuit changed in three ways, each checked with `signoff sim` on the schematic.
+The settled-filter estimate takes the mean of demo - x from its integral on the simulator's own
+points, which raised S by about 0.2%, so R2F was trimmed again to 15.96 um. The transfer bench now
+gives 3.5640, 3.2429 and 3.9560 mV/fF at tt, ss_cold and ff_hot, and the crossing rows 3.9553
+(ff_hot at 3.0 V) and 3.2419 (ss_cold at 85 C). SETTLE is released about 0.6 us later, near the
+middle of a half period, so power_up leaves the carrier -5.0, -0.2 and +0.6 mV from VCMQ
+(doc/notes/clockgen-settle-release.md, power_up at 0.370, 0.462 and 0.267 ms). Every MOS carries
+the junction areas and perimeters of the kit's own formula (doc/notes/junction-perimeters.md). The
+channel bench at ff_hot with the new estimate gave an estimate_error_pct of 0.005%. The table's
+other rows have not run again since.
+
+Sensitivity, offset and the step's final value are read from the settled-filter estimate. In the
+run of the table the channel bench found it 0.12% (tt), 0.05% (ss_cold) and 0.29% (ff_hot) of the
+360 mV response from OUT at the end of each 0.53 ms plateau (signoff/pending, estimate_agreement).
+Offsets are the worse of mean - 3 sigma and mean + 3 sigma over 10 mismatch samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -63,14 +72,13 @@ samples at each corner.
 | model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | not built, pending |
 
 The start-up figure is 0 because the bias current is within 5% of its final value before each
-supply ramp ends. At the end of the power_up record the CSA carrier sits -31 mV (tt), -17 mV
-(ss_cold) and -50 mV (ff_hot) from VCMQ, because settle mode ends early in a half period
-(signoff/pending, review_t1_settle_release). The sensitivity leaves 0.09% of the window at ss_cold
-and 0.12% at ff_hot. The gain stage's trim and the reasons for it are in doc/notes/gain-trim.md.
+supply ramp ends. In the run of the table the power_up record ended with the CSA carrier -31 mV
+(tt), -17 mV (ss_cold) and -50 mV (ff_hot) from VCMQ, which the later release of SETTLE mends (see
+above). The gain stage's trim and the reasons for it are in doc/notes/gain-trim.md.
 
 The drawn CSA (doc/notes/csa-layout.md, doc/hacro_csa_layout.png) is 421 x 152 um and passes the
 kit's KLayout DRC decks and LVS against the schematic. Its MASS node carries 382 fF of wiring
-against the 30 fF that the channel's wire-load estimate gave it.
+against the 30 fF that the channel's wire-load estimate gives it.
 
 ## Planted faults
 
@@ -128,7 +136,7 @@ the kit's KLayout decks, Magic with netgen, and a capacitance-only extraction th
 
 ## CPU time
 
-The clean-clone `.ci/run` of this revision took 57 minutes of wall time and 335 CPU-minutes on this
+The clean-clone `.ci/run` of commit 2674493 took 57 minutes of wall time and 335 CPU-minutes on this
 8-core machine (`time` over the whole run). signoff ran the corners side by side and the channel
 bench starts two ngspice runs of its own, so up to 11 simulations shared the 8 cores, and each run
 took about 1.5 times the CPU that it takes alone. The CI is therefore far over the 120 CPU-minutes

@@ -64,16 +64,6 @@ kit's meander of 40 stripes of 48 um (csa-layout-meander.md).
 The planted fault draws MRA and MRB in parallel between OUT and MASS
 (tests/faults/pseudo_r_parallel.patch), and LVS refuses it.
 
-The four Miller units are drawn from one side length, miller_side, from which the script also
-takes their pitch, the two Metal6 bars on their top plates and both plate taps. At 40.8 um the GDS
-is the same as before this was parametrised. The channel's planted fault undersized_miller
-(tests/faults/undersized_miller.patch) gives the units 4.08 um in the schematic and in the script
-alike, and its build draws the layout again, because the channel's csa_phase_margin row runs on the
-extraction. With only the schematic changed, signoff refuses to extract the CSA (XCC0 has an area
-of 66.6 um2 in the schematic and 6658.6 um2 in the layout), so the fault never reaches the row.
-With both views changed, LVS matches, and in `signoff run signoff/hacro.toml --only faults` the
-row gave -50.72, -52.14 and -49.28 deg at tt, ss_cold and ff_hot (extracted CSA with the fault).
-
 ## Results on the extracted CSA
 
 Figures from signoff's own extraction (capacitance only). The phase margins come from the
@@ -89,6 +79,9 @@ the layout before that change.
 | supply.supply_ma, extracted CSA (earlier layout) | 1.9073 | | |
 | supply.supply_ma, schematic | 1.907 | | |
 
+The channel configuration still simulates the CSA's schematic (signoff/pending,
+csa_extracted_channel).
+
 On the earlier layout, at tt the extracted loop crossed unity at 5.55 MHz with a feedback factor of 0.0935, where the
 schematic of this revision gives 4.39 MHz, 0.0843 and 97.03 deg (`signoff sim signoff/hacro.toml
 csa_loop --corner tt --schematic`). Most of the change comes from pre_layout=0, which drops the hv
@@ -98,39 +91,4 @@ back.
 
 The extraction puts 3.76 pF of wiring capacitance in the cell. MASS carries 382 fF, most of it
 from the pair's gate lines to TAIL (248 fF) and F1 (76 fF), where the removed estimate was 30 fF.
-OUT carries 189 fF. MASS also has 2.0 fF to OUT and 1.7 fF to x, which act in parallel with Cf and lower
-S by about 0.6% (doc/notes/gain-trim.md, Fourth trim).
-
-## The channel on the extracted CSA
-
-The channel configuration simulates the extracted CSA, with the other seven blocks as schematics,
-and the wire-load estimates on MASS and csao are gone from netlist/hacro_wires.sp and
-benches/noise.sp. signoff's log lists the seven schematics and labels such figures "on the
-schematic", but cells.spice of each run holds the CSA as extracted by Magic. Every figure below
-comes from `signoff sim signoff/hacro.toml BENCH --corner C`, one bench at one corner, with the
-operating-point files written on the extraction and, but for csa_loop and supply, after the fourth
-gain trim (R2F at 32.6 um).
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| transfer.sensitivity_mv_per_ff | 3.56399 | 3.24472 | 3.95312 |
-| the same at 3.0 V (sensitivity_fast_low_supply) | | | 3.95252 |
-| the same at 85 C (sensitivity_slow_hot) | | 3.24367 | |
-| transfer.carrier_centre_mv | -5.081 | -3.080 | -8.148 |
-| noise.input_noise_af | 1.2278 | 1.1704 | 1.2300 |
-| noise.chopped_af | 0.4877 | 0.4495 | 0.5073 |
-| noise.unchopped_af | 1.1268 | 1.0807 | 1.1205 |
-| offset.offset_mv, 2 samples | -0.854 and 1.820 | | |
-| csa_loop.phase_margin_deg | 96.50 | | |
-| supply.supply_ma | 1.9073 | | |
-| amp_loops.min_phase_margin_deg (no CSA in the bench) | 60.44 | | |
-| startup.startup_us (no CSA in the bench) | 0 | | |
-
-csa_loop and supply ran before the trim, which neither of them sees, because csa_loop holds no
-gain stage and no DC current flows in R2. The offset run had 2 mismatch samples instead of the row's
-10, so its 3-sigma figure (-5.19 to 6.16 mV) says little. On the schematic the noise bench gave
-1.308 aF at tt with a chopped part of 0.671 aF (clean-clone CI). The chopped part is about a
-quarter lower on the extraction, and the cause has not been analysed.
-
-The rows that have not run on the extraction are listed in signoff/pending
-(csa_extracted_channel).
+OUT carries 189 fF. The noise bench has not been run on the extracted CSA.

@@ -68,7 +68,7 @@ S will move again when the CSA bias changes for noise, and once more on the extr
 trial is normally enough if the new R2F length is worked out from the measured S. At 44 um wide,
 each um of R2F is 5.91 Ohm and changes S by about 0.038%, so the change in length is about
 (3.564 / S - 1) x 2650 um. For example, a measured 3.570 mV/fF asks for R2F to be 4.5 um shorter.
-At 32.6 um, R2F can be shortened by about 1.2% of S at most.
+At 15.96 um, R2F can be shortened by about 0.6% of S at most.
 Run `make channel-nodesets` after every change of the cell and before the channel benches.
 
 ## Second trim
@@ -115,42 +115,23 @@ The crossings of passives and transistors were not run again after this trim.
 
 ## Fourth trim
 
-Two changes moved S after the third trim. The settled-filter estimate now takes the mean of
-demo - x from an integral on the simulator's own points, and with it the schematic's transfer bench
-gave 3.5713 mV/fF at tt and 3.9641 at ff_hot, which is over the window. Then the channel
-configuration moved to the extracted CSA, and with R2F still at 21.38 um the transfer bench gave
-3.5490 mV/fF at tt, 0.62% under the schematic's figure.
+The settled-filter estimate now takes the mean of demo - x from an integral on the simulator's own
+points (doc/notes/channel-filter-estimate.md). With it the transfer bench read 3.5713 mV/fF at tt
+and 3.9641 at ff_hot, over the window, with R2F at 21.38 um (schematic). By the rule above R2F is
+now 5.42 um shorter, 15.96 um, and G is 2.9625 in scripts/budget.py. The first trial landed in the
+band. Transfer bench, schematic, the crossing rows included:
 
-Most of that loss is wiring that the extraction puts in parallel with Cf. MASS has 2.0 fF to OUT and
-1.7 fF to x, the middle of the pseudo-resistor, which CXO and CXG hold at about half of OUT's swing.
-Together they act as about 2.9 fF across the 500 fF of Cf, which is 0.58% of S. The other 350 fF
-that MASS gained over the old estimate only lower the loop gain, and the loop still settles within
-the blanking. These wiring capacitors do not follow the cmim corner, so they take a larger share at
-ff_hot, where Cf is smallest, and a smaller one at ss_cold. That squeezes the corners towards tt by
-about 0.06% each, which is room gained at both edges of the window.
+| Corner | S, mV/fF | carrier_centre_mv |
+|---|---|---|
+| tt | 3.5640 | -3.946 |
+| ss_cold | 3.2429 | -2.212 |
+| ff_hot | 3.9560 | -6.635 |
+| ff_hot at vdd = 3.0 | 3.9553 | -6.660 |
+| ss_cold at temp = 85 | 3.2419 | -4.561 |
 
-R2F is now 32.6 um, worked out from the 3.5490 mV/fF with the rule above (11.2 um longer), so G is
-2.9811 in scripts/budget.py. The first trial landed in the band. Figures below are from the
-transfer bench with the extracted CSA and every other block as schematic (`signoff sim
-signoff/hacro.toml transfer --corner C -j 1`, one run per line).
-
-| Transfer bench, extracted CSA | S, mV/fF | Left, % | carrier_centre_mv |
-|---|---|---|---|
-| tt | 3.56399 | 9.09 down | -5.081 |
-| ss_cold | 3.24472 | 0.146 down | -3.080 |
-| ff_hot | 3.95312 | 0.174 up | -8.148 |
-| ff_hot at vdd = 3.0 | 3.95252 | 0.189 up | -8.168 |
-| ss_cold at temp = 85 | 3.24367 | 0.113 down | -5.708 |
-
-`make budget` finds no values.csv of a whole run in build/signoff/hacro, so it lists no simulated S.
-scripts/budget.py with the values.csv of these transfer runs (--values) puts the loss against
-U·G/Cf at 0.349% at ss_cold and 0.505% at ff_hot. Their spread of -0.156% is over the 0.065% of the
-loss budget, but it goes the way that adds room, as the wiring across Cf predicts. The tt figure
-was run again with `--at vdd=3.3 --at temp=27` to leave out the crossing rows (3.56399 mV/fF
-again), and budget.py does not read that row, labelled "tt temp=27.0 vdd=3.3". Against U·G/Cf of
-3.5790 mV/fF its loss is 0.42%.
-
-The crossings of passives and transistors (make crossings) have not been run on the extracted CSA.
+A trim on the extracted CSA gave R2F = 32.6 um, because the extraction's wiring across Cf takes
+0.62% off S (doc/notes/csa-extracted-channel-cost.md). The channel configuration still simulates
+the CSA's schematic, so the schematic's trim is the one in the cell.
 
 ## Mismatch
 

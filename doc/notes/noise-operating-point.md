@@ -35,36 +35,6 @@ gmin 1e-15, and at ff_hot no candidate down to gmin 1e-12 reached the operating 
 alone at gmin 1e-16, added to the list then, did. Newton then took 837 iterations at tt, 587 at ss_cold and
 271 at ff_hot, so the iteration limit is raised to 1,000 (itl1).
 
-## On the extracted CSA
-
-The channel configuration simulates the CSA's extraction, in which the nets keep the schematic's
-names but the devices are renumbered (X29, X107 and so on). The inner nodes of the schematic's
-capacitors and resistors (xcc0.1, xrfi.dt) do not exist there. The noise bench places the CSA
-itself, and below such an extracted cell signoff rewrites a name for the flat extraction, so
-xcsa.x29.1 becomes xcsa.x29_1, which is no node either. Only the CSA's own nets can be named in
-this bench. The channel benches reach the CSA through xdut, where no name is rewritten and
-xdut.xcsa.x29.1 is a node.
-
-The first guesses written on the extraction still named 10 device-internal nodes of the CSA. The
-script's trial ran ngspice on them directly, where they exist, while the bench ignored them with a
-warning, so the guess that was tried was not quite the guess that the bench got. scripts/nodesets.py
-now reads the netlist as signoff composed it (run.sp with its cells.spice for the noise bench,
-benches/rig.inc with the block runs' cells.spice for the channel benches), applies the same rewrite,
-and leaves out every name that the netlist lacks before a guess is tried or written.
-
-On the extracted CSA the script found a guess at every corner, and the noise bench then reached
-its operating point by Newton from the guess, with nothing ignored:
-
-| Corner | Guess that was written | Noise bench, input_noise_af |
-|---|---|---|
-| tt | the copy alone at gmin 1e-15, its solution after gmin stepping | 1.2278 |
-| ss_cold | the copy alone at gmin 1e-14 | 1.1704 |
-| ff_hot | the copy in the bench | 1.2300 |
-
-These are `make nodesets`' steps run by hand, after the fourth gain trim (extracted CSA, other
-blocks as schematics). A candidate that works at one corner fails at another, and the order changed
-from one cell revision to the next, so the whole list of COPY_GMIN stays.
-
 The script must be run again after any change to the bench or to a cell, including the clock
 generator, whose nodes are part of the guess. `make nodesets` calls it with build/records, and it
 then takes the bench's last run from build/records/CORNER/noise or else from build/signoff.

@@ -19,5 +19,5 @@ a grid step long or short (scripts/post.py), so the old trim rests on the less e
 
 ## Fix
 
-R2F was trimmed again, on the extracted CSA, to 32.6 um (doc/notes/gain-trim.md, Fourth trim). The
-transfer bench then gave 3.56399 mV/fF at tt, 3.24472 at ss_cold and 3.95312 at ff_hot.
+R2F was trimmed again on the schematic, to 15.96 um (doc/notes/gain-trim.md, Fourth trim). The
+transfer bench then gave 3.5640 mV/fF at tt, 3.2429 at ss_cold and 3.9560 at ff_hot.
