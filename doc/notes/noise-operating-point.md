@@ -103,3 +103,12 @@ The rppd resistors make their full thermal noise. The filter's RA (1,238 squares
 about 322 kOhm, which gives 0.727 uV over 99 Hz at 27 °C, and .noise gives 0.7225 uV at OUT. RB
 gives 0.808 uV against 0.812 uV. post.py fails if any rppd of the demodulator or the filter makes no
 noise.
+
+## After the junction and settle-release changes
+
+The guesses were written again at ss_cold (the copy alone at gmin 1e-13) and ff_hot (the copy in
+the bench), and the noise bench then solved its operating point from them at both corners
+(1.2371 and 1.3277 aF, schematic). At tt scripts/nodesets.py found no new guess that the bench
+solves directly, so the old tt guess stays. From it ngspice reaches the operating point by its own
+gmin stepping, which is a DC solution and not a transient one, and the bench gave 1.3098 aF
+(schematic).
