@@ -37,8 +37,6 @@ xcsa vdd 0 ib_csa mass vcmq settle csao hacro_csa
 xgain vdd 0 ib_gain csao vcm gaino hacro_gain
 ibload vdd ib_load 10u
 xload vdd 0 ib_load gaino vcm ph1 ph1 load_out hacro_demod
-cw_mass mass 0 30f
-cw_csao csao 0 30f
 cw_gaino gaino 0 40f
 
 * unchopped path: the demodulator in its DN state with its input at VCM, and the filter

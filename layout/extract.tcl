@@ -21,6 +21,7 @@ ext2spice scale off
 if {$mode eq "pex"} {
     ext2spice cthresh 0
     ext2spice extresist off
+    ext2spice merge conservative
 }
 file mkdir $mode
 ext2spice -o $mode/hacro_csa.spice

@@ -1,13 +1,10 @@
 * hacro_wires: estimated wire capacitance of the channel's nets, for schematic simulation
-* Values assume the floorplan of the plan: CSA and sensor pad together, filter capacitors at the far end.
+* Values assume the CSA and the sensor pad together and the filter capacitors at the far end.
 
 .subckt hacro_wires VSS MASS vcmq csao gaino demo OUT VCM PLATE1 PLATE2 ph1 ph2 dp dn settle biasok
 + ib_csa ib_gain ib_demod ib_lpf ib_vcm
 
-* sensitive nodes, short and shielded
-cw_mass MASS VSS 30f
-cw_vcmq vcmq VSS 20f
-cw_csao csao VSS 30f
+* MASS, vcmq and csao have no estimate: the drawn CSA carries their wiring in its extraction
 
 * signal path
 cw_gaino gaino VSS 40f
