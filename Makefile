@@ -6,7 +6,9 @@ CELLS := hacro_bias hacro_vcm hacro_csa hacro_gain hacro_demod hacro_lpf hacro_d
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON ?= python3
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/hacro_csa.gds
@@ -16,6 +18,14 @@ LAYOUT := build/layout/hacro_csa.gds
 
 all: channel
 
+# Python environment of the scripts and of signoff's post commands, which call python3 from PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
 netlists: $(NETLISTS)
 
 # xschem exits 1 now and then in batch where HOME has no .xschem folder
@@ -24,13 +34,13 @@ build/xschem/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
-channel: netlists
+channel: netlists $(VENV)/ready
 	signoff sim signoff/hacro.toml channel --corner tt
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT)
+signoff: netlists $(LAYOUT) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
@@ -41,7 +51,7 @@ test: netlists unit signoff pending
 # operating-point guess of the channel benches, from each block's own operating point
 NODESET_CORNERS := tt ss_cold ff_hot
 OP_BENCHES := op_bias op_vcm op_driver op_csa op_gain op_demod op_lpf clock_state
-nodesets: netlists $(LAYOUT)
+nodesets: netlists $(LAYOUT) $(VENV)/ready
 	@set -e; for corner in $(NODESET_CORNERS); do \
 	  for bench in $(OP_BENCHES); do \
 	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
@@ -55,7 +65,7 @@ nodesets: netlists $(LAYOUT)
 	done
 
 # the channel benches' operating point alone, without the noise bench's guess
-channel-nodesets: netlists $(LAYOUT)
+channel-nodesets: netlists $(LAYOUT) $(VENV)/ready
 	@set -e; for corner in $(NODESET_CORNERS); do \
 	  for bench in $(OP_BENCHES); do \
 	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
@@ -66,10 +76,10 @@ channel-nodesets: netlists $(LAYOUT)
 # block benches at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt
 BLOCK_BENCHES := csa_open csa_pseudo_r gain_room gain_ratio amps_tran amps_ac amps_noise clockgen settle_timer
-blocks: netlists
+blocks: netlists $(VENV)/ready
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim records/blocks.toml $$bench --corner $(CORNER); done
 
-budget:
+budget: $(VENV)/ready
 	$(PYTHON) scripts/budget.py
 
 # runs kept outside CI; copy their figures into doc/records.rst
@@ -77,13 +87,13 @@ budget:
 RECORDS := old_start/ss_cold power_up_slow/ss_cold power_up_late_clock/tt
 records: $(RECORDS:%=record/%)
 
-record/%: netlists
+record/%: netlists $(VENV)/ready
 	signoff sim records/hacro_records.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 \
 	  --out build/records/$(word 2,$(subst /, ,$*))/$(word 1,$(subst /, ,$*))
 
 # offset at ss_cold over 100 mismatch samples (CI takes 10); JOBS=2 runs two samples at once
 JOBS ?= 1
-offset100: netlists
+offset100: netlists $(VENV)/ready
 	signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100 -j $(JOBS) --out build/records/ss_cold/offset100
 
 # transfer bench at each corner with the blanking stretched from 300 to 600 ns. The make target
@@ -92,7 +102,7 @@ offset100: netlists
 BLANKING_CORNERS := tt,ss_cold,ff_hot
 BLANKING_NS := 300,400,500,600
 BLANKING_COPY := build/records/blanking
-blanking: netlists
+blanking: netlists $(VENV)/ready
 	@mkdir -p $(BLANKING_COPY)
 	sed -e 's/^\*\*\.subckt hacro_clockgen /.subckt hacro_clockgen_blanking /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  -e '/^XC[np] / s/w=[^ ]* l=[^ ]*/w={blanking_side} l={blanking_side}/' \
@@ -109,7 +119,7 @@ blanking: netlists
 
 # transfer bench with the passives of one extreme and the transistors of the other, and its copy with a 5 ns step cap
 # Both --at values are given because the crossing rows of signoff/hacro.toml would otherwise add runs at 3.0 V and 85 C.
-crossings: netlists
+crossings: netlists $(VENV)/ready
 	@status=0; \
 	signoff sim records/hacro_records.toml transfer --corner ss_cold_bcs --at vdd=3.0 --at temp=-40 -j 1 --out build/records/ss_cold_bcs/transfer || status=1; \
 	signoff sim records/hacro_records.toml transfer --corner ff_hot_wcs --at vdd=3.6 --at temp=85 -j 1 --out build/records/ff_hot_wcs/transfer || status=1; \
