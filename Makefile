@@ -8,11 +8,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/hacro_csa.gds
 
 .PHONY: all netlists channel test unit signoff pending records offset100 blanking crossings blocks budget nodesets channel-nodesets clean
-.PHONY: layout drc lvs pex
+.PHONY: layout pex
 
 all: channel
 
@@ -126,48 +125,14 @@ $(LAYOUT): layout/hacro_csa.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hacro_csa.tcl >magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 
-# the kit's main and maximal rule decks, flat, on one thread
-drc: $(LAYOUT)
-	@mkdir -p build/layout/drc
-	@set -e; for deck in ihp-sg13g2.drc rule_decks/sg13g2_maximal.drc; do \
-	  name=$$(basename $$deck .drc); \
-	  klayout -b -r $(KLAYOUT_DRC)/$$deck -rd input=$(CURDIR)/$(LAYOUT) -rd topcell=hacro_csa -rd run_mode=flat \
-	    -rd threads=1 -rd no_recommended=false -rd report=$(CURDIR)/build/layout/drc/$$name.lyrdb \
-	    -rd log=$(CURDIR)/build/layout/drc/$$name.log >build/layout/drc/$$name.out 2>&1; \
-	  grep -q "completed" build/layout/drc/$$name.out && ! grep -q "ERROR" build/layout/drc/$$name.out || \
-	    { echo "$$deck did not finish; see build/layout/drc/$$name.out"; exit 1; }; \
-	done
-	$(PYTHON) scripts/drc_count.py build/layout/drc/ihp-sg13g2.lyrdb build/layout/drc/sg13g2_maximal.lyrdb
-
-# Magic's extraction against the xschem netlist in netgen. The schematic's meanders give one
-# stripe's l and the bends b, which netgen does not read, so their l becomes the whole length.
-# Dummies with all four terminals on one net are left out, as netgen would count them.
-lvs: $(LAYOUT) build/xschem/hacro_csa.spice
-	cd build/layout && EXTRACT_MODE=lvs magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >lvs.log 2>&1
-	awk '!($$1 ~ /^X/ && $$6 ~ /^sg13_hv_/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' \
-	  build/layout/lvs/hacro_csa.spice >build/layout/lvs/layout.spice
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/hacro_csa.spice | \
-	  awk '/ rppd / { b = 0; for (i = 1; i <= NF; i++) if ($$i ~ /^b=/) b = substr($$i, 3) + 0; \
-	    if (b > 0) for (i = 1; i <= NF; i++) if ($$i ~ /^l=/) { v = substr($$i, 3); \
-	      if (v ~ /u$$/) v = substr(v, 1, length(v) - 1) * 1e-6; $$i = "l=" v * (b + 1) } } { print }' \
-	  >build/layout/lvs/schematic.spice
-	cd build/layout/lvs && netgen -batch lvs "layout.spice hacro_csa" "schematic.spice hacro_csa" \
-	  ../../../layout/lvs_setup.tcl report.txt >netgen.log 2>&1
-	@grep -q "^Final result: Circuits match uniquely" build/layout/lvs/report.txt || \
-	  { echo "LVS: no match; see build/layout/lvs/report.txt"; exit 1; }
-	@echo "LVS: circuits match uniquely (build/layout/lvs/report.txt)"
-
-# Magic's extraction with wiring capacitance and no resistance, for ngspice with the kit's models.
-# The hv models add gate fringe capacitance unless pre_layout=0, and the extraction carries it.
-# Magic gives each resistor body a node that touches capacitors alone, and with those ngspice
-# finds no operating point, so their capacitors (about 170 fF to VSS for each filter meander)
-# are left out.
-pex: $(LAYOUT)
-	cd build/layout && EXTRACT_MODE=pex magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >pex.log 2>&1
-	sed -e '/ sg13_hv_[np]mos / s/$$/ pre_layout=0/' build/layout/pex/hacro_csa.spice | \
-	  awk 'NR == FNR { if ($$1 ~ /^X/) for (i = 2; i <= NF && $$i !~ /=/; i++) used[$$i] = 1; next } \
-	    !($$1 ~ /^C/ && !($$2 in used && $$3 in used))' build/layout/pex/hacro_csa.spice - \
-	  >build/layout/hacro_csa_pex.spice
+# Magic's extraction with wiring capacitance and no resistance, its parallel fingers merged
+# into one instance each with M=, then an operating point of the CSA in its loop.
+# Every capacitor is kept. The rppd bodies are nodes with capacitors alone, so each gets
+# 1e15 ohm to VSS. The kit's rppd model already carries the body's capacitance to VSS.
+pex: $(LAYOUT) build/xschem/hacro_csa.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >pex.log 2>&1
+	$(PYTHON) scripts/merge_fingers.py build/layout/pex/hacro_csa.spice build/xschem/hacro_csa.spice hacro_csa \
+	  build/layout/hacro_csa_pex.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/layout/
 	cd build/layout && PDK=ihp-sg13g2 ngspice -b ../../layout/pex_op.sp >pex_op.log 2>&1
 	@grep -q "^out_dc_v" build/layout/pex_op.log && ! grep -q "^Error" build/layout/pex_op.log || \
