@@ -354,3 +354,95 @@ The earlier run below had M12 on IB and R2F at 1.99 um, with the estimate before
      - transfer_fine_step
      - 3.24164
      - agrees with the transfer bench within 0.001%
+
+Merged and per-finger extraction of the CSA
+-------------------------------------------
+
+The channel simulates the drawn CSA from the merged netlist of ``make pex``, whose 38 MOS carry
+``M=`` in place of the 423 fingers of signoff's own extraction (doc/notes/csa-merged-extraction.md).
+Both netlists were simulated once at tt, on the same layout and with R2F at 44 by 15.96 um. The
+merged one is the default of records/csa_extractions.toml, and ``-D extracted=`` takes the key away
+so that signoff extracts the CSA itself. For the transfer bench the per-finger run used a scratch
+copy of signoff/hacro.toml without the ``extracted`` key, with every other block as schematic.
+
+.. code-block:: none
+
+   signoff sim records/csa_extractions.toml csa_loop csa_branches --corner tt -j 1
+   signoff sim records/csa_extractions.toml csa_loop csa_branches --corner tt -j 1 -D extracted=
+   signoff sim signoff/hacro.toml transfer --corner tt
+   signoff sim SCRATCH_COPY transfer --corner tt --at vdd=3.3 --at temp=27 -j 1
+
+The branch currents are the sums over every finger between the two nets named, from ngspice's
+``show n : ids`` after the operating point of the CSA in the loop of csa_loop
+(records/csa_branches.sp, scripts/csa_branches.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (tt)
+     - Merged
+     - Per finger
+     - Difference
+   * - csa_loop phase margin, deg
+     - 96.5006
+     - 96.5004
+     - +0.0002
+   * - csa_loop DC loop gain, dB
+     - 113.23
+     - 113.23
+     - 0
+   * - csa_loop feedback factor
+     - 0.093535
+     - 0.093533
+     - +0.002%
+   * - csa_loop unity gain, MHz
+     - 5.516
+     - 5.516
+     - 0
+   * - OUT at the operating point, V
+     - 1.6499
+     - 1.6501
+     - -0.2 mV
+   * - supply current of the CSA, uA
+     - 905.34
+     - 905.34
+     - 0
+   * - tail (VDD to TAIL), uA
+     - 514.08
+     - 514.08
+     - 0
+   * - input pair, MASS side and VCMQ side, uA
+     - 257.06, 257.02
+     - 257.06, 257.02
+     - 0
+   * - fold sinks, F1 and F2 to VSS, uA
+     - 300.18, 300.14
+     - 300.18, 300.14
+     - 0
+   * - cascodes, F1 to D1 and F2 to O1, uA
+     - 43.124, 43.126
+     - 43.124, 43.126
+     - 0
+   * - output stage, pull-up and pull-down, uA
+     - 253.98, 253.98
+     - 253.98, 253.98
+     - 0
+   * - transfer S, mV/fF
+     - 3.54177
+     - 3.54177
+     - under 0.0003%
+   * - transfer carrier_centre_mv
+     - -5.0799
+     - -5.0811
+     - +1.2 uV
+   * - capacitance, fF
+     - 3755.58
+     - 3755.58
+     - under 0.1 fF on every net
+
+The two agree within the 0.05% in S and 1 degree of phase margin that the merged netlist must
+keep, so the channel rows may rely on it. The runs took 6.5 s (merged) and 27.6 s (per finger) of
+CPU for csa_loop and csa_branches together, and 3.2 CPU-minutes for the per-finger transfer run.
+The merged netlist of the revision before, from Magic's own merge, gave 94.7 degrees, 111.3 dB and
+0.09332 on csa_loop, against 96.5, 113.2 and 0.09353 per finger.

@@ -15,8 +15,10 @@ removed the same deck solved in 5 s, at OUT = 1.650 V.
 
 ## Fix
 
-`make pex` leaves out the capacitors on nodes that no device touches, which loses the meanders'
-distributed capacitance to VSS, a small part of the 10 pF filters. signoff's own extraction keeps
-these nodes (three of them, each with its capacitors), and on it csa_loop at all three corners and
-the supply bench at tt solved. A channel bench that fails to find its operating point on the
-extracted CSA should be checked for them first.
+`make pex` first left out the capacitors on nodes that no device touches, which lost the meanders'
+distributed capacitance to VSS. signoff's own extraction keeps these nodes with their capacitors
+and gives each 1e15 Ohm to ground. `make pex` now does the same, with 1e15 Ohm to VSS, and
+layout/pex_op.sp solves at OUT = 1.650 V with every capacitor in place. The kit's rppd model
+already puts the body's capacitance on its bn pin (184 fF for a meander in an AC run), so the body
+node is not tied to its resistor (doc/notes/csa-merged-extraction.md). A channel bench that fails
+to find its operating point on the extracted CSA should be checked for such nodes first.

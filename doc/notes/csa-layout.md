@@ -56,9 +56,7 @@ kit's meander of 40 stripes of 48 um (csa-layout-meander.md).
 | Command | What it does | Result |
 |---|---|---|
 | `make layout` | builds build/layout/hacro_csa.gds and the .mag cells | |
-| `make drc` | the kit's KLayout decks, main and maximal, flat, on one thread | 0 violations |
-| `make lvs` | Magic extraction against the xschem netlist in netgen | circuits match uniquely |
-| `make pex` | Magic extraction with capacitance only, then an ngspice operating point | OUT at 1.650 V |
+| `make pex` | Magic extraction with capacitance only, fingers merged, then an ngspice operating point | OUT at 1.650 V |
 | `signoff run signoff/hacro_csa.toml` | DRC, LVS, extraction, the phase-margin row, the planted fault | SIGNOFF PASS |
 
 The planted fault draws MRA and MRB in parallel between OUT and MASS
