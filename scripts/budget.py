@@ -21,16 +21,18 @@ CMIM_PERIMETER = 40e-18  # F/um
 CMIM_TC1 = 3.6e-6        # 1/K
 CMIM_TC2 = 2e-9          # 1/K2
 GAIN_PLAN = 3.0
-S_TARGET_TT = 3.564e-3   # V/fF
+S_TARGET_TT = 3.5645e-3  # V/fF, equal room at ss_cold and ff_hot on the extracted CSA
 WINDOW = (3.24e-3, 3.96e-3)
 CORNERS = {"tt": (1.0, 27.0), "ss_cold": (1.1, -40.0), "ff_hot": (0.9, 85.0)}
+# the crossing rows of signoff/hacro.toml, as signoff names them in values.csv
+CROSSINGS = (("sensitivity_fast_low_supply", "ff_hot vdd=3.0"), ("sensitivity_slow_hot", "ss_cold temp=85"))
 
 # gain stage rppd segments, um long and 44 um wide
 RPPD_WIDTH_UM = 44.0
 RPPD_SHEET = 260.0           # Ohm per square at typical
 RPPD_WIDTH_GAIN_UM = 0.012   # the kit adds this much to the drawn width
 RPPD_HEAD_OHM_UM = 35.0      # each head, divided by the drawn width
-R2_SEGMENTS_UM = (844.47, 844.47, 15.96, 49.5)   # R2A, R2B, R2F (the trim), R2G
+R2_SEGMENTS_UM = (844.47, 844.47, 32.98, 49.5)   # R2A, R2B, R2F (the trim), R2G
 R1_SEGMENTS_UM = (844.47, 49.5)                  # R1A, R1G
 
 NOISE_BUDGET_AF = {
@@ -78,6 +80,25 @@ def stage_gain(r2_segments=R2_SEGMENTS_UM, r1_segments=R1_SEGMENTS_UM):
 def window_room(s):
     """How far S may fall and rise, in %, before it leaves the window."""
     return 100 * (1 - WINDOW[0] / s), 100 * (WINDOW[1] / s - 1)
+
+
+def balanced_trim(s_low, s_high):
+    """Factor on S that leaves equal room below the low corner's S and above the high corner's."""
+    if not 0 < s_low < s_high:
+        raise ValueError(f"corner sensitivities out of order: {s_low}, {s_high}")
+    return (WINDOW[0] / s_low + WINDOW[1] / s_high) / 2
+
+
+def trim_length(gain, low=1.0, high=200.0):
+    """R2F length in um that gives the stage gain G, the other segments as drawn."""
+    def gain_at(length):
+        return stage_gain(R2_SEGMENTS_UM[:2] + (length,) + R2_SEGMENTS_UM[3:])
+    if not gain_at(low) <= gain <= gain_at(high):
+        raise ValueError(f"gain {gain} is beyond the reach of R2F")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gain_at(middle) < gain else (low, middle)
+    return (low + high) / 2
 
 
 def sensitivity_room():
@@ -175,7 +196,7 @@ def main():
     gain = stage_gain()
     print("\nSensitivity, S = U*G/Cf")
     print(f"  gain stage G = 1 + R2/R1 = {gain:.5f} from its rppd lengths (plan {GAIN_PLAN:.1f}); "
-          f"trimmed target {1e3 * S_TARGET_TT:.3f} mV/fF at tt")
+          f"trimmed target {1e3 * S_TARGET_TT:.4f} mV/fF at tt")
     losses = sensitivity_losses(values, gain)
     print("  corner    Cf fF   from Cf  room down  room up  U*G/Cf  simulated  loss %  beyond tt %  left down  left up")
     for corner, s, room_low, room_high in sensitivity_room():
@@ -197,6 +218,17 @@ def main():
     if "ss_cold" in losses and "ff_hot" in losses:
         spread = losses["ss_cold"][2] - losses["ff_hot"][2]
         print(f"  simulated loss spread, ss_cold minus ff_hot: {spread:+.3f}%")
+        factor = balanced_trim(losses["ss_cold"][1], losses["ff_hot"][1])
+        print(f"  equal room at ss_cold and ff_hot: S x {factor:.5f}, "
+              f"{1e3 * factor * losses['ss_cold'][1]:.4f} to {1e3 * factor * losses['ff_hot'][1]:.4f} mV/fF, "
+              f"R2F {trim_length(factor * gain):.2f} um")
+    for row, where in CROSSINGS:
+        value = values.get((row, where))
+        if value is None:
+            print(f"  {row} ({where}): not run")
+            continue
+        left_low, left_high = window_room(value * 1e-3)
+        print(f"  {row} ({where}): {value:.4f} mV/fF, left {left_low:+.3f} down, {left_high:+.3f} up")
 
     print("\nNoise, aF rms from 1 to 100 Hz")
     for name, af in NOISE_BUDGET_AF.items():

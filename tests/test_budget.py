@@ -35,7 +35,28 @@ def test_stage_gain_is_one_plus_r2_over_r1():
 
 
 def test_trimmed_stage_gain():
-    assert budget.stage_gain() == pytest.approx(2.9625, abs=2e-4)
+    assert budget.stage_gain() == pytest.approx(2.9815, abs=2e-4)
+
+
+def test_balanced_trim_leaves_equal_room():
+    # ss_cold on the bottom edge, ff_hot 1% inside the top: S x 1.005 leaves 0.4975% at both
+    factor = budget.balanced_trim(3.24e-3, 3.96e-3 / 1.01)
+    assert factor == pytest.approx(1.005, rel=1e-9)
+    low = budget.window_room(factor * 3.24e-3)[0]
+    high = budget.window_room(factor * 3.96e-3 / 1.01)[1]
+    assert low == pytest.approx(high, rel=1e-9)
+    assert low == pytest.approx(0.4975, abs=1e-4)
+    with pytest.raises(ValueError):
+        budget.balanced_trim(3.96e-3, 3.24e-3)
+
+
+def test_trim_length_inverts_the_stage_gain():
+    assert budget.trim_length(budget.stage_gain()) == pytest.approx(budget.R2_SEGMENTS_UM[2], abs=1e-6)
+    # 0.6421% more gain from 15.96 um: the trim of the extracted CSA, 32.98 um
+    base = budget.stage_gain((844.47, 844.47, 15.96, 49.5))
+    assert budget.trim_length(1.0064214 * base) == pytest.approx(32.98, abs=0.01)
+    with pytest.raises(ValueError):
+        budget.trim_length(2.0)
 
 
 def test_window_room():
@@ -47,8 +68,8 @@ def test_window_room():
 
 def test_trimmed_corners_land_inside_the_window():
     rows = {corner: (s, low, high) for corner, s, low, high in budget.sensitivity_room()}
-    assert rows["ss_cold"][0] == pytest.approx(3.2425e-3, abs=2e-7)
-    assert rows["ff_hot"][0] == pytest.approx(3.9566e-3, abs=2e-7)
+    assert rows["ss_cold"][0] == pytest.approx(3.2429e-3, abs=2e-7)
+    assert rows["ff_hot"][0] == pytest.approx(3.9571e-3, abs=2e-7)
     assert 0 < rows["ss_cold"][1] < 0.1
     assert 0 < rows["ff_hot"][2] < 0.1
 
@@ -115,3 +136,16 @@ def test_main_prints_the_simulated_sensitivity(tmp_path, monkeypatch, capsys):
     assert "(schematic)" in output
     assert "3.2433" in output
     assert "ff_hot" in output and "not run" in output
+
+
+def test_main_prints_the_trim_and_the_crossing_rows(tmp_path, monkeypatch, capsys):
+    path = write_values(tmp_path / "values.csv", ["sensitivity,tt,3.54177,mV/fF,extracted",
+                                                  "sensitivity,ss_cold,3.22446,mV/fF,extracted",
+                                                  "sensitivity,ff_hot,3.92848,mV/fF,extracted",
+                                                  "sensitivity_fast_low_supply,ff_hot vdd=3.0,3.92788,mV/fF,extracted"])
+    monkeypatch.setattr(sys, "argv", ["budget.py", "--values", path])
+    budget.main()
+    output = capsys.readouterr().out
+    assert "S x 1.00642" in output
+    assert "sensitivity_fast_low_supply (ff_hot vdd=3.0): 3.9279 mV/fF" in output
+    assert "sensitivity_slow_hot (ss_cold temp=85): not run" in output
