@@ -127,7 +127,8 @@ $(LAYOUT): layout/hacro_csa.tcl
 
 # Magic's extraction with wiring capacitance and no resistance, its parallel fingers merged
 # into one instance each with M=, then an operating point of the CSA in its loop.
-# Every capacitor is kept. The rppd bodies are nodes with capacitors alone, so each gets
+# Every MOS gets pre_layout=0, because the extraction carries the gate fringe capacitance that
+# the hv models would otherwise add. Every capacitor is kept. The rppd bodies are nodes with capacitors alone, so each gets
 # 1e15 ohm to VSS. The kit's rppd model already carries the body's capacitance to VSS.
 pex: $(LAYOUT) build/xschem/hacro_csa.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >pex.log 2>&1

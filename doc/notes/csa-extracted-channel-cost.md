@@ -33,3 +33,10 @@ Not made. The channel configuration simulates the CSA's schematic with its estim
 again, and R2F is trimmed on the schematic. The drawn CSA is still judged on its extraction in
 signoff/hacro_csa.toml. The channel can move to the extraction once the extracted netlist carries
 each multi-finger device as one instance, or once the channel's cost per point has room for it.
+
+Since then `make pex` writes the CSA's extraction with the parallel fingers merged, 38 MOS in
+place of 423, and the channel configuration simulates that netlist. It agrees with signoff's own
+per-finger extraction in S, phase margin and branch currents (doc/records.rst, section Merged and
+per-finger extraction of the CSA). On a shared machine the transfer bench at tt took 3.2
+CPU-minutes per finger and about 1.1 CPU-minutes merged. No channel run has been timed on the
+merged netlist yet.
