@@ -274,9 +274,36 @@ and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
 (ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
 
-The figures below come from ``make crossings`` at commit 608004e, with the extracted CSA and every
-other block as schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth trim), on a machine
-shared with a CI run. Both crossings lie inside the window.
+The latest figures come from the commands of ``make crossings``, run one by one, with the CSA on
+its merged extraction (doc/notes/csa-merged-extraction.md), every other block as schematic, R2F at
+44 by 32.98 um (doc/notes/gain-trim.md, Fifth trim) and the operating-point files written again for
+them. transfer_fine_step ran at ss_cold_bcs only. Both crossings lie inside the window, with more
+room than ss_cold and ff_hot have (0.159% and 0.160%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18 34
+
+   * - Corner
+     - Bench
+     - S, mV/fF
+     - Note
+   * - ss_cold_bcs
+     - transfer
+     - 3.95391
+     - 0.154% below the top of the window, carrier centre -4.3 mV
+   * - ss_cold_bcs
+     - transfer_fine_step
+     - 3.95392
+     - agrees with the transfer bench within 0.001%
+   * - ff_hot_wcs
+     - transfer
+     - 3.24593
+     - 0.183% above the bottom of the window, carrier centre -5.7 mV
+
+The run before, from ``make crossings`` at commit 608004e, had signoff's per-finger extraction of
+the CSA with every other block as schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth
+trim), on a machine shared with a CI run. Both crossings lay inside the window.
 
 .. list-table::
    :header-rows: 1

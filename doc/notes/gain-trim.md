@@ -68,7 +68,7 @@ S will move again when the CSA bias changes for noise, and once more on the extr
 trial is normally enough if the new R2F length is worked out from the measured S. At 44 um wide,
 each um of R2F is 5.91 Ohm and changes S by about 0.038%, so the change in length is about
 (3.564 / S - 1) x 2650 um. For example, a measured 3.570 mV/fF asks for R2F to be 4.5 um shorter.
-At 15.96 um, R2F can be shortened by about 0.6% of S at most.
+At 32.98 um, R2F can be shortened by about 1.2% of S at most.
 Run `make channel-nodesets` after every change of the cell and before the channel benches.
 
 ## Second trim
@@ -130,8 +130,50 @@ band. Transfer bench, schematic, the crossing rows included:
 | ss_cold at temp = 85 | 3.2419 | -4.561 |
 
 A trim on the extracted CSA gave R2F = 32.6 um, because the extraction's wiring across Cf takes
-0.62% off S (doc/notes/csa-extracted-channel-cost.md). The channel configuration still simulates
-the CSA's schematic, so the schematic's trim is the one in the cell.
+0.62% off S (doc/notes/csa-extracted-channel-cost.md). The channel configuration then still
+simulated the CSA's schematic, so the schematic's trim stayed in the cell until the fifth trim.
+
+## Fifth trim
+
+The channel configuration now simulates the drawn CSA from its merged extraction
+(doc/notes/csa-merged-extraction.md), and R2F is trimmed on it. The aim is no longer a fixed S at
+tt but equal room at the two CI corners, so that ss_cold keeps as much above 3.24 mV/fF as ff_hot
+keeps below 3.96 mV/fF, each in % of its own S. With R2F at 15.96 um the transfer bench gave
+3.54177, 3.22446 and 3.92848 mV/fF at tt, ss_cold and ff_hot, with ss_cold out of the window. Equal
+room asks for S to be multiplied by
+
+(3.24 / 3.22446 + 3.96 / 3.92848) / 2 = 1.00642,
+
+which is 3.5645 mV/fF at tt. scripts/budget.py gives the R2F length for that gain, 32.98 um, and
+G = 2.9815. The first trial landed on the target.
+
+| Transfer bench (extracted CSA, other blocks schematic) | R2F 15.96 um, mV/fF | R2F 32.98 um, mV/fF | Left, % | carrier_centre_mv |
+|---|---|---|---|---|
+| tt | 3.54177 | 3.56450 | 9.10 down | -5.080 |
+| ss_cold | 3.22446 | 3.24517 | 0.159 down | -3.078 |
+| ff_hot | 3.92848 | 3.95369 | 0.160 up | -8.148 |
+| ff_hot at vdd = 3.0 (sensitivity_fast_low_supply) | 3.92788 | 3.95309 | 0.175 up | -8.168 |
+| ss_cold at temp = 85 (sensitivity_slow_hot) | 3.22344 | 3.24413 | 0.127 down | -5.708 |
+
+The runs were `signoff sim signoff/hacro.toml transfer --corner ss_cold,ff_hot -j 3` before the
+trim (tt from the comparison of the two extractions in doc/records.rst) and
+`signoff sim signoff/hacro.toml transfer --corner tt,ss_cold,ff_hot -j 3` after it. Each corner also
+runs at 3.0 V and at 85 C for the crossing rows, so each command made three runs per corner, about
+1.2 CPU-minutes each. The figures after the trim come from the run made once `make channel-nodesets`
+had written the operating-point files again on the merged CSA and the new R2F. The run before those
+files were written gave the same figures within 0.00002 mV/fF. `python3 scripts/budget.py --values
+RUN/spec/values.csv` prints the room of every corner and of both crossing rows from such a run, and
+the factor and R2F length that would balance the two corners.
+
+The crossings of passives and transistors stay inside the window with this trim: 3.95391 mV/fF at
+ss_cold_bcs (0.154% below the top) and 3.24593 mV/fF at ff_hot_wcs (0.183% above the bottom), from
+the transfer bench of `make crossings` (doc/records.rst, section Crossings). The CI corners are now
+the tighter pair, so they set the trim.
+
+The longer R2F adds about 100 Ohm to R2's 10.4 kOhm. After the trim `signoff sim signoff/hacro.toml
+amp_loops csa_loop --corner tt` gave the gain stage a phase margin of 84.0 degrees and the CSA 96.50
+degrees (extracted CSA, other blocks schematic), with 60.4 degrees as the lowest of the amplifiers
+(the VCM buffer). The other corners of these benches and the noise bench were not run again.
 
 ## Mismatch
 
