@@ -38,7 +38,8 @@ body's capacitance to its bn pin (VSS). An AC run of the model gives 184 fF for 
 the 169 fF that Magic puts on the body node, so a tied node would count it twice.
 
 The merged netlist now holds the same 3755.6 fF of capacitance as signoff's, net by net within
-0.1 fF, and the same junction area and perimeter on every net. The comparison is in
+0.1 fF, and the same junction area and perimeter on every net. `signoff run
+signoff/hacro_csa.toml --only pex` passes on it with 3756 fF of wiring. The comparison is in
 doc/records.rst (section Merged and per-finger extraction of the CSA). The two agree in S to
 within 0.0003%, in phase margin to 0.001 degree and in every branch current to 0.01 uA.
 
