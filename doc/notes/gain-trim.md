@@ -4,8 +4,10 @@ The gain stage sets G = 1 + R2/R1 from three identical rppd units of 76.77 by 4 
 in R1) and three short segments of the same width. R2G and R1G are equal, so R2 and R1 each carry
 their share of segment heads, and R2F is the trim. The cmim corners scale Cf by 1.0992 at ss_cold
 and 0.9008 at ff_hot, which leaves S at tt only a narrow band in which both corners stay inside
-the window of 3.24 to 3.96 mV/fF. We aim for 3.564 mV/fF at tt, with 3.562 to 3.566 accepted (see
-the Gain budget in the Hacro architecture, section Budgets).
+the window of 3.24 to 3.96 mV/fF. The first four trims aimed for 3.564 mV/fF at tt, with 3.562 to
+3.566 accepted (see the Gain budget in the Hacro architecture, section Budgets). Since the fifth
+trim we place S so that ss_cold and ff_hot have equal room in the window, which on the extracted
+CSA puts S at 3.5645 mV/fF at tt.
 
 ## What failed
 
