@@ -274,10 +274,10 @@ and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
 (ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
 
-The latest figures come from the commands of ``make crossings``, run one by one, with the CSA on
-its merged extraction (doc/notes/csa-merged-extraction.md), every other block as schematic, R2F at
-44 by 32.98 um (doc/notes/gain-trim.md, Fifth trim) and the operating-point files written again for
-them. transfer_fine_step ran at ss_cold_bcs only. Both crossings lie inside the window, with more
+The latest figures come from the commands of ``make crossings`` at commit ed9acd8, run one by one,
+with the CSA on its merged extraction (doc/notes/csa-merged-extraction.md), every other block as
+schematic, R2F at 44 by 32.98 um (doc/notes/gain-trim.md, Fifth trim) and the operating-point files
+written again for them. transfer_fine_step ran at ss_cold_bcs only. Both crossings lie inside the window, with more
 room than ss_cold and ff_hot have (0.159% and 0.160%).
 
 .. list-table::
@@ -387,9 +387,9 @@ Merged and per-finger extraction of the CSA
 
 The channel simulates the drawn CSA from the merged netlist of ``make pex``, whose 38 MOS carry
 ``M=`` in place of the 423 fingers of signoff's own extraction (doc/notes/csa-merged-extraction.md).
-Both netlists were simulated once at tt, on the same layout and with R2F at 44 by 15.96 um. The
-merged one is the default of records/csa_extractions.toml, and ``-D extracted=`` takes the key away
-so that signoff extracts the CSA itself. For the transfer bench the per-finger run used a scratch
+Both netlists were simulated once at tt, on the same layout, at commit f826454 with R2F at 44 by
+15.96 um. The merged one is the default of records/csa_extractions.toml, and ``-D extracted=``
+takes the key away so that signoff extracts the CSA itself. For the transfer bench the per-finger run used a scratch
 copy of signoff/hacro.toml without the ``extracted`` key, with every other block as schematic.
 
 .. code-block:: none

@@ -161,8 +161,8 @@ The runs were `signoff sim signoff/hacro.toml transfer --corner ss_cold,ff_hot -
 trim (tt from the comparison of the two extractions in doc/records.rst) and
 `signoff sim signoff/hacro.toml transfer --corner tt,ss_cold,ff_hot -j 3` after it. Each corner also
 runs at 3.0 V and at 85 C for the crossing rows, so each command made three runs per corner, about
-1.2 CPU-minutes each. The figures after the trim come from the run made once `make channel-nodesets`
-had written the operating-point files again on the merged CSA and the new R2F. The run before those
+1.2 CPU-minutes each. The figures after the trim come from the run at commit ed9acd8, once `make
+channel-nodesets` had written the operating-point files again on the merged CSA and the new R2F. The run before those
 files were written gave the same figures within 0.00002 mV/fF. `python3 scripts/budget.py --values
 RUN/spec/values.csv` prints the room of every corner and of both crossing rows from such a run, and
 the factor and R2F length that would balance the two corners.
