@@ -5,8 +5,8 @@
 .csparam vdd_v = {vdd}
 vdd vdd 0 {vdd}
 
-* plateaus: 0 fF to 24 us, dcf_target from 30 us to 560 us
-vdcf dcf 0 pwl(0 0 24u 0 30u {dcf_target} 560u {dcf_target})
+* plateaus: 0 fF to 24 us, a 1 us ramp, dcf_target from 25 us to 560 us
+vdcf dcf 0 pwl(0 0 24u 0 25u {dcf_target} 560u {dcf_target})
 .include settled.inc
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the channel benches from the records that their decks write in $SIGNOFF_DIR.
 
-Usage: post.py BENCH, where BENCH is channel, transfer, offset, step, startup, power_up, noise or old_start.
+Usage: post.py BENCH, where BENCH is channel, transfer, offset, startup, power_up, noise or old_start.
 """
 
 import os
@@ -9,8 +9,9 @@ import sys
 
 import numpy as np
 
-from measure import (CARRIER_PERIOD, FULL_SCALE, TRACKING_REFERENCE, MeasureError, period_mean, power_up_time,
-                     read_wrdata, sensitivity_mv_per_ff, settling_time, startup_time, tracking_error_pct)
+from measure import (CARRIER_PERIOD, FULL_SCALE, TRACKING_REFERENCE, MeasureError, carrier_period,
+                     fit_step_response, period_mean, period_means, power_up_time, read_wrdata,
+                     sensitivity_mv_per_ff, settling_time, startup_time, tracking_error_pct)
 import noise_estimate
 
 SPEC_SENSITIVITY = (3.24e-3, 3.96e-3)   # V/fF, the window of the sensitivity row
@@ -37,7 +38,7 @@ def plateaus(t, dcf):
     return found
 
 
-def settled_output(data, vdd, t_end=None, periods=4):
+def settled_output(data, vdd, t_end=None, periods=4, period=None):
     """OUT once the filter has settled, from a record that ends before it has.
 
     The front end settles within each carrier period, but the filter takes about 0.3 ms. At the
@@ -55,30 +56,34 @@ def settled_output(data, vdd, t_end=None, periods=4):
     writes beside the even grid. demo's edges fall between the grid's 125 ns points at the same phase
     in every period, so the grid's own mean read the windows a grid step long or short. In the
     transfer runs at ff_hot (schematic) it was 2.5% off the integral.
+
+    The period comes from the record's own DP and DN edges unless it is given.
     """
     t = data["time"]
+    if period is None:
+        period = record_period(data, vdd)
     if t_end is None:
         t_end = t[-1]
-    if t_end - periods * CARRIER_PERIOD < t[0] or t_end > t[-1] + 1e-12:
-        raise MeasureError("the record is shorter than the periods it averages")
+    if t_end - periods * period < t[0] - 1e-12 or t_end > t[-1] + 1e-12:
+        raise MeasureError(f"the record holds fewer than the {periods} whole periods it averages")
 
     # the record is on an even grid (linearize), so samples weigh time alike
     half = 0.5 * float(np.median(np.diff(t)))
     node, current, share = [], [], []
     for index in range(periods):
-        period = ((t > t_end - (index + 1) * CARRIER_PERIOD + half) &
-                  (t <= t_end - index * CARRIER_PERIOD + half))
-        passing_dp = data["v(xdut.dp)"][period] > vdd / 2
-        passing_dn = data["v(xdut.dn)"][period] > vdd / 2
+        window = ((t > t_end - (index + 1) * period + half) &
+                  (t <= t_end - index * period + half))
+        passing_dp = data["v(xdut.dp)"][window] > vdd / 2
+        passing_dn = data["v(xdut.dn)"][window] > vdd / 2
         if np.any(passing_dp & passing_dn):
             raise MeasureError("DP and DN pass at the same time")
         if not np.any(passing_dp) or not np.any(passing_dn):
             raise MeasureError("a period in which DP or DN never passes")
         share.append(float(np.mean(passing_dp | passing_dn)))
-        node.append(float(np.mean(data["v(xdut.xlpf.x)"][period])))
-        ends = t_end - np.array([index + 1, index]) * CARRIER_PERIOD
-        drive = np.interp(ends, t, data["demo_x_integral"])
-        current.append(float(drive[1] - drive[0]) / CARRIER_PERIOD)
+        end = t_end - index * period
+        node.append(float(period_means(t, data["v(xdut.xlpf.x)"], [end], period)[0]))
+        drive = np.interp([end - period, end], t, data["demo_x_integral"])
+        current.append(float(drive[1] - drive[0]) / period)
     node, current = np.array(node), np.array(current)
     if min(share) < 0.5:
         raise MeasureError(f"DP or DN pass for only {100 * min(share):.0f}% of a period")
@@ -94,9 +99,13 @@ def settled_output(data, vdd, t_end=None, periods=4):
     return settled + amplifier_offset
 
 
-def carrier_centre(data, t_end):
+def carrier_centre(data, t_end, period):
     """Mean of the CSA output against VCMQ over the last whole carrier periods before t_end."""
-    return period_mean(data["time"], data["v(xdut.csao)"] - data["v(xdut.vcmq)"], t_end)
+    return period_mean(data["time"], data["v(xdut.csao)"] - data["v(xdut.vcmq)"], t_end, period=period)
+
+
+def record_period(data, vdd):
+    return carrier_period(data["time"], data["v(xdut.dp)"], data["v(xdut.dn)"], vdd / 2)
 
 
 def worst(values):
@@ -109,52 +118,66 @@ def worst(values):
 SETTLED = ["time", "v(out)", "v(xdut.demo)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.xlpf.x)", "v(xdut.xlpf.y)",
            "v(xdut.csao)", "v(xdut.vcmq)", "demo_x_integral"]
 FIT_SPREAD = 2e-3   # V of x over the fitted periods, under which the slope is taken from the duty
-# plateau lengths after which OUT has settled to about 0.01%, from the operating point and after a step
-SETTLED_FROM_START = 0.24e-3     # s, from a small shift
-SETTLED_AFTER_STEP = 0.5e-3      # s
+FIT_FROM = 0.2e-3   # s after the step, where the fit of the filter's step response starts
+SETTLING_BAND = 0.02
 
 
 def channel(folders=None):
-    """Plateau figures of the channel bench's two runs, one to +100 fF and one to -100 fF."""
+    """Plateau and step figures of the channel bench's two runs, one to +100 fF and one to -100 fF."""
     if folders is None:
         folders = [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in ("p100", "m100")]
-    values, errors, centres = [], [], []
+    values, errors, centres, steps = [], [], [], []
     for folder in folders:
         vdd = read_echo("vdd_v", folder)
         data = read_wrdata(os.path.join(folder, "channel.txt"), SETTLED + ["v(vcm)", "v(dcf)"])
         t = data["time"]
+        period = record_period(data, vdd)
         output = data["v(out)"] - data["v(vcm)"]
-        starts = plateau_starts(t, data["v(dcf)"])
-        for dc_ff, t_end in plateaus(t, data["v(dcf)"]):
-            direct = period_mean(t, output, t_end)
-            vcm = period_mean(t, data["v(vcm)"], t_end)
-            estimate = settled_output(data, vdd, t_end) - vcm
-            values.append((dc_ff, direct))
-            centres.append(carrier_centre(data, t_end))
-            if dc_ff != 0.0:
-                print(f"plateau_{label(dc_ff)}_mv = {1e3 * direct:.4f}")
-                print(f"estimate_{label(dc_ff)}_mv = {1e3 * estimate:.4f}")
-            needed = SETTLED_FROM_START if starts[dc_ff] <= t[0] else SETTLED_AFTER_STEP
-            if t_end - starts[dc_ff] >= needed:
-                errors.append(100.0 * (estimate - direct) / TRACKING_REFERENCE)
+        found = plateaus(t, data["v(dcf)"])
+        if len(found) != 2 or found[0][0] != 0.0 or found[1][0] == 0.0:
+            raise MeasureError(f"{folder}: expected a plateau at 0 fF and a step from it to another, "
+                               f"found {[dc for dc, _ in found]}")
+        for dc_ff, t_end in found:
+            values.append((dc_ff, period_mean(t, output, t_end, period=period)))
+            centres.append(carrier_centre(data, t_end, period))
+
+        # the step's plateau: OUT at its end, the estimate, and OUT's final value from the filter's own
+        # step response fitted to the plateau's tail
+        t_step = found[0][1]
+        dc_ff, t_end = found[1]
+        vcm = period_mean(t, data["v(vcm)"], t_end, period=period)
+        estimate = settled_output(data, vdd, t_end, period=period) - vcm
+        print(f"plateau_{label(dc_ff)}_mv = {1e3 * values[-1][1]:.4f}")
+        print(f"estimate_{label(dc_ff)}_mv = {1e3 * estimate:.4f}")
+        kept = t <= t_end + 1e-12
+        fit = fit_step_response(t[kept], output[kept], t_step + FIT_FROM, period)
+        print(f"fit_final_{label(dc_ff)}_mv = {1e3 * fit.final:.4f}")
+        print(f"fit_residual_{label(dc_ff)}_mv = {1e3 * fit.residual:.4f}")
+        errors.append(100.0 * (estimate - fit.final) / TRACKING_REFERENCE)
+        steps.append((dc_ff, t[kept], output[kept], t_step, period, fit.final))
     if sorted(dc for dc, _ in values) != [-100.0, 0.0, 0.0, 100.0]:
         raise MeasureError(f"expected plateaus at 0 and +100 fF, and at 0 and -100 fF, found {[dc for dc, _ in values]}")
     zero = [direct for dc_ff, direct in values if dc_ff == 0.0]
     print(f"plateau_0ff_mv = {1e3 * worst(zero):.4f}")
     print(f"tracking_error_pct = {tracking_error_pct(values):.4f}")
-    if not errors:
-        raise MeasureError("no plateau is long enough to compare OUT with the settled-filter-input estimate")
     print(f"estimate_error_pct = {abs(worst(errors)):.4f}")
     print(f"carrier_centre_mv = {1e3 * worst(centres):.4f}")
 
+    # settling last, so that a dead channel still shows its tracking error
+    times = []
+    for dc_ff, t, output, t_step, period, final in steps:
+        if not abs(final) > 0.5 * SPEC_SENSITIVITY[0] * abs(dc_ff):
+            raise MeasureError(f"final OUT - VCM of {1e3 * final:.2f} mV is no response to {dc_ff:+.0f} fF")
+        times.append(step_settling(t, output, t_step, period, final))
+        print(f"settling_{label(dc_ff)[:-2]}_ms = {1e3 * times[-1]:.5f}")
+    print(f"settling_ms = {1e3 * max(times):.5f}")
 
-def plateau_starts(t, dcf):
-    """Start time of each plateau, keyed by its dC: the last time dC was elsewhere."""
-    starts = {}
-    for dc_ff, t_end in plateaus(t, dcf):
-        away = np.nonzero((np.abs(dcf - dc_ff) > 1e-3) & (t < t_end))[0]
-        starts[dc_ff] = float(t[away[-1]]) if len(away) else float(t[0])
-    return starts
+
+def step_settling(t, output, t_step, period, final):
+    """Time after t_step from which the one-period mean of OUT - VCM stays within 2% of final."""
+    ends = np.arange(max(t_step, t[0] + period), t[-1] + 1e-12, period / 8)
+    smooth = period_means(t, output, ends, period)
+    return settling_time(ends, smooth, t_step, final, SETTLING_BAND * abs(final))
 
 
 def transfer():
@@ -163,9 +186,10 @@ def transfer():
     for name in ("transfer_p200.txt", "transfer_m200.txt"):
         data = record(name, SETTLED + ["v(vcm)", "v(dcf)"])
         t = data["time"]
+        period = record_period(data, vdd)
         dc_ff = round(float(data["v(dcf)"][-1]), 3)
-        values[dc_ff] = settled_output(data, vdd) - period_mean(t, data["v(vcm)"], t[-1])
-        centres.append(carrier_centre(data, t[-1]))
+        values[dc_ff] = settled_output(data, vdd, period=period) - period_mean(t, data["v(vcm)"], t[-1], period=period)
+        centres.append(carrier_centre(data, t[-1], period))
     if sorted(values) != [-200.0, 200.0]:
         raise MeasureError(f"expected runs at -200 and +200 fF, found {sorted(values)}")
     for dc_ff in (-200.0, 200.0):
@@ -177,33 +201,11 @@ def transfer():
 def offset():
     data = record("offset.txt", SETTLED + ["v(refp)", "v(refn)"])
     t = data["time"]
-    middle = period_mean(t, 0.5 * (data["v(refp)"] + data["v(refn)"]), t[-1])
-    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
-    print(f"offset_mv = {1e3 * (settled_output(data, read_echo('vdd_v')) - middle):.4f}")
-
-
-def step():
-    data = record("step.txt", SETTLED + ["v(vcm)", "v(dcf)"])
-    t = data["time"]
-    dcf = data["v(dcf)"]
-    moving = np.nonzero(np.abs(dcf - dcf[0]) > 1e-3)[0]
-    if len(moving) == 0:
-        raise MeasureError("step.txt: dC never steps")
-    t_step = t[moving[0]]
-    output = data["v(out)"] - data["v(vcm)"]
-
-    # The filter is not quite settled at the record's end, so its final value is the settled-filter-input
-    # estimate, which the channel bench compares with OUT itself.
-    final = settled_output(data, read_echo("vdd_v")) - period_mean(t, data["v(vcm)"], t[-1])
-    if not 0.5 * SPEC_SENSITIVITY[0] * 100 < final < 1.5 * SPEC_SENSITIVITY[1] * 100:
-        raise MeasureError(f"final OUT - VCM of {final:.4f} V is no response to 100 fF")
-    grid = np.arange(t_step, t[-1], CARRIER_PERIOD / 8)
-    smooth = np.array([period_mean(t, output, end, periods=1) for end in grid if end - CARRIER_PERIOD >= t[0]])
-    grid = grid[len(grid) - len(smooth):]
-    print(f"step_final_mv = {1e3 * final:.4f}")
-    print(f"step_end_mv = {1e3 * period_mean(t, output, t[-1]):.4f}")
-    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
-    print(f"settling_ms = {1e3 * settling_time(grid, smooth, t_step, final, 0.02 * abs(final)):.5f}")
+    vdd = read_echo("vdd_v")
+    period = record_period(data, vdd)
+    middle = period_mean(t, 0.5 * (data["v(refp)"] + data["v(refn)"]), t[-1], period=period)
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1], period):.4f}")
+    print(f"offset_mv = {1e3 * (settled_output(data, vdd, period=period) - middle):.4f}")
 
 
 def startup():
@@ -228,7 +230,8 @@ def power_up():
     high = SPEC_SENSITIVITY[1] * dc_ff + 0.02 * FULL_SCALE
     value = power_up_time(t, data["v(out)"] - data["v(vcm)"], low, high)
     print(f"settle_end_us = {1e6 * settle_end(t, data['v(xdut.settle)']):.3f}")
-    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1]):.4f}")
+    # the power_up record saves neither DP nor DN, so its means take the nominal period
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1], CARRIER_PERIOD):.4f}")
     print(f"power_up_ms = {1e3 * value:.5f}")
 
 
@@ -384,8 +387,8 @@ def read_echo(name, folder=None):
     return found
 
 
-BENCHES = {"channel": channel, "transfer": transfer, "offset": offset, "step": step,
-           "startup": startup, "power_up": power_up, "noise": noise, "old_start": old_start}
+BENCHES = {"channel": channel, "transfer": transfer, "offset": offset, "startup": startup,
+           "power_up": power_up, "noise": noise, "old_start": old_start}
 
 
 def main(argv):

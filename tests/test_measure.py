@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, period_mean, power_up_time, read_wrdata, sensitivity_mv_per_ff,
-                     settling_time, startup_time, tracking_error_pct)
+from measure import (MeasureError, carrier_period, fit_step_response, period_mean, power_up_time, read_wrdata,
+                     sensitivity_mv_per_ff, settling_time, startup_time, tracking_error_pct)
 
 
 def test_startup_of_a_step_at_8_us_reads_8_us():
@@ -106,3 +106,84 @@ def test_wrdata_reader_fails_on_garbled_or_missing_input(tmp_path):
         read_wrdata(str(tmp_path / "absent.txt"), ["time"])
     with pytest.raises(MeasureError):
         read_wrdata(str(garbled), ["time", "v(vcm)"])
+
+
+def square_phases(t, period):
+    phase = np.mod(t, period) / period
+    return ((phase > 0.11) & (phase < 0.485)) * 3.3, ((phase > 0.61) & (phase < 0.985)) * 3.3
+
+
+@pytest.mark.parametrize("period", [4e-6, 5e-6])
+def test_carrier_period_from_the_edges(period):
+    t = np.arange(0, 200e-6, 0.125e-6)
+    dp, dn = square_phases(t, period)
+    assert carrier_period(t, dp, dn, 1.65) == pytest.approx(period, rel=1e-6)
+
+
+def test_carrier_period_with_a_missing_edge_or_a_stopped_clock_fails():
+    t = np.arange(0, 200e-6, 0.125e-6)
+    dp, dn = square_phases(t, 5e-6)
+    skipped = np.where((t > 50e-6) & (t < 55e-6), 0.0, dp)
+    with pytest.raises(MeasureError):
+        carrier_period(t, skipped, dn, 1.65)
+    with pytest.raises(MeasureError):
+        carrier_period(t, np.where(t < 100e-6, dp, 0.0), np.where(t < 100e-6, dn, 0.0), 1.65)
+    with pytest.raises(MeasureError):
+        carrier_period(t, np.zeros_like(t), dn, 1.65)
+    with pytest.raises(MeasureError):
+        carrier_period(t, dp, square_phases(t, 4e-6)[1], 1.65)
+
+
+def test_period_mean_at_a_5_us_carrier():
+    t = np.arange(0, 60e-6, 0.125e-6)
+    dp, dn = square_phases(t, 5e-6)
+    period = carrier_period(t, dp, dn, 1.65)
+    y = 0.5 + 0.2 * np.where(np.mod(t, 5e-6) < 1.5e-6, 1.0, -0.6)
+    known = 0.5 + 0.2 * (1.5 * 1.0 - 3.5 * 0.6) / 5.0
+    assert period_mean(t, y, 55e-6, periods=4, period=period) == pytest.approx(known, abs=2e-3)
+    assert abs(period_mean(t, y, 55e-6, periods=4) - known) > 5e-3
+    with pytest.raises(MeasureError):
+        period_mean(t, y, 55e-6, periods=12, period=period)
+
+
+def damped(t, t_step, final, f0=2.6e3, q=0.9, amplitude=-0.36, phase=0.4):
+    omega0 = 2 * np.pi * f0
+    sigma = omega0 / (2 * q)
+    omega = omega0 * np.sqrt(1 - 1 / (4 * q * q))
+    tau = t - t_step
+    return final + amplitude * np.exp(-sigma * tau) * np.cos(omega * tau + phase)
+
+
+@pytest.mark.parametrize("period", [4e-6, 5e-6])
+def test_fit_recovers_the_final_value_of_a_damped_response(period):
+    t = np.arange(0, 560e-6, 0.125e-6)
+    steps = round(period / 0.125e-6)
+    ripple = 3e-3 * np.where(np.arange(len(t)) % steps < steps // 2, 1.0, -1.0)
+    y = damped(t, 24e-6, 0.357) + ripple
+    fit = fit_step_response(t, y, 224e-6, period)
+    assert fit.final == pytest.approx(0.357, abs=1e-6)
+    assert fit.residual < 1e-6
+    assert fit.omega / (2 * np.pi) == pytest.approx(2.6e3 * np.sqrt(1 - 1 / (4 * 0.81)), rel=1e-3)
+    assert abs(np.mean(y[-32:]) - 0.357) > 20e-6
+
+
+def test_fit_of_a_flat_record_returns_its_level():
+    t = np.arange(0, 560e-6, 0.125e-6)
+    fit = fit_step_response(t, np.full_like(t, -0.2), 224e-6, 4e-6)
+    assert fit.final == pytest.approx(-0.2, abs=1e-9)
+    assert fit.residual < 1e-9
+
+
+def test_fit_of_a_short_or_garbled_record_fails():
+    t = np.arange(0, 560e-6, 0.125e-6)
+    y = damped(t, 24e-6, 0.357)
+    with pytest.raises(MeasureError):
+        fit_step_response(t[t < 320e-6], y[t < 320e-6], 224e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        fit_step_response(t, np.where(t > 400e-6, np.nan, y), 224e-6, 4e-6)
+    backwards = t.copy()
+    backwards[3000], backwards[3001] = backwards[3001], backwards[3000]
+    with pytest.raises(MeasureError):
+        fit_step_response(backwards, y, 224e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        fit_step_response(t, y[:-1], 224e-6, 4e-6)

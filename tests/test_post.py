@@ -15,27 +15,49 @@ def integral(t, y):
     return np.concatenate([[0.0], np.cumsum(y[:-1] * np.diff(t))])
 
 
-def channel_records(base, gain, estimate_bias=0.0, centre=0.0, hold=560e-6):
+def phases(t, period=4e-6):
+    """DP and DN, each passing for 1.5 us of a 4 us period, in proportion at other periods."""
+    phase = np.mod(t, period) / period
+    dp = ((phase > 0.11) & (phase < 0.485)) * 3.3
+    dn = ((phase > 0.61) & (phase < 0.985)) * 3.3
+    return phase, dp, dn
+
+
+def sallen_key_step(t, f0=3e3, q=0.71):
+    """Unit step response of a second-order low-pass from t = 0."""
+    omega0 = 2 * np.pi * f0
+    sigma = omega0 / (2 * q)
+    omega = omega0 * np.sqrt(1 - 1 / (4 * q * q))
+    tau = np.maximum(t, 0.0)
+    return np.where(t > 0, 1 - np.exp(-sigma * tau) * (np.cos(omega * tau) + sigma / omega * np.sin(omega * tau)),
+                    0.0)
+
+
+def channel_records(base, gain, estimate_bias=0.0, centre=0.0, hold=560e-6, period=4e-6, ringing=False):
     """One run to +100 fF and one to -100 fF; OUT follows gain * 3.6 mV/fF * dC through the filter model,
-    and `estimate_bias` moves OUT away from where the filter input says it settles."""
+    and `estimate_bias` moves OUT away from where the filter input says it settles. The filter model is
+    a 20 us lag, or with `ringing` the 3 kHz Sallen-Key from the middle of the ramp."""
     for name, target in (("p100", 100.0), ("m100", -100.0)):
         folder = base / name
         folder.mkdir()
         t = np.arange(0, hold + 1e-9, 0.125e-6)
-        dcf = np.interp(t, [0, 24e-6, 30e-6, hold], [0, 0, target, target])
+        dcf = np.interp(t, [0, 24e-6, 25e-6, hold], [0, 0, target, target])
         vcm = np.full_like(t, 1.65)
         target_out = vcm + gain * 3.6e-3 * dcf
-        x = np.zeros_like(t)
-        x[0] = target_out[0]
-        for index in range(1, len(t)):
-            x[index] = x[index - 1] + (target_out[index] - x[index - 1]) * 0.125e-6 / 20e-6
-        phase = np.mod(t, 4e-6)
-        dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
-        dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
+        if ringing:
+            x = vcm + gain * 3.6e-3 * target * sallen_key_step(t - 24.5e-6)
+        else:
+            x = np.zeros_like(t)
+            x[0] = target_out[0]
+            for index in range(1, len(t)):
+                x[index] = x[index - 1] + (target_out[index] - x[index - 1]) * 0.125e-6 / 20e-6
+        phase, dp, dn = phases(t, period)
         passing = (dp + dn) > 0
-        demo = np.where(passing, x + 0.82 / passing.mean() * (target_out - x), x)
+        # demo is pulled fully to its target while a switch passes, as the estimate's fallback assumes
+        conductance = passing.mean() if ringing else 0.82
+        demo = np.where(passing, x + conductance / passing.mean() * (target_out - x), x)
         out = x + estimate_bias * (t > 24e-6)
-        carrier = np.where(phase < 2e-6, 1.0, -1.0) * 1.2e-3 * dcf * 0.1
+        carrier = np.where(phase < 0.5, 1.0, -1.0) * 1.2e-3 * dcf * 0.1
         write_record(folder / "channel.txt", t, {
             "v(out)": out, "v(vcm)": vcm, "v(dcf)": dcf, "v(xdut.demo)": demo, "v(xdut.dp)": dp,
             "v(xdut.dn)": dn, "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x,
@@ -69,6 +91,38 @@ def test_channel_figures(tmp_path, monkeypatch, capsys):
     assert figure(output, "plateau_m100ff_mv") == pytest.approx(-324.0, abs=0.01)
     assert figure(output, "estimate_error_pct") == pytest.approx(0.0, abs=0.002)
     assert figure(output, "carrier_centre_mv") == pytest.approx(4.0, abs=0.3)
+
+
+@pytest.mark.parametrize("period", [4e-6, 5e-6])
+def test_channel_settling_and_fit_of_a_ringing_filter(tmp_path, monkeypatch, capsys, period):
+    channel_records(tmp_path, gain=1.0, period=period, ringing=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.channel()
+    output = capsys.readouterr().out
+
+    # the last time the response is outside 2% of its final value, counted from the ramp's start
+    tau = np.arange(0, 1e-3, 1e-8)
+    outside = np.abs(sallen_key_step(tau) - 1) > 0.02
+    expected = tau[np.nonzero(outside)[0][-1]] + 0.5e-6
+    for name in ("settling_p100_ms", "settling_m100_ms", "settling_ms"):
+        assert figure(output, name) == pytest.approx(1e3 * expected, abs=4e-3)
+
+    # OUT at the plateau's end is still short of its final value, the fit is not
+    assert figure(output, "plateau_p100ff_mv") == pytest.approx(360.0, abs=1.0)
+    assert abs(figure(output, "plateau_p100ff_mv") - 360.0) > 0.05
+    assert figure(output, "fit_final_p100ff_mv") == pytest.approx(360.0, abs=1e-3)
+    assert figure(output, "fit_final_m100ff_mv") == pytest.approx(-360.0, abs=1e-3)
+    assert figure(output, "fit_residual_p100ff_mv") < 1e-3
+    assert figure(output, "estimate_error_pct") == pytest.approx(0.0, abs=1e-3)
+
+
+def test_channel_of_a_dead_channel_gives_its_tracking_error_and_no_settling(tmp_path, monkeypatch, capsys):
+    channel_records(tmp_path, gain=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "channel"]) == 1
+    output = capsys.readouterr().out
+    assert figure(output, "tracking_error_pct") == pytest.approx(100.0, abs=0.01)
+    assert "settling_ms" not in output
 
 
 @pytest.mark.parametrize("bias", [1e-3, -1e-3])
@@ -131,12 +185,10 @@ def test_flicker_terms_missing_fail(tmp_path, monkeypatch):
         post.flicker_terms("terms.txt", ("xdemod",))
 
 
-def filter_input(t, settled, start, injection=0.0, conductance=0.82, lag=20e-6):
+def filter_input(t, settled, start, injection=0.0, conductance=0.82, lag=20e-6, period=4e-6):
     """x approaches `settled` from `start`; demo - x has the mean conductance * (settled - x) over each
     period, plus `injection` while both switches are open."""
-    phase = np.mod(t, 4e-6)
-    dp = ((phase > 0.44e-6) & (phase < 1.94e-6)) * 3.3
-    dn = ((phase > 2.44e-6) & (phase < 3.94e-6)) * 3.3
+    _, dp, dn = phases(t, period)
     passing = (dp + dn) > 0
     duty = passing.mean()
     x = settled + (start - settled) * np.exp(-t / lag)
@@ -144,9 +196,10 @@ def filter_input(t, settled, start, injection=0.0, conductance=0.82, lag=20e-6):
     return dp, dn, demo, x
 
 
-def settled_record(settled, offset, start=None, injection=0.0, periods=8, lag=20e-6):
-    t = np.arange(0, periods * 4e-6 - 1e-9, 0.125e-6)
-    dp, dn, demo, x = filter_input(t, settled, settled if start is None else start, injection, lag=lag)
+def settled_record(settled, offset, start=None, injection=0.0, periods=8, lag=20e-6, period=4e-6):
+    t = np.arange(0, periods * period - 1e-9, 0.125e-6)
+    dp, dn, demo, x = filter_input(t, settled, settled if start is None else start, injection, lag=lag,
+                                   period=period)
     return {"time": t, "v(out)": x + offset, "v(xdut.demo)": demo, "v(xdut.dp)": dp, "v(xdut.dn)": dn,
             "v(xdut.xlpf.x)": x, "v(xdut.xlpf.y)": x, "demo_x_integral": integral(t, demo - x)}
 
@@ -154,6 +207,19 @@ def settled_record(settled, offset, start=None, injection=0.0, periods=8, lag=20
 def test_settled_output_far_from_settled():
     data = settled_record(settled=2.01, offset=0.003, start=1.65)
     assert post.settled_output(data, 3.3) == pytest.approx(2.013, abs=20e-6)
+
+
+def test_settled_output_at_a_5_us_period():
+    data = settled_record(settled=2.01, offset=0.003, start=1.65, period=5e-6)
+    assert post.settled_output(data, 3.3) == pytest.approx(2.013, abs=20e-6)
+    assert abs(post.settled_output(data, 3.3, period=4e-6) - 2.013) > 1e-3
+
+
+def test_settled_output_needs_the_periods_it_averages():
+    data = settled_record(settled=2.01, offset=0.0, start=1.65, periods=4, period=5e-6)
+    with pytest.raises(post.MeasureError):
+        post.settled_output(data, 3.3, periods=4)
+    assert post.settled_output(data, 3.3, periods=3) == pytest.approx(2.01, abs=0.2e-3)
 
 
 def test_settled_output_already_settled():
