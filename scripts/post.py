@@ -153,6 +153,7 @@ def channel(folders=None):
         fit = fit_step_response(t[kept], output[kept], t_step + FIT_FROM, period)
         print(f"fit_final_{label(dc_ff)}_mv = {1e3 * fit.final:.4f}")
         print(f"fit_residual_{label(dc_ff)}_mv = {1e3 * fit.residual:.4f}")
+        print(f"carrier_period_{label(dc_ff)[:-2]}_us = {1e6 * period:.5f}")
         errors.append(100.0 * (estimate - fit.final) / TRACKING_REFERENCE)
         steps.append((dc_ff, t[kept], output[kept], t_step, period, fit.final))
     if sorted(dc for dc, _ in values) != [-100.0, 0.0, 0.0, 100.0]:
