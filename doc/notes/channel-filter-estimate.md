@@ -35,46 +35,6 @@ bench can't show an agreement within 0.05% without a longer plateau. The amplifi
 OUT - y stayed within 0.012 mV of its value at the operating point over the whole record. The 0.23%
 seen on the earlier circuit's 0.74 ms plateau was not analysed before the circuit changed.
 
-## OUT's final value from a fit
-
-The channel bench now compares the estimate with OUT's final value instead of OUT at the end of the
-plateau. We take the one-period means of OUT - VCM from 0.2 ms after the step to the end of each
-run and fit them with the Sallen-Key's own step response, y_inf + exp(-sigma t) (A cos(w t) +
-B sin(w t)). A one-period mean of that response has the same form with the same sigma and w, so
-the means are fitted as they are. The fit (fit_step_response in scripts/measure.py) searches sigma
-and w with scipy's least_squares from the nominal f0 = 3 kHz and Q = 0.71, for at most 200
-evaluations, and solves y_inf, A and B by linear least squares at every step. estimate_error_pct is
-the larger |estimate - y_inf| of the two steps in % of the 360 mV response, and the settling row
-takes y_inf as each step's final value. That row reads the later settling time of the two steps,
-each a 1 us ramp of dC from 24 to 25 us, so the separate step bench is gone.
-
-The channel bench at tt (`signoff sim`, CSA from its merged extraction, the other blocks as
-schematic) gave these figures. Its runs started before the fit was in place, so the figures of the
-fit come from scripts/post.py run again on that run's records.
-
-| Figure | +100 fF | -100 fF |
-|---|---|---|
-| OUT at the plateau's end | 353.805 mV | -353.328 mV |
-| estimate | 354.214 mV | -353.728 mV |
-| y_inf of the fit | 354.210 mV | -353.732 mV |
-| fit residual | 0.0001 mV rms | 0.0004 mV rms |
-| fitted f0 and Q | 3045 Hz, 0.709 | 3044 Hz, 0.708 |
-| settling to 2% | 0.315 ms | 0.315 ms |
-
-estimate_error_pct fell from 0.1136 (against OUT at the plateau's end) to 0.0013. Starting the fit
-anywhere from 0.1 to 0.3 ms after the step moved y_inf by at most 1.1 uV.
-
-## The carrier period from DP and DN
-
-The means used to take a fixed 4 us period. They now take the period from the rising edges of the
-record's own DP and DN (carrier_period in scripts/measure.py), so a carrier that runs slow or fast
-is still averaged over whole periods. The period is refused where the edges are unevenly spaced,
-where DP and DN disagree by more than 2%, or where the edges stop more than two periods before the
-record's end. A mean that needs more whole periods than the record holds raises MeasureError. Period
-means integrate the record's linear interpolant exactly, so a window need not start on a grid
-point. Both tt runs read 4.00000 us. The power_up record saves neither DP nor DN, so its means and
-power_up_time keep the nominal 4 us.
-
 ## The mean of demo - x on the simulator's points
 
 At ff_hot the estimate stayed 0.29% under OUT on both plateaus, while x had settled to within
@@ -92,3 +52,46 @@ ff_hot (schematic) then gave 396.61 mV against 396.62 mV of OUT at +100 fF and -
 -395.72 mV at -100 fF, so `estimate_error_pct` fell from 0.286 to 0.005. The transfer bench's S
 rose by 0.20% at tt (3.5641 to 3.5713 mV/fF) and by 0.22% at ff_hot (3.9553 to 3.9641 mV/fF), so
 the gain trim had to come down with it (doc/notes/gain-trim.md).
+
+## OUT's final value from a fit
+
+The channel bench now compares the estimate with OUT's final value instead of OUT at the end of the
+plateau. We take the one-period means of OUT - VCM from 0.2 ms after the step to the end of each
+run and fit them with the Sallen-Key's own step response, y_inf + exp(-sigma t) (A cos(w t) +
+B sin(w t)). A one-period mean of that response has the same form with the same sigma and w, so
+the means are fitted as they are. The fit (fit_step_response in scripts/measure.py) searches sigma
+and w with scipy's least_squares from the nominal f0 = 3 kHz and Q = 0.71, for at most 200
+evaluations, and solves y_inf, A and B by linear least squares at every step. estimate_error_pct is
+the larger |estimate - y_inf| of the two steps in % of the 360 mV response, and the settling row
+takes y_inf as each step's final value. That row reads the later settling time of the two steps,
+each a 1 us ramp of dC from 24 to 25 us, so the separate step bench is gone.
+
+The channel bench gave these figures at tt and ss_cold (`signoff sim signoff/hacro.toml channel`,
+CSA from its merged extraction, the other blocks as schematic). The tt runs started before the fit
+was in place, so its figures of the fit and of settling come from scripts/post.py run again on that
+run's records. The ss_cold run printed them itself. f0 and Q were read from the fit's sigma and w
+in a separate call on the same records.
+
+| Figure | tt, +100 fF | tt, -100 fF | ss_cold, +100 fF | ss_cold, -100 fF |
+|---|---|---|---|---|
+| OUT at the plateau's end | 353.805 mV | -353.328 mV | 321.794 mV | -321.689 mV |
+| estimate | 354.214 mV | -353.728 mV | 322.265 mV | -322.154 mV |
+| y_inf of the fit | 354.210 mV | -353.732 mV | 322.285 mV | -322.175 mV |
+| fit residual | 0.0001 mV rms | 0.0004 mV rms | 0.0002 mV rms | 0.0002 mV rms |
+| fitted f0 and Q | 3045 Hz, 0.709 | 3044 Hz, 0.709 | 2500 Hz, 0.710 | 2501 Hz, 0.709 |
+| settling to 2% | 0.315 ms | 0.315 ms | 0.383 ms | 0.383 ms |
+
+estimate_error_pct is 0.0013 at tt, where it was 0.1136 against OUT at the plateau's end in the
+same run, and 0.0058 at ss_cold. Starting the fit anywhere from 0.1 to 0.3 ms after the step moved
+y_inf by at most 3 uV at either corner.
+
+## The carrier period from DP and DN
+
+The means used to take a fixed 4 us period. They now take the period from the rising edges of the
+record's own DP and DN (carrier_period in scripts/measure.py), so a carrier that runs slow or fast
+is still averaged over whole periods. The period is refused where the edges are unevenly spaced,
+where DP and DN disagree by more than 2%, or where the edges stop more than two periods before the
+record's end. A mean that needs more whole periods than the record holds raises MeasureError. Period
+means integrate the record's linear interpolant exactly, so a window need not start on a grid
+point. Every run at tt and ss_cold read 4.00000 us. The power_up and old_start records save neither
+DP nor DN, so their means keep the nominal 4 us.
