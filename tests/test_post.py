@@ -288,3 +288,19 @@ def test_channel_with_one_run_missing_gives_no_figure(tmp_path, monkeypatch, cap
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "channel"]) == 1
     assert "tracking_error_pct" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("period", [4e-6, 5e-6])
+def test_transfer_slope_at_either_period(tmp_path, monkeypatch, capsys, period):
+    for name, dc_ff in (("transfer_p200.txt", 200.0), ("transfer_m200.txt", -200.0)):
+        data = settled_record(settled=1.65 + 3.6e-3 * dc_ff, offset=0.0, start=1.65, periods=6, period=period)
+        columns = {key: value for key, value in data.items() if key != "time"}
+        columns["v(xdut.csao)"] = np.full_like(data["time"], 1.65)
+        columns["v(xdut.vcmq)"] = np.full_like(data["time"], 1.65)
+        columns["v(vcm)"] = np.full_like(data["time"], 1.65)
+        columns["v(dcf)"] = np.full_like(data["time"], dc_ff)
+        write_record(tmp_path / name, data["time"], columns)
+    (tmp_path / "run.log").write_text("vdd_v = 3.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.transfer()
+    assert figure(capsys.readouterr().out, "sensitivity_mv_per_ff") == pytest.approx(3.6, abs=2e-4)
