@@ -2,17 +2,19 @@
 
 .include rig.inc
 .param tclk=0
+.csparam vdd_v = {vdd}
 vdd vdd 0 pwl(0 0 10u {vdd})
 vdcf dcf 0 200
 
 * The kit's MOS models stall ('timestep too small') at the blanking edges with longer steps.
 .tran 0.125u 600u 0 10n uic
 .control
-save v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
+echo "vdd_v = $&vdd_v"
+save v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle) v(xdut.dp) v(xdut.dn)
 run
-linearize v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
+linearize v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle) v(xdut.dp) v(xdut.dn)
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle)
+wrdata power_up.txt v(out) v(vcm) v(dcf) v(xdut.csao) v(xdut.vcmq) v(xdut.settle) v(xdut.dp) v(xdut.dn)
 .endc
 .end

@@ -222,17 +222,23 @@ def startup():
 
 def power_up():
     data = record("power_up.txt", ["time", "v(out)", "v(vcm)", "v(dcf)", "v(xdut.csao)", "v(xdut.vcmq)",
-                                   "v(xdut.settle)"])
+                                   "v(xdut.settle)", "v(xdut.dp)", "v(xdut.dn)"])
     t = data["time"]
     dc_ff = float(np.median(data["v(dcf)"]))
     if abs(dc_ff - 200.0) > 1e-6:
         raise MeasureError(f"power_up.txt: dC is {dc_ff} fF, not +200 fF")
+
+    # the clock generator's first periods are irregular, so the period comes from after settle mode
+    released = settle_end(t, data["v(xdut.settle)"])
+    after = t >= released
+    period = carrier_period(t[after], data["v(xdut.dp)"][after], data["v(xdut.dn)"][after],
+                            read_echo("vdd_v") / 2)
     low = SPEC_SENSITIVITY[0] * dc_ff - 0.02 * FULL_SCALE
     high = SPEC_SENSITIVITY[1] * dc_ff + 0.02 * FULL_SCALE
-    value = power_up_time(t, data["v(out)"] - data["v(vcm)"], low, high)
-    print(f"settle_end_us = {1e6 * settle_end(t, data['v(xdut.settle)']):.3f}")
-    # the power_up record saves neither DP nor DN, so its means take the nominal period
-    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1], CARRIER_PERIOD):.4f}")
+    value = power_up_time(t, data["v(out)"] - data["v(vcm)"], low, high, period=period)
+    print(f"settle_end_us = {1e6 * released:.3f}")
+    print(f"carrier_period_us = {1e6 * period:.5f}")
+    print(f"carrier_centre_mv = {1e3 * carrier_centre(data, t[-1], period):.4f}")
     print(f"power_up_ms = {1e3 * value:.5f}")
 
 

@@ -304,3 +304,41 @@ def test_transfer_slope_at_either_period(tmp_path, monkeypatch, capsys, period):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.transfer()
     assert figure(capsys.readouterr().out, "sensitivity_mv_per_ff") == pytest.approx(3.6, abs=2e-4)
+
+
+def power_up_record(folder, period, out_final=0.72, settle_fall=200e-6):
+    """Zero state to a settled OUT - VCM: a 50 us lag that starts at 100 us, with SETTLE high until settle_fall."""
+    t = np.arange(0, 600e-6, 0.125e-6)
+    _, dp, dn = phases(t, period)
+    running = t > 20e-6
+    dp, dn = dp * running, dn * running
+    out = np.where(t > 100e-6, out_final * (1 - np.exp(-(t - 100e-6) / 50e-6)), 0.0)
+    settle = np.where((t > 10e-6) & (t < settle_fall), 3.3, 0.0)
+    write_record(folder / "power_up.txt", t, {
+        "v(out)": 1.65 + out, "v(vcm)": np.full_like(t, 1.65), "v(dcf)": np.full_like(t, 200.0),
+        "v(xdut.csao)": np.full_like(t, 1.652), "v(xdut.vcmq)": np.full_like(t, 1.65), "v(xdut.settle)": settle,
+        "v(xdut.dp)": dp, "v(xdut.dn)": dn})
+    (folder / "run.log").write_text("vdd_v = 3.3\n")
+    # OUT - VCM within 2% of 0.72 V of its final value; the one-period mean lags by half a period
+    return 100e-6 + 50e-6 * np.log(out_final / (0.02 * 0.72)) + period / 2
+
+
+@pytest.mark.parametrize("period", [4e-6, 5e-6])
+def test_power_up_takes_the_period_from_dp_and_dn(tmp_path, monkeypatch, capsys, period):
+    expected = power_up_record(tmp_path, period)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.power_up()
+    output = capsys.readouterr().out
+    assert figure(output, "carrier_period_us") == pytest.approx(1e6 * period, rel=1e-4)
+    assert figure(output, "settle_end_us") == pytest.approx(200.0, abs=0.2)
+    assert figure(output, "carrier_centre_mv") == pytest.approx(2.0, abs=1e-3)
+    assert figure(output, "power_up_ms") == pytest.approx(1e3 * expected, abs=2e-3)
+
+
+def test_power_up_without_the_phases_fails(tmp_path, monkeypatch):
+    power_up_record(tmp_path, 4e-6)
+    text = (tmp_path / "power_up.txt").read_text().replace("v(xdut.dp)", "v(xdut.dq)")
+    (tmp_path / "power_up.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.MeasureError):
+        post.power_up()
