@@ -33,13 +33,13 @@ build/xschem/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
-channel: netlists $(VENV)/ready
+channel: netlists pex
 	signoff sim signoff/hacro.toml channel --corner tt
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT) $(VENV)/ready
+signoff: netlists pex
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
@@ -50,7 +50,7 @@ test: netlists unit signoff pending
 # operating-point guess of the channel benches, from each block's own operating point
 NODESET_CORNERS := tt ss_cold ff_hot
 OP_BENCHES := op_bias op_vcm op_driver op_csa op_gain op_demod op_lpf clock_state
-nodesets: netlists $(LAYOUT) $(VENV)/ready
+nodesets: netlists pex
 	@set -e; for corner in $(NODESET_CORNERS); do \
 	  for bench in $(OP_BENCHES); do \
 	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
@@ -64,7 +64,7 @@ nodesets: netlists $(LAYOUT) $(VENV)/ready
 	done
 
 # the channel benches' operating point alone, without the noise bench's guess
-channel-nodesets: netlists $(LAYOUT) $(VENV)/ready
+channel-nodesets: netlists pex
 	@set -e; for corner in $(NODESET_CORNERS); do \
 	  for bench in $(OP_BENCHES); do \
 	    signoff sim records/hacro_records.toml $$bench --corner $$corner --out build/records/$$corner/$$bench; \
@@ -75,7 +75,7 @@ channel-nodesets: netlists $(LAYOUT) $(VENV)/ready
 # block benches at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt
 BLOCK_BENCHES := csa_open csa_pseudo_r gain_room gain_ratio amps_tran amps_ac amps_noise clockgen settle_timer
-blocks: netlists $(VENV)/ready
+blocks: netlists pex
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim records/blocks.toml $$bench --corner $(CORNER); done
 
 budget: $(VENV)/ready
@@ -86,13 +86,13 @@ budget: $(VENV)/ready
 RECORDS := old_start/ss_cold power_up_slow/ss_cold power_up_late_clock/tt
 records: $(RECORDS:%=record/%)
 
-record/%: netlists $(VENV)/ready
+record/%: netlists pex
 	signoff sim records/hacro_records.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 \
 	  --out build/records/$(word 2,$(subst /, ,$*))/$(word 1,$(subst /, ,$*))
 
 # offset at ss_cold over 100 mismatch samples (CI takes 10); JOBS=2 runs two samples at once
 JOBS ?= 1
-offset100: netlists $(VENV)/ready
+offset100: netlists pex
 	signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100 -j $(JOBS) --out build/records/ss_cold/offset100
 
 # transfer bench at each corner with the blanking stretched from 300 to 600 ns. The make target
@@ -101,7 +101,7 @@ offset100: netlists $(VENV)/ready
 BLANKING_CORNERS := tt,ss_cold,ff_hot
 BLANKING_NS := 300,400,500,600
 BLANKING_COPY := build/records/blanking
-blanking: netlists $(VENV)/ready
+blanking: netlists pex
 	@mkdir -p $(BLANKING_COPY)
 	sed -e 's/^\*\*\.subckt hacro_clockgen /.subckt hacro_clockgen_blanking /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  -e '/^XC[np] / s/w=[^ ]* l=[^ ]*/w={blanking_side} l={blanking_side}/' \
@@ -118,7 +118,7 @@ blanking: netlists $(VENV)/ready
 
 # transfer bench with the passives of one extreme and the transistors of the other, and its copy with a 5 ns step cap
 # Both --at values are given because the crossing rows of signoff/hacro.toml would otherwise add runs at 3.0 V and 85 C.
-crossings: netlists $(VENV)/ready
+crossings: netlists pex
 	@status=0; \
 	signoff sim records/hacro_records.toml transfer --corner ss_cold_bcs --at vdd=3.0 --at temp=-40 -j 1 --out build/records/ss_cold_bcs/transfer || status=1; \
 	signoff sim records/hacro_records.toml transfer --corner ff_hot_wcs --at vdd=3.6 --at temp=85 -j 1 --out build/records/ff_hot_wcs/transfer || status=1; \
@@ -140,7 +140,7 @@ $(LAYOUT): layout/hacro_csa.tcl
 # Every MOS gets pre_layout=0, because the extraction carries the gate fringe capacitance that
 # the hv models would otherwise add. Every capacitor is kept. The rppd bodies are nodes with capacitors alone, so each gets
 # 1e15 ohm to VSS. The kit's rppd model already carries the body's capacitance to VSS.
-pex: $(LAYOUT) build/xschem/hacro_csa.spice
+pex: $(LAYOUT) build/xschem/hacro_csa.spice $(VENV)/ready
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >pex.log 2>&1
 	$(PYTHON) scripts/merge_fingers.py build/layout/pex/hacro_csa.spice build/xschem/hacro_csa.spice hacro_csa \
 	  build/layout/hacro_csa_pex.spice
