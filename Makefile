@@ -63,11 +63,17 @@ channel-nodesets: netlists $(LAYOUT)
 	  $(PYTHON) scripts/nodesets.py build/records $$corner benches/nodeset_$$corner.inc; \
 	done
 
-# block benches at one corner: make blocks CORNER=ss_cold
+# block benches at one corner: make blocks CORNER=ss_cold, or CORNER=ff_hot AT=vdd=3.0
+# Every bench runs even after one fails, and each has its own folder under build/records.
 CORNER ?= tt
+AT ?=
+BLOCKS_OUT := build/records/blocks/$(CORNER)$(if $(AT),_$(subst =,,$(subst .,p,$(AT))))
 BLOCK_BENCHES := csa_open csa_pseudo_r gain_room gain_ratio amps_tran amps_ac amps_noise clockgen settle_timer
-blocks: netlists
-	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim records/blocks.toml $$bench --corner $(CORNER); done
+blocks: netlists pex
+	@status=0; for bench in $(BLOCK_BENCHES); do \
+	  signoff sim records/blocks.toml $$bench --corner $(CORNER) $(if $(AT),--at $(AT)) --out $(BLOCKS_OUT)/$$bench \
+	    || { echo "$$bench failed at $(CORNER) $(AT)"; status=1; }; \
+	done; exit $$status
 
 budget:
 	$(PYTHON) scripts/budget.py
@@ -107,13 +113,12 @@ blanking: netlists
 	signoff sim records/hacro_records.toml blanking --corner $(BLANKING_CORNERS) --at blanking_ns=$(BLANKING_NS) \
 	  -j $(JOBS) --out build/records/blanking/runs
 
-# transfer bench with the passives of one extreme and the transistors of the other, and its copy with a 5 ns step cap
-# Both --at values are given because the crossing rows of signoff/hacro.toml would otherwise add runs at 3.0 V and 85 C.
-crossings: netlists
+# transfer bench with the passives of one extreme and the transistors of the other (the row of
+# signoff/hacro_crossings.toml), and its copy with a 5 ns step cap
+crossings: netlists pex
 	@status=0; \
-	signoff sim records/hacro_records.toml transfer --corner ss_cold_bcs --at vdd=3.0 --at temp=-40 -j 1 --out build/records/ss_cold_bcs/transfer || status=1; \
-	signoff sim records/hacro_records.toml transfer --corner ff_hot_wcs --at vdd=3.6 --at temp=85 -j 1 --out build/records/ff_hot_wcs/transfer || status=1; \
-	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j 1 --out build/records/crossings/transfer_fine_step || status=1; \
+	signoff sim signoff/hacro_crossings.toml transfer --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer || status=1; \
+	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer_fine_step || status=1; \
 	exit $$status
 
 # drawn CSA: layout/hacro_csa.tcl places the kit's generators and wires them
