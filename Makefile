@@ -69,9 +69,12 @@ CORNER ?= tt
 AT ?=
 BLOCKS_OUT := build/records/blocks/$(CORNER)$(if $(AT),_$(subst =,,$(subst .,p,$(AT))))
 BLOCK_BENCHES := csa_open csa_pseudo_r gain_room gain_ratio amps_tran amps_ac amps_noise clockgen settle_timer
-blocks: netlists pex
+# csa_pseudo_r reads operating points of the CSA's devices by name, which only its schematic keeps
+SCHEMATIC_BENCHES := csa_pseudo_r
+blocks: netlists
 	@status=0; for bench in $(BLOCK_BENCHES); do \
-	  signoff sim records/blocks.toml $$bench --corner $(CORNER) $(if $(AT),--at $(AT)) --out $(BLOCKS_OUT)/$$bench \
+	  case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) view=--schematic;; *) view=;; esac; \
+	  signoff sim records/blocks.toml $$bench --corner $(CORNER) $(if $(AT),--at $(AT)) $$view --out $(BLOCKS_OUT)/$$bench \
 	    || { echo "$$bench failed at $(CORNER) $(AT)"; status=1; }; \
 	done; exit $$status
 
@@ -115,7 +118,7 @@ blanking: netlists
 
 # transfer bench with the passives of one extreme and the transistors of the other (the row of
 # signoff/hacro_crossings.toml), and its copy with a 5 ns step cap
-crossings: netlists pex
+crossings: netlists
 	@status=0; \
 	signoff sim signoff/hacro_crossings.toml transfer --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer || status=1; \
 	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer_fine_step || status=1; \
