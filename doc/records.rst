@@ -272,11 +272,106 @@ The sensitivity window leaves about 0.1% beyond what the cap_cmim corners take, 
 passives and transistors set the trim of R2F (doc/notes/gain-trim.md). The two crossings of supply
 and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
-(ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
+(ff, 3.6 V, 85 C, wcs passives) are defined in signoff/include/crossing_corners.toml, which both
+signoff/hacro_crossings.toml and records/hacro_records.toml include. The transfer bench at these
+two corners is the row sensitivity_crossings of signoff/hacro_crossings.toml, so CI judges it
+against the specification's 3.24 to 3.96 mV/fF. ``make crossings`` runs that row's bench with
+``signoff sim`` and then ``transfer_fine_step``, the same bench with a 5 ns step cap.
 
-The figures below come from ``make crossings`` at commit 608004e, with the extracted CSA and every
-other block as schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth trim), on a machine
-shared with a CI run. Both crossings lie inside the window.
+The figures below come from ``make crossings JOBS=1`` at commit 0ddf7aa, with the CSA's merged
+extraction and every other block as schematic, and R2F at 44 by 15.96 um. The run took 4.6
+CPU-minutes for the four simulations. The transfer bench ran through at both crossings with its
+10 ns step cap (doc/notes/channel-crossing-stop.md). The crossing ff_hot_wcs misses the floor of
+the window by 0.47%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18 34
+
+   * - Corner
+     - Bench
+     - S, mV/fF
+     - Note
+   * - ss_cold_bcs
+     - transfer
+     - 3.92824
+     - 0.80% below the top of the window, carrier centre -4.3 mV
+   * - ss_cold_bcs
+     - transfer_fine_step
+     - 3.92824
+     - carrier centre -4.3 mV, plateaus within 0.01 mV of the transfer bench
+   * - ff_hot_wcs
+     - transfer
+     - 3.22492
+     - 0.47% below the bottom of the window (missed), carrier centre -5.6 mV
+   * - ff_hot_wcs
+     - transfer_fine_step
+     - 3.22492
+     - carrier centre -5.6 mV, plateaus within 0.01 mV of the transfer bench
+
+The same revision gives these figures at the specification's own corners, from ``signoff sim
+signoff/hacro.toml transfer`` with the corner's own supply and temperature given by ``--at``
+(tt also ran at 3.0 V and at 85 C, because the crossing rows of signoff/hacro.toml add them).
+U·G/Cf takes U = 0.6 V, G = 2.9625 from the gain_ratio block bench (the same to 0.00001 at every
+corner that it ran), and Cf from the gain_room block bench (section Block benches at the crossings).
+At tt, where the block benches did not run, Cf is scripts/budget.py's, which agrees with gain_room
+within 0.01 fF at the other four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - S, mV/fF
+     - Cf, fF
+     - U·G/Cf, mV/fF
+     - S below U·G/Cf
+   * - tt
+     - 3.54140
+     - 499.77
+     - 3.5566
+     - 0.43%
+   * - ss_cold
+     - 3.22418
+     - 549.33
+     - 3.2358
+     - 0.36%
+   * - ff_hot
+     - 3.92802
+     - 450.18
+     - 3.9484
+     - 0.52%
+   * - ss_cold_bcs
+     - 3.92824
+     - 449.98
+     - 3.9502
+     - 0.56%
+   * - ff_hot_wcs
+     - 3.22492
+     - 549.58
+     - 3.2343
+     - 0.29%
+
+S lies 0.29 to 0.56% below U·G/Cf, and this loss follows the passives more than the transistors.
+With the same passives, the slow transistors lose 0.04% (bcs) and 0.07% (wcs) more than the fast
+ones. With the same transistors, bcs passives lose about 0.2% more than wcs. So at the two
+crossings the transistors pull S slightly toward the middle of the window, and the passives set
+the margin. Because the loss is larger where S is high, the simulated S spans a ratio of 1.2184
+(ss_cold to ss_cold_bcs), less than the 1.2213 of U·G/Cf, and the window's 1.2222 leaves 0.32%
+for the trim. The spread of the loss (0.27%) is larger than the 0.065% that scripts/budget.py
+allows for it. Its passive-dependent part has not been separated. The blanking length, which
+follows an RC delay in the clock generator, and the filter's f0 through the settled-filter
+estimate are the likely candidates.
+
+The R2F trim of this revision was set with the CSA's schematic (README, 3.5640 mV/fF at tt). With
+the merged extraction S at tt is 0.63% lower, and both ss_cold and ff_hot_wcs fall under the floor.
+Because every corner moves by nearly the same ratio with R2F, a trim that brings tt back to
+3.564 mV/fF would put ss_cold_bcs near 3.953 and ff_hot_wcs near 3.245 mV/fF, inside the window by
+0.17% at both ends. These two figures are scaled from the runs above and have not been simulated.
+
+The run at commit 608004e, with the CSA's extraction of that commit and every other block as
+schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth trim), on a machine shared with a CI run,
+gave the figures below. The fine-step copy was not recorded in that run.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +391,7 @@ shared with a CI run. Both crossings lie inside the window.
      - 0.17% above the bottom of the window, carrier centre -5.7 mV
    * - ss_cold_bcs, ff_hot_wcs
      - transfer_fine_step
-     - FINESTEP
+     - not recorded
      - the same bench with a 5 ns step cap
 
 The run before, at commit f653405 (schematic), had R2F at 44 by 21.38 um and the settled-filter
@@ -354,3 +449,24 @@ The earlier run below had M12 on IB and R2F at 1.99 um, with the estimate before
      - transfer_fine_step
      - 3.24164
      - agrees with the transfer bench within 0.001%
+
+Block benches at the crossings
+------------------------------
+
+Each block's short benches (records/blocks.toml) ran once at the crossings that the specification's
+ranges allow: slow and cold (ss_cold, 3.0 V, -40 C, wcs passives), fast and hot at low supply
+(ff_hot, bcs passives, 85 C, at 3.0 V), and the two crossings of passives and transistors
+(ss_cold_bcs and ff_hot_wcs). The commands were ``make blocks CORNER=ss_cold``, ``make blocks
+CORNER=ff_hot AT=vdd=3.0``, ``make blocks CORNER=ss_cold_bcs`` and ``make blocks
+CORNER=ff_hot_wcs``, on the revision of section Crossings. csa_open simulates the CSA's merged
+extraction, csa_pseudo_r the CSA's schematic (it reads the devices by name), and every other
+block is schematic. One corner takes about 12 CPU-minutes, most of it in settle_timer.
+
+The clockgen and settle_timer benches used to set their own 3.3 V supply
+(doc/notes/bench-supply-override.md). Their figures at ss_cold and at ff_hot at 3.0 V come from a
+second run after that was mended, with ``signoff sim records/blocks.toml BENCH``, and those at
+ss_cold_bcs and ff_hot_wcs from the first.
+
+BLOCK_TABLE
+
+BLOCK_TEXT
