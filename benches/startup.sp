@@ -1,5 +1,6 @@
 * hacro_bias start-up from zero state with a 1 us and a 1 ms supply ramp, outputs into diode-connected NMOS loads
 
+.param vdd = 3.3
 .param ramp = 1u
 .csparam vddc = {vdd}
 

@@ -1,5 +1,6 @@
 * hacro_clockgen driving hacro_driver: phases, blanking windows and plate edges into 1.5 pF
 
+.param vdd = 3.3
 .csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}

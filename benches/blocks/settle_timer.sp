@@ -1,5 +1,6 @@
 * hacro_clockgen settle timer: length after a 1 us and a 1 ms supply ramp, and with CLK 0.3 ms late
 
+.param vdd = 3.3
 .param tramp = 1u
 .param clkdel = 0
 .csparam vddc = {vdd}
