@@ -278,8 +278,9 @@ two corners is the row sensitivity_crossings of signoff/hacro_crossings.toml, so
 against the specification's 3.24 to 3.96 mV/fF. ``make crossings`` runs that row's bench with
 ``signoff sim`` and then ``transfer_fine_step``, the same bench with a 5 ns step cap.
 
-The figures below come from ``make crossings JOBS=1`` at commit 0ddf7aa, with the CSA's merged
-extraction and every other block as schematic, and R2F at 44 by 15.96 um. The run took 4.6
+The figures below come from ``make crossings JOBS=1`` at commit 11bdc89 (the circuit of commit
+0ddf7aa), with the CSA's merged extraction and every other block as schematic, and R2F at 44 by
+15.96 um. The run took 4.6
 CPU-minutes for the four simulations. The transfer bench ran through at both crossings with its
 10 ns step cap (doc/notes/channel-crossing-stop.md). The crossing ff_hot_wcs misses the floor of
 the window by 0.47%.
@@ -310,8 +311,10 @@ the window by 0.47%.
      - carrier centre -5.6 mV, plateaus within 0.01 mV of the transfer bench
 
 The same revision gives these figures at the specification's own corners, from ``signoff sim
-signoff/hacro.toml transfer`` with the corner's own supply and temperature given by ``--at``
-(tt also ran at 3.0 V and at 85 C, because the crossing rows of signoff/hacro.toml add them).
+signoff/hacro.toml transfer --corner CORNER``, with ``--at`` giving the corner's own supply and
+temperature at ss_cold and ff_hot. The runs took 1.1 to 1.2 CPU-minutes each. At tt the crossing
+rows of signoff/hacro.toml added runs at 3.0 V (3.54103 mV/fF) and at 85 C (3.54077 mV/fF). Note
+that S at ss_cold misses the floor of the sensitivity row by 0.49% on this revision.
 U·G/Cf takes U = 0.6 V, G = 2.9625 from the gain_ratio block bench (the same to 0.00001 at every
 corner that it ran), and Cf from the gain_room block bench (section Block benches at the crossings).
 At tt, where the block benches did not run, Cf is scripts/budget.py's, which agrees with gain_room
@@ -460,13 +463,179 @@ ranges allow: slow and cold (ss_cold, 3.0 V, -40 C, wcs passives), fast and hot 
 CORNER=ff_hot AT=vdd=3.0``, ``make blocks CORNER=ss_cold_bcs`` and ``make blocks
 CORNER=ff_hot_wcs``, on the revision of section Crossings. csa_open simulates the CSA's merged
 extraction, csa_pseudo_r the CSA's schematic (it reads the devices by name), and every other
-block is schematic. One corner takes about 12 CPU-minutes, most of it in settle_timer.
+block is schematic. One corner took 12 to 15 CPU-minutes, most of it in settle_timer. At ss_cold, csa_pseudo_r ran again
+by itself with ``--schematic`` after the first run had read device names that the extraction does
+not have, which is why ``make blocks`` now passes that option for this bench.
 
-The clockgen and settle_timer benches used to set their own 3.3 V supply
-(doc/notes/bench-supply-override.md). Their figures at ss_cold and at ff_hot at 3.0 V come from a
-second run after that was mended, with ``signoff sim records/blocks.toml BENCH``, and those at
-ss_cold_bcs and ff_hot_wcs from the first.
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
 
-BLOCK_TABLE
+   * - Bench, figure
+     - ss_cold
+     - ff_hot, 3.0 V
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - csa_open: CSA supply, mA
+     - 0.893
+     - 0.895
+     - 0.893
+     - 0.897
+   * - csa_open: CSA open-loop gain, dB
+     - 121.0
+     - 119.8
+     - 121.1
+     - 121.9
+   * - csa_open: CSA gain-bandwidth, MHz
+     - 75.9
+     - 69.2
+     - 92.4
+     - 57.5
+   * - csa_open: CSA input noise at 250 kHz, nV/rtHz
+     - 2.81
+     - 3.93
+     - 2.81
+     - 3.90
+   * - csa_pseudo_r: pseudo-resistor, normal, GOhm
+     - 180.8
+     - 28.5
+     - no operating point
+     - 30.9
+   * - csa_pseudo_r: pseudo-resistor in settle mode, MOhm
+     - 17.3
+     - 11.2
+     - no operating point
+     - 11.4
+   * - csa_pseudo_r: re-centring in settle mode, us
+     - 11.2
+     - 8.4
+     - no operating point
+     - 9.4
+   * - csa_pseudo_r: input pair margin, mV
+     - 1104
+     - 796
+     - no operating point
+     - 1130
+   * - csa_pseudo_r: G follows X
+     - 0.983
+     - 0.992
+     - no operating point
+     - 0.996
+   * - gain_room: Cf, fF
+     - 549.33
+     - 450.18
+     - 449.98
+     - 549.58
+   * - gain_room: gain stage room above full scale, mV
+     - 547
+     - 520
+     - 528
+     - 912
+   * - gain_room: gain stage room below full scale, mV
+     - 523
+     - 656
+     - 531
+     - 978
+   * - gain_ratio: gain stage G = 1 + R2/R1
+     - 2.96250
+     - 2.96251
+     - 2.96251
+     - 2.96250
+   * - amps_tran: gain stage residue at 400 ns, ppm
+     - -3.2
+     - -145.5
+     - -43.8
+     - 6.3
+   * - amps_tran: inverter residue at 400 ns, ppm
+     - 92.4
+     - 106.9
+     - 28.5
+     - 204.2
+   * - amps_tran: gain stage and inverter residue at 400 ns, ppm
+     - -218.0
+     - 114.7
+     - 30.9
+     - -634.4
+   * - amps_tran: VCM error, mV
+     - -0.061
+     - -0.143
+     - -0.062
+     - -0.173
+   * - amps_ac: filter f0, Hz
+     - 2507
+     - 3652
+     - 3736
+     - 2452
+   * - amps_ac: filter Q
+     - 0.710
+     - 0.710
+     - 0.709
+     - 0.711
+   * - amps_noise: demodulator noise 1 to 100 Hz, uV
+     - 3.06
+     - 3.85
+     - 3.10
+     - 3.75
+   * - amps_noise: filter noise 1 to 100 Hz, uV
+     - 1.68
+     - 2.16
+     - 1.63
+     - 2.21
+   * - clockgen: blanking, ns
+     - 452.0
+     - 334.9
+     - 305.6
+     - 493.9
+   * - clockgen: DN width, ns
+     - 1547
+     - 1664
+     - 1693
+     - 1505
+   * - clockgen: phase skew, ns
+     - 0.28
+     - 0.09
+     - 0.28
+     - 0.08
+   * - settle_timer: settle length, 1 us ramp, periods
+     - 50.3
+     - 51.2
+     - 49.2
+     - 53.4
+   * - settle_timer: settle length, 1 ms ramp, periods
+     - 52.0
+     - 53.1
+     - 49.5
+     - 62.8
+   * - settle_timer: supply-good trip, V
+     - 2.635
+     - 2.752
+     - 2.831
+     - 2.489
+   * - settle_timer: settle length, CLK 0.3 ms late, periods
+     - 49.3
+     - 51.2
+     - 49.2
+     - 52.3
 
-BLOCK_TEXT
+Every bench ran through at every crossing except csa_pseudo_r at ss_cold_bcs. There, each
+operating point of the deck failed gmin and source stepping, ngspice fell back on a transient
+operating point, and the transient analysis then found none (run.log of
+``build/records/blocks/ss_cold_bcs/csa_pseudo_r``). The figures that it printed before it stopped
+(9.7 MOhm in normal mode) do not describe a settled circuit and are not recorded. The CSA itself
+works at this corner in the channel, where the transfer bench leaves the carrier 4.3 mV from VCMQ
+and gives S as above. So the failure most likely lies in the block bench's operating point rather
+than in the block, but the pseudo-resistor's value at this corner has not been read. A copy of the
+deck with ``.option itl1=1000`` failed in the same way, and the bench has not been mended
+(doc/notes/csa-pseudo-r-bench-crossing.md).
+
+We did not compare every figure with the targets in the blocks' notes. Three figures stand out:
+
+- The blanking is 305.6 ns at ss_cold_bcs, where the clock generator's RC delay takes the bcs
+  passives, and 493.9 ns at ff_hot_wcs. amps_tran judges the residues at 400 ns, so at
+  ss_cold_bcs the stages settle for less time than that bench assumes. The transfer bench at the
+  same corner contains the shorter blanking.
+- The supply-good detector trips at 2.831 V at ss_cold_bcs, 0.17 V under the 3.0 V supply. It
+  still trips, and the settle length is 49.2 to 49.5 periods.
+- With the 1 ms ramp at ff_hot_wcs the detector trips at 2.489 V, 69% of the 3.6 V supply, and the
+  settle length grows to 62.8 periods (251 us), the longest of all corners. It still fits the
+  1 ms power-up row.
