@@ -2,9 +2,10 @@ Records
 =======
 
 Runs that are too long for CI, or that feed generated files, are kept here with their results. They
-are started with ``make records``, ``make offset100``, ``make blanking``, ``make crossings`` and
-``make nodesets``. Unless a figure says otherwise, it comes from the schematic netlists at commit
-f653405, where the channel simulates every cell as schematic with its estimated wire loads.
+are started with ``make records``, ``make offset100``, ``make blanking``, ``make crossings``,
+``make blocks`` and ``make nodesets``. Unless a figure says otherwise, it comes from the schematic
+netlists at commit f653405, where the channel simulates every cell as schematic with its estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1

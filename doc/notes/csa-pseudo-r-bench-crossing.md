@@ -2,10 +2,10 @@
 
 ## Device names on the extraction
 
-`make blocks` stopped csa_pseudo_r at every corner once the channel's cell list gave the CSA its
+`make blocks` stopped csa_pseudo_r at ss_cold, because the channel's cell list now gives the CSA its
 merged extraction. The bench reads the operating points of the input pair and the tail by device
-name (`@n.x3.xm1a.nsg13_hv_pmos[vds]`), and the extraction renames every device, so ngspice
-reported "no such device or model name". `make blocks` now runs this bench with `--schematic`
+name (`@n.x3.xm1a.nsg13_hv_pmos[vds]`), and the extraction renames every device, so ngspice reported
+"no such device or model name". `make blocks` now runs this bench with `--schematic`
 (SCHEMATIC_BENCHES in the Makefile), and it runs through at ss_cold, at ff_hot at 3.0 V and at
 ff_hot_wcs.
 
