@@ -2,9 +2,10 @@ Records
 =======
 
 Runs that are too long for CI, or that feed generated files, are kept here with their results. They
-are started with ``make records``, ``make offset100``, ``make blanking``, ``make crossings`` and
-``make nodesets``. Unless a figure says otherwise, it comes from the schematic netlists at commit
-f653405, where the channel simulates every cell as schematic with its estimated wire loads.
+are started with ``make records``, ``make offset100``, ``make blanking``, ``make crossings``,
+``make blocks`` and ``make nodesets``. Unless a figure says otherwise, it comes from the schematic
+netlists at commit f653405, where the channel simulates every cell as schematic with its estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -272,13 +273,20 @@ The sensitivity window leaves about 0.1% beyond what the cap_cmim corners take, 
 passives and transistors set the trim of R2F (doc/notes/gain-trim.md). The two crossings of supply
 and temperature are rows of signoff/hacro.toml (sensitivity_fast_low_supply and
 sensitivity_slow_hot). The corners ss_cold_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_hot_wcs
-(ff, 3.6 V, 85 C, wcs passives) are defined in records/hacro_records.toml.
+(ff, 3.6 V, 85 C, wcs passives) are defined in signoff/include/crossing_corners.toml, which both
+signoff/hacro_crossings.toml and records/hacro_records.toml include. The transfer bench at these
+two corners is the row sensitivity_crossings of signoff/hacro_crossings.toml, so CI judges it
+against the specification's 3.24 to 3.96 mV/fF. ``make crossings`` runs that row's bench with
+``signoff sim`` and then ``transfer_fine_step``, the same bench with a 5 ns step cap.
 
-The latest figures come from the commands of ``make crossings`` at commit ed9acd8, run one by one,
-with the CSA on its merged extraction (doc/notes/csa-merged-extraction.md), every other block as
-schematic, R2F at 44 by 32.98 um (doc/notes/gain-trim.md, Fifth trim) and the operating-point files
-written again for them. transfer_fine_step ran at ss_cold_bcs only. Both crossings lie inside the window, with more
-room than ss_cold and ff_hot have (0.159% and 0.160%).
+The latest figures come from ``make crossings JOBS=2`` on commit 952d6e0 with the crossings
+configuration merged (the circuit of the fifth trim, R2F at 44 by 32.98 um), with the CSA on its
+merged extraction (doc/notes/csa-merged-extraction.md) and every other block as schematic. The
+transfer bench ran through at both crossings with its 10 ns step cap, and both lie inside the
+window, ss_cold_bcs 0.22% under its top and ff_hot_wcs 0.13% over its floor. The settled-filter
+estimate of this run takes the carrier period from DP and DN and integrates its period means
+exactly (doc/notes/channel-filter-estimate.md). On the same circuit, the older estimate of
+commit ed9acd8 gave 3.95391 and 3.24593 mV/fF.
 
 .. list-table::
    :header-rows: 1
@@ -290,20 +298,119 @@ room than ss_cold and ff_hot have (0.159% and 0.160%).
      - Note
    * - ss_cold_bcs
      - transfer
-     - 3.95391
-     - 0.154% below the top of the window, carrier centre -4.3 mV
+     - 3.95111
+     - 0.22% below the top of the window, carrier centre -4.3 mV
    * - ss_cold_bcs
      - transfer_fine_step
-     - 3.95392
-     - agrees with the transfer bench within 0.001%
+     - 3.95111
+     - the same with a 5 ns step cap
    * - ff_hot_wcs
      - transfer
-     - 3.24593
-     - 0.183% above the bottom of the window, carrier centre -5.7 mV
+     - 3.24420
+     - 0.13% above the bottom of the window, carrier centre -5.7 mV
+   * - ff_hot_wcs
+     - transfer_fine_step
+     - 3.24419
+     - the same with a 5 ns step cap
 
-The run before, from ``make crossings`` at commit 608004e, had signoff's per-finger extraction of
-the CSA with every other block as schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth
-trim), on a machine shared with a CI run. Both crossings lay inside the window.
+Before the fifth trim, ``make crossings JOBS=1`` ran at commit 11bdc89 (the circuit of commit
+0ddf7aa), with the CSA's merged extraction and every other block as schematic, and R2F at 44 by
+15.96 um. The run took 4.6
+CPU-minutes for the four simulations. The transfer bench ran through at both crossings with its
+10 ns step cap (doc/notes/channel-crossing-stop.md). The crossing ff_hot_wcs misses the floor of
+the window by 0.47%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18 34
+
+   * - Corner
+     - Bench
+     - S, mV/fF
+     - Note
+   * - ss_cold_bcs
+     - transfer
+     - 3.92824
+     - 0.80% below the top of the window, carrier centre -4.3 mV
+   * - ss_cold_bcs
+     - transfer_fine_step
+     - 3.92824
+     - carrier centre -4.3 mV, plateaus within 0.01 mV of the transfer bench
+   * - ff_hot_wcs
+     - transfer
+     - 3.22492
+     - 0.47% below the bottom of the window (missed), carrier centre -5.6 mV
+   * - ff_hot_wcs
+     - transfer_fine_step
+     - 3.22492
+     - carrier centre -5.6 mV, plateaus within 0.01 mV of the transfer bench
+
+The same revision gives these figures at the specification's own corners, from ``signoff sim
+signoff/hacro.toml transfer --corner CORNER``, with ``--at`` giving the corner's own supply and
+temperature at ss_cold and ff_hot. The runs took 1.1 to 1.2 CPU-minutes each. At tt the crossing
+rows of signoff/hacro.toml added runs at 3.0 V (3.54103 mV/fF) and at 85 C (3.54077 mV/fF). Note
+that S at ss_cold misses the floor of the sensitivity row by 0.49% on this revision.
+U·G/Cf takes U = 0.6 V, G = 2.9625 from the gain_ratio block bench (the same to 0.00001 at every
+corner that it ran), and Cf from the gain_room block bench (section Block benches at the crossings).
+At tt, where the block benches did not run, Cf is scripts/budget.py's, which agrees with gain_room
+within 0.01 fF at the other four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - S, mV/fF
+     - Cf, fF
+     - U·G/Cf, mV/fF
+     - S below U·G/Cf
+   * - tt
+     - 3.54140
+     - 499.77
+     - 3.5566
+     - 0.43%
+   * - ss_cold
+     - 3.22418
+     - 549.33
+     - 3.2358
+     - 0.36%
+   * - ff_hot
+     - 3.92802
+     - 450.18
+     - 3.9484
+     - 0.52%
+   * - ss_cold_bcs
+     - 3.92824
+     - 449.98
+     - 3.9502
+     - 0.56%
+   * - ff_hot_wcs
+     - 3.22492
+     - 549.58
+     - 3.2343
+     - 0.29%
+
+S lies 0.29 to 0.56% below U·G/Cf, and this loss follows the passives more than the transistors.
+With the same passives, the slow transistors lose 0.04% (bcs) and 0.07% (wcs) more than the fast
+ones. With the same transistors, bcs passives lose about 0.2% more than wcs. So at the two
+crossings the transistors pull S slightly toward the middle of the window, and the passives set
+the margin. Because the loss is larger where S is high, the simulated S spans a ratio of 1.2184
+(ss_cold to ss_cold_bcs), less than the 1.2213 of U·G/Cf, and the window's 1.2222 leaves 0.32%
+for the trim. The spread of the loss (0.27%) is larger than the 0.065% that scripts/budget.py
+allows for it. Its passive-dependent part has not been separated. The blanking length, which
+follows an RC delay in the clock generator, and the filter's f0 through the settled-filter
+estimate are the likely candidates.
+
+The R2F trim of that revision was set with the CSA's schematic (README, 3.5640 mV/fF at tt). With
+the merged extraction S at tt is 0.63% lower, and both ss_cold and ff_hot_wcs fall under the floor.
+Because every corner moves by nearly the same ratio with R2F, a trim that brings tt back to
+3.564 mV/fF would put ss_cold_bcs near 3.953 and ff_hot_wcs near 3.245 mV/fF, inside the window by
+0.17% at both ends. These two figures were scaled from the runs above. The fifth trim then did
+this, and the simulated figures are in the first table of this section.
+
+The run at commit 608004e, with the CSA's extraction of that commit and every other block as
+schematic, R2F at 44 by 32.6 um (doc/notes/gain-trim.md, Fourth trim), on a machine shared with a CI run,
+gave the figures below. The fine-step copy was not recorded in that run.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +430,7 @@ trim), on a machine shared with a CI run. Both crossings lay inside the window.
      - 0.17% above the bottom of the window, carrier centre -5.7 mV
    * - ss_cold_bcs, ff_hot_wcs
      - transfer_fine_step
-     - FINESTEP
+     - not recorded
      - the same bench with a 5 ns step cap
 
 The run before, at commit f653405 (schematic), had R2F at 44 by 21.38 um and the settled-filter
@@ -473,3 +580,190 @@ keep, so the channel rows may rely on it. The runs took 6.5 s (merged) and 27.6 
 CPU for csa_loop and csa_branches together, and 3.2 CPU-minutes for the per-finger transfer run.
 The merged netlist of the revision before, from Magic's own merge, gave 94.7 degrees, 111.3 dB and
 0.09332 on csa_loop, against 96.5, 113.2 and 0.09353 per finger.
+
+Block benches at the crossings
+------------------------------
+
+Each block's short benches (records/blocks.toml) ran once at the crossings that the specification's
+ranges allow: slow and cold (ss_cold, 3.0 V, -40 C, wcs passives), fast and hot at low supply
+(ff_hot, bcs passives, 85 C, at 3.0 V), and the two crossings of passives and transistors
+(ss_cold_bcs and ff_hot_wcs). The commands were ``make blocks CORNER=ss_cold``, ``make blocks
+CORNER=ff_hot AT=vdd=3.0``, ``make blocks CORNER=ss_cold_bcs`` and ``make blocks
+CORNER=ff_hot_wcs``, on the revision of section Crossings. csa_open simulates the CSA's merged
+extraction, csa_pseudo_r the CSA's schematic (it reads the devices by name), and every other
+block is schematic. One corner took 12 to 15 CPU-minutes, most of it in settle_timer. At ss_cold, csa_pseudo_r ran again
+by itself with ``--schematic`` after the first run had read device names that the extraction does
+not have, which is why ``make blocks`` now passes that option for this bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot, 3.0 V
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - csa_open: CSA supply, mA
+     - 0.893
+     - 0.895
+     - 0.893
+     - 0.897
+   * - csa_open: CSA open-loop gain, dB
+     - 121.0
+     - 119.8
+     - 121.1
+     - 121.9
+   * - csa_open: CSA gain-bandwidth, MHz
+     - 75.9
+     - 69.2
+     - 92.4
+     - 57.5
+   * - csa_open: CSA input noise at 250 kHz, nV/rtHz
+     - 2.81
+     - 3.93
+     - 2.81
+     - 3.90
+   * - csa_pseudo_r: pseudo-resistor, normal, GOhm
+     - 180.8
+     - 28.5
+     - no operating point
+     - 30.9
+   * - csa_pseudo_r: pseudo-resistor in settle mode, MOhm
+     - 17.3
+     - 11.2
+     - no operating point
+     - 11.4
+   * - csa_pseudo_r: re-centring in settle mode, us
+     - 11.2
+     - 8.4
+     - no operating point
+     - 9.4
+   * - csa_pseudo_r: input pair margin, mV
+     - 1104
+     - 796
+     - no operating point
+     - 1130
+   * - csa_pseudo_r: G follows X
+     - 0.983
+     - 0.992
+     - no operating point
+     - 0.996
+   * - gain_room: Cf, fF
+     - 549.33
+     - 450.18
+     - 449.98
+     - 549.58
+   * - gain_room: gain stage room above full scale, mV
+     - 547
+     - 520
+     - 528
+     - 912
+   * - gain_room: gain stage room below full scale, mV
+     - 523
+     - 656
+     - 531
+     - 978
+   * - gain_ratio: gain stage G = 1 + R2/R1
+     - 2.96250
+     - 2.96251
+     - 2.96251
+     - 2.96250
+   * - amps_tran: gain stage residue at 400 ns, ppm
+     - -3.2
+     - -145.5
+     - -43.8
+     - 6.3
+   * - amps_tran: inverter residue at 400 ns, ppm
+     - 92.4
+     - 106.9
+     - 28.5
+     - 204.2
+   * - amps_tran: gain stage and inverter residue at 400 ns, ppm
+     - -218.0
+     - 114.7
+     - 30.9
+     - -634.4
+   * - amps_tran: VCM error, mV
+     - -0.061
+     - -0.143
+     - -0.062
+     - -0.173
+   * - amps_ac: filter f0, Hz
+     - 2507
+     - 3652
+     - 3736
+     - 2452
+   * - amps_ac: filter Q
+     - 0.710
+     - 0.710
+     - 0.709
+     - 0.711
+   * - amps_noise: demodulator noise 1 to 100 Hz, uV
+     - 3.06
+     - 3.85
+     - 3.10
+     - 3.75
+   * - amps_noise: filter noise 1 to 100 Hz, uV
+     - 1.68
+     - 2.16
+     - 1.63
+     - 2.21
+   * - clockgen: blanking, ns
+     - 452.0
+     - 334.9
+     - 305.6
+     - 493.9
+   * - clockgen: DN width, ns
+     - 1547
+     - 1664
+     - 1693
+     - 1505
+   * - clockgen: phase skew, ns
+     - 0.28
+     - 0.09
+     - 0.28
+     - 0.08
+   * - settle_timer: settle length, 1 us ramp, periods
+     - 50.3
+     - 51.2
+     - 49.2
+     - 53.4
+   * - settle_timer: settle length, 1 ms ramp, periods
+     - 52.0
+     - 53.1
+     - 49.5
+     - 62.8
+   * - settle_timer: supply-good trip, V
+     - 2.635
+     - 2.752
+     - 2.831
+     - 2.489
+   * - settle_timer: settle length, CLK 0.3 ms late, periods
+     - 49.3
+     - 51.2
+     - 49.2
+     - 52.3
+
+Every bench ran through at every crossing except csa_pseudo_r at ss_cold_bcs. There, each
+operating point of the deck failed gmin and source stepping, ngspice fell back on a transient
+operating point, and the transient analysis then found none (run.log of
+``build/records/blocks/ss_cold_bcs/csa_pseudo_r``). The figures that it printed before it stopped
+(9.7 MOhm in normal mode) do not describe a settled circuit and are not recorded. The CSA itself
+works at this corner in the channel, where the transfer bench leaves the carrier 4.3 mV from VCMQ
+and gives S as above. So the failure most likely lies in the block bench's operating point rather
+than in the block, but the pseudo-resistor's value at this corner has not been read. A copy of the
+deck with ``.option itl1=1000`` failed in the same way, and the bench has not been mended
+(doc/notes/csa-pseudo-r-bench-crossing.md).
+
+We did not compare every figure with the targets in the blocks' notes. Three figures stand out:
+
+- The blanking is 305.6 ns at ss_cold_bcs, where the clock generator's RC delay takes the bcs
+  passives, and 493.9 ns at ff_hot_wcs. amps_tran judges the residues at 400 ns, so at
+  ss_cold_bcs the stages settle for less time than that bench assumes. The transfer bench at the
+  same corner contains the shorter blanking.
+- The supply-good detector trips at 2.831 V at ss_cold_bcs, 0.17 V under the 3.0 V supply. It
+  still trips, and the settle length is 49.2 to 49.5 periods.
+- With the 1 ms ramp at ff_hot_wcs the detector trips at 2.489 V, 69% of the 3.6 V supply, and the
+  settle length grows to 62.8 periods (251 us), the longest of all corners. It still fits the
+  1 ms power-up row.
