@@ -39,13 +39,17 @@ channel: netlists pex
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them failed
 signoff: netlists pex
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || { echo "$$config failed"; status=1; }; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: netlists unit signoff pending
+# the open items are printed whatever signoff's verdict
+test: netlists unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # operating-point guess of the channel benches, from each block's own operating point
 NODESET_CORNERS := tt ss_cold ff_hot
