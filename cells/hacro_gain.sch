@@ -206,7 +206,7 @@ C {sg13g2_pr/rppd.sym} 1040 980 0 0 {name=R2B w=44u l=844.47u model=rppd body=VS
 C {devices/lab_pin.sym} 1040 950 0 0 {name=l97 sig_type=std_logic lab=r2a}
 C {devices/lab_pin.sym} 1040 1010 0 0 {name=l98 sig_type=std_logic lab=r2b}
 T {R2 unit 5 kOhm, its area holds R2/R1 to 0.03% at 3 sigma} 1080 935 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 980 0 0 {name=R2F w=44u l=32.98u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 980 0 0 {name=R2F w=44u l=34.63u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1460 950 0 0 {name=l99 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} 1460 1010 0 0 {name=l100 sig_type=std_logic lab=r2c}
 T {R2 fine segment, the trim, sets S at tt to 3.5645 mV/fF on the extracted CSA, equal room for ss_cold and ff_hot in the window} 1500 935 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ RPPD_WIDTH_UM = 44.0
 RPPD_SHEET = 260.0           # Ohm per square at typical
 RPPD_WIDTH_GAIN_UM = 0.012   # the kit adds this much to the drawn width
 RPPD_HEAD_OHM_UM = 35.0      # each head, divided by the drawn width
-R2_SEGMENTS_UM = (844.47, 844.47, 32.98, 49.5)   # R2A, R2B, R2F (the trim), R2G
+R2_SEGMENTS_UM = (844.47, 844.47, 34.63, 49.5)   # R2A, R2B, R2F (the trim), R2G
 R1_SEGMENTS_UM = (844.47, 49.5)                  # R1A, R1G
 
 NOISE_BUDGET_AF = {

@@ -35,7 +35,7 @@ def test_stage_gain_is_one_plus_r2_over_r1():
 
 
 def test_trimmed_stage_gain():
-    assert budget.stage_gain() == pytest.approx(2.9815, abs=2e-4)
+    assert budget.stage_gain() == pytest.approx(2.9834, abs=2e-4)
 
 
 def test_balanced_trim_leaves_equal_room():

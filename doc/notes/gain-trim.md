@@ -177,6 +177,22 @@ amp_loops csa_loop --corner tt` gave the gain stage a phase margin of 84.0 degre
 degrees (extracted CSA, other blocks schematic), with 60.4 degrees as the lowest of the amplifiers
 (the VCM buffer). The other corners of these benches and the noise bench were not run again.
 
+## Sixth trim
+
+The settled-filter estimate now takes the carrier period from DP and DN and integrates its period
+means exactly (doc/notes/channel-filter-estimate.md). The channel bench showed it within 0.006% of
+the final value that a fit of the filter's step response gives from OUT itself. The transfer bench
+read with it about 0.06% lower than with the estimate that the fifth trim used.
+`signoff sim signoff/hacro.toml transfer --corner tt,ss_cold,ff_hot -j 4` at commit e302904 (R2F
+32.98 um, extracted CSA, other blocks schematic) gave 3.56233, 3.24344 and 3.95093 mV/fF, so
+ss_cold kept 0.106% and ff_hot 0.229%. The crossing row ss_cold at 85 C gave 3.24242 mV/fF and
+ff_hot at 3.0 V 3.95033.
+
+Equal room asks for S to be multiplied by (3.24 / 3.24344 + 3.96 / 3.95093) / 2 = 1.000618, which
+puts tt at 3.5645 mV/fF once more, now on the measured-period estimate. scripts/budget.py gives
+R2F = 34.63 um for it and G = 2.9834. The figures after this trim are those of the clean-clone
+CI run in the README.
+
 ## Mismatch
 
 The trim does not cover mismatch. With the units of 4 by 76.77 um, R2/R1 mismatched by 0.10% at one
