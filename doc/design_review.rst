@@ -280,3 +280,98 @@ specification and the changed plan worked cases through it by hand. Numbers are 
        operating point is solved (scripts/nodesets.py).
      - every channel bench
      - yes
+
+Review of the channel on the drawn CSA
+--------------------------------------
+
+A review of the channel before it moved onto the drawn CSA ran a clean clone's CI and read its
+records again. Its ten findings are below. The runs that cover them are the clean-clone CI run of
+the README and the records in doc/records.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - E1
+     - The README gave 335 CPU-minutes for CI, taken while other records shared the cores. A clean
+       clone on an idle 8-core machine took 28.6 minutes and 155 CPU-minutes.
+     - minor
+     - The README's CPU table comes from one timed clean-clone run on an idle machine, with the
+       core count, bench by bench.
+     - README, CPU time
+     - yes
+   * - E2
+     - Every channel row ran on the CSA's schematic with estimated wire loads, while the
+       specification holds the rows on the extracted amplifier. Magic's own merge of parallel
+       fingers put each net's whole junction area on one device and gave 1.8 degrees less phase
+       margin than signoff's per-finger extraction.
+     - serious
+     - The channel simulates the merged extraction of ``make pex``. scripts/merge_fingers.py joins
+       the fingers and keeps each net's junctions and every capacitor. The CSA's wire estimates
+       left netlist/hacro_wires.sp.
+     - every row of signoff/hacro.toml; doc/records.rst, Merged and per-finger extraction of the
+       CSA
+     - yes: S within 0.0003% and phase margin within 0.001 degree of signoff's own extraction at
+       tt
+   * - E3
+     - The settled-filter estimate was compared with OUT at the end of a 0.53 ms plateau, where the
+       filter had not quite settled, so estimate_error_pct read 0.12%.
+     - moderate
+     - estimate_error_pct compares the estimate with OUT's final value from a fit of the filter's
+       step response to the plateau's tail (scripts/measure.py, fit_step_response).
+     - channel bench, ``estimate_error_pct``; unit tests of the fit
+     - every corner in CI
+   * - E4
+     - The step bench repeated the channel bench's first 0.55 ms.
+     - minor
+     - The channel bench gives settling_ms as the later of its two steps, each with a 1 us ramp,
+       and the step bench is gone.
+     - settling row
+     - every corner in CI
+   * - E5
+     - The project kept DRC and LVS judges of its own beside signoff's.
+     - minor
+     - ``make drc``, ``make lvs`` and their script and tests were removed.
+     - signoff's drc and lvs checks of hacro_csa
+     - yes
+   * - E6
+     - S had about 0.1% of room at ss_cold and ff_hot, and the extraction moved it by 0.6%.
+     - serious
+     - R2F is trimmed on the merged extraction for equal room at ss_cold and ff_hot
+       (doc/notes/gain-trim.md, fifth and sixth trims). scripts/budget.py prints each corner's
+       room from a run.
+     - sensitivity rows
+     - every corner in CI
+   * - E7
+     - The transfer bench at ss_cold_bcs stopped with "timestep too small", so the cold crossing of
+       passives and transistors had no figure.
+     - moderate
+     - On the merged extraction it runs through, and the 5 ns copy agrees. Both crossings are the
+       row sensitivity_crossings of signoff/hacro_crossings.toml (doc/notes/channel-crossing-stop.md).
+     - signoff/hacro_crossings.toml
+     - every crossing in CI
+   * - E8
+     - ``make`` and ``make test`` failed on a fresh clone for want of numpy and pytest.
+     - moderate
+     - The Makefile builds build/venv from requirements.txt.
+     - .ci/run calls ``make test`` alone
+     - yes
+   * - E9
+     - The estimate and the period means took the carrier period as a fixed 4 us.
+     - moderate
+     - They take it from the record's own DP and DN edges and fail where too few whole periods are
+       recorded.
+     - unit tests at a 5 us period
+     - yes
+   * - E10
+     - The README read as a log of changes.
+     - minor
+     - The README describes the design and gives one results table from one clean-clone run.
+     - README
+     - yes
