@@ -44,6 +44,10 @@ vset3 settle3 0 0
 x3 vdd 0 ib3 mass3 vcmq settle3 out3 hacro_csa
 
 .control
+* Relax reltol to 1e-3 for the whole deck. At ss_cold_bcs the Newton iteration
+* of every op, the transient's own included, stalls short of 1e-4 and ngspice
+* falls back on a transient op that leaves the pseudo-resistor nodes unsettled.
+option reltol=1e-3
 op
 let rpos = 0.3 / abs(i(vmass))
 let pair_margin = min(vecmin(@n.x3.xm1a.nsg13_hv_pmos[vds] - @n.x3.xm1a.nsg13_hv_pmos[vdss]), vecmin(@n.x3.xm1b.nsg13_hv_pmos[vds] - @n.x3.xm1b.nsg13_hv_pmos[vdss]))
