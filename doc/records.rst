@@ -627,27 +627,27 @@ not have, which is why ``make blocks`` now passes that option for this bench.
    * - csa_pseudo_r: pseudo-resistor, normal, GOhm
      - 180.8
      - 28.5
-     - no operating point
+     - 180.9
      - 30.9
    * - csa_pseudo_r: pseudo-resistor in settle mode, MOhm
      - 17.3
      - 11.2
-     - no operating point
+     - 17.3
      - 11.4
    * - csa_pseudo_r: re-centring in settle mode, us
      - 11.2
      - 8.4
-     - no operating point
+     - 10.6
      - 9.4
    * - csa_pseudo_r: input pair margin, mV
      - 1104
      - 796
-     - no operating point
+     - 1060
      - 1130
    * - csa_pseudo_r: G follows X
      - 0.983
      - 0.992
-     - no operating point
+     - 0.983
      - 0.996
    * - gain_room: Cf, fF
      - 549.33
@@ -745,16 +745,14 @@ not have, which is why ``make blocks`` now passes that option for this bench.
      - 49.2
      - 52.3
 
-Every bench ran through at every crossing except csa_pseudo_r at ss_cold_bcs. There, each
-operating point of the deck failed gmin and source stepping, ngspice fell back on a transient
-operating point, and the transient analysis then found none (run.log of
-``build/records/blocks/ss_cold_bcs/csa_pseudo_r``). The figures that it printed before it stopped
-(9.7 MOhm in normal mode) do not describe a settled circuit and are not recorded. The CSA itself
-works at this corner in the channel, where the transfer bench leaves the carrier 4.3 mV from VCMQ
-and gives S as above. So the failure most likely lies in the block bench's operating point rather
-than in the block, but the pseudo-resistor's value at this corner has not been read. A copy of the
-deck with ``.option itl1=1000`` failed in the same way, and the bench has not been mended
-(doc/notes/csa-pseudo-r-bench-crossing.md).
+Every bench ran through at every crossing. csa_pseudo_r first found no operating point at
+ss_cold_bcs, because the Newton iteration of every op stalled short of the configuration's reltol
+of 1e-4 (doc/notes/csa-pseudo-r-bench-crossing.md). The deck now runs at reltol 1e-3, and its
+ss_cold_bcs column comes from ``signoff sim records/blocks.toml csa_pseudo_r --corner ss_cold_bcs
+--schematic`` with the mended deck. Every op of that run converged by gmin stepping. Run again at
+ss_cold, the mended deck gives 180.9 GOhm in normal mode (0.06% above the 180.8 in the table) and
+169.8 GOhm at full scale (0.07% above 169.7), and every other figure of that bench within 0.01%.
+At ff_hot at 3.0 V and at ff_hot_wcs it gives the rounded figures of the table.
 
 We did not compare every figure with the targets in the blocks' notes. Three figures stand out:
 
