@@ -41,8 +41,8 @@ wire loads.
        (section Power-up records)
    * - ``offset100`` at ss_cold
      - the offset row's bench over 100 mismatch samples, against the +-25 mV of the offset row
-     - mean +- 3 sigma from -2.63 to +2.59 mV, samples from -2.35 to +2.09 mV (section Offset
-       over 100 samples)
+     - mean +- 3 sigma from -2.89 to +2.81 mV, samples from -2.63 to +2.13 mV, extracted CSA
+       (section Offset over 100 samples)
    * - ``blanking`` at tt, ss_cold and ff_hot
      - the transfer bench with the blanking stretched from 300 to 600 ns
      - S rises with the blanking by 0.085% (tt), 0.104% (ss_cold) and 0.084% (ff_hot), against
@@ -50,8 +50,12 @@ wire loads.
    * - ``crossings`` at ss_cold_bcs and ff_hot_wcs
      - the transfer bench with the passives of one extreme and the transistors of the other, and
        ``transfer_fine_step``, the same bench with a 5 ns step cap
-     - with the extracted CSA and the fourth trim, S is 3.95333 mV/fF at ss_cold_bcs and 3.24545
-       mV/fF at ff_hot_wcs, both inside the window (section Crossings)
+     - with the merged extraction of the CSA and the fifth trim, S is 3.95111 mV/fF at ss_cold_bcs
+       and 3.24420 mV/fF at ff_hot_wcs, both inside the window, and the fine-step copy agrees
+       (section Crossings). CI judges the same bench at both corners (signoff/hacro_crossings.toml)
+   * - ``blocks`` at ss_cold, ff_hot at 3.0 V, ss_cold_bcs and ff_hot_wcs
+     - each block's shortest bench at the crossings of the specification's ranges
+     - every bench ran at every crossing (section Block benches at the crossings)
 
 Old start
 ---------
@@ -143,8 +147,11 @@ Offset over 100 samples
 
 ``make offset100`` runs the offset row's bench at ss_cold over 100 mismatch samples with signoff's
 fixed seeds (``signoff sim signoff/hacro.toml offset --corner ss_cold --samples 100``). It ran at
-commit 34224e3, with every block as schematic (the CSA's schematic with its estimated wire loads,
-R2F at 21.38 um), four samples at a time, in 21.7 minutes and 85 CPU-minutes.
+commit e302904, with the CSA on its merged extraction and every other block as schematic, R2F at
+32.98 um (the sixth trim, 34.63 um, changes the gain by 0.06%), four samples at a time. The merged
+devices draw the mismatch of their whole area, but share one draw of w and l over their fingers,
+which makes the offset of the short devices slightly pessimistic
+(doc/notes/csa-merged-extraction.md).
 
 .. list-table::
    :header-rows: 1
@@ -153,18 +160,19 @@ R2F at 21.38 um), four samples at a time, in 21.7 minutes and 85 CPU-minutes.
    * - Figure
      - ss_cold, 100 samples
    * - mean
-     - -0.017 mV
+     - -0.039 mV
    * - sigma
-     - 0.87 mV
+     - 0.95 mV
    * - mean - 3 sigma, mean + 3 sigma
-     - -2.63 mV, +2.59 mV
+     - -2.89 mV, +2.81 mV
    * - lowest and highest sample
-     - -2.35 mV, +2.09 mV
+     - -2.63 mV, +2.13 mV
    * - CSA carrier centre against VCMQ
-     - -3.79 to -0.86 mV (sigma 0.58 mV)
+     - -4.52 to -1.14 mV (sigma 0.69 mV)
 
-Every sample is inside the offset row's +-25 mV by a factor of ten. The ten samples of the earlier
-CI run at ss_cold gave -1.47 to +2.62 mV for mean +- 3 sigma.
+Every sample is inside the offset row's +-25 mV by a factor of nine. The earlier run at commit
+34224e3, on the CSA's schematic with its estimated wire loads, gave a mean of -0.017 mV, a sigma of
+0.87 mV and -2.63 to +2.59 mV for mean +- 3 sigma.
 
 Blanking sweep
 --------------
