@@ -597,7 +597,8 @@ ranges allow: slow and cold (ss_cold, 3.0 V, -40 C, wcs passives), fast and hot 
 (ff_hot, bcs passives, 85 C, at 3.0 V), and the two crossings of passives and transistors
 (ss_cold_bcs and ff_hot_wcs). The commands were ``make blocks CORNER=ss_cold``, ``make blocks
 CORNER=ff_hot AT=vdd=3.0``, ``make blocks CORNER=ss_cold_bcs`` and ``make blocks
-CORNER=ff_hot_wcs``, on the revision of section Crossings. csa_open simulates the CSA's merged
+CORNER=ff_hot_wcs``, at commit 11bdc89, before the fifth trim (R2F at 15.96 um, so gain_ratio gives
+the gain of that R2F). csa_open simulates the CSA's merged
 extraction, csa_pseudo_r the CSA's schematic (it reads the devices by name), and every other
 block is schematic. One corner took 12 to 15 CPU-minutes, most of it in settle_timer. At ss_cold, csa_pseudo_r ran again
 by itself with ``--schematic`` after the first run had read device names that the extraction does
