@@ -8,10 +8,13 @@
 * plate references follow the supply, VDD/2 +- 0.6 V once it is up
 brefp refp_src 0 v = v(vdd)*(0.5 + 0.6/{vdd})
 brefn refn_src 0 v = v(vdd)*(0.5 - 0.6/{vdd})
+* Each plate edge draws about 1 pC from a reference. With 10 pF on it the node sagged by tens of mV
+* and the run stalled on it ('timestep too small', trouble with node refp) at ss_cold and ss_cold_bcs,
+* so the references carry the 1 nF of decoupling that a board gives them.
 rrefp refp_src refp 10
 rrefn refn_src refn 10
-crefp refp 0 10p
-crefn refn 0 10p
+crefp refp 0 1n
+crefn refn 0 1n
 
 * 250 kHz clock through 200 Ohm, from a CMOS bench driver on the supply
 * An ideal source that holds the clock input exactly at a rail stalls the PSP model at the next edge.

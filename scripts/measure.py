@@ -117,9 +117,10 @@ def carrier_period(t, dp, dn, threshold):
     for name, level in (("DP", dp), ("DN", dn)):
         t, level = checked_record(t, level)
         above = level > threshold
-        rising = np.nonzero(~above[:-1] & above[1:])[0]
+        # The first rise can be the record's own start, where a phase leaves its operating-point level.
+        rising = np.nonzero(~above[:-1] & above[1:])[0][1:]
         if len(rising) < 2:
-            raise MeasureError(f"{name} rises fewer than twice")
+            raise MeasureError(f"{name} rises fewer than three times")
         edges = t[rising] + (threshold - level[rising]) * (t[rising + 1] - t[rising]) / (
             level[rising + 1] - level[rising])
         period = (edges[-1] - edges[0]) / (len(edges) - 1)

@@ -120,6 +120,16 @@ def test_carrier_period_from_the_edges(period):
     assert carrier_period(t, dp, dn, 1.65) == pytest.approx(period, rel=1e-6)
 
 
+def test_carrier_period_ignores_a_phase_that_leaves_its_start_level():
+    # DN held low at the operating point rises on the first step, then runs with the clock
+    t = np.arange(0, 30e-6, 0.125e-6)
+    dp, dn = square_phases(t, 5e-6)
+    dn = np.where(t == 0.125e-6, 3.3, dn)
+    assert carrier_period(t, dp, dn, 1.65) == pytest.approx(5e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        carrier_period(t[t < 9e-6], dp[t < 9e-6], dn[t < 9e-6], 1.65)
+
+
 def test_carrier_period_with_a_missing_edge_or_a_stopped_clock_fails():
     t = np.arange(0, 200e-6, 0.125e-6)
     dp, dn = square_phases(t, 5e-6)
