@@ -40,9 +40,23 @@ of devices that are evaluated together changes when it comes, which fits that pi
 
 ## What we kept
 
-The bench is unchanged and keeps its 10 ns cap, and the rig keeps its 10 pF references, because
-neither change lifts the cap at every corner. The runs with other references, step caps, capacitor
+The bench kept its 10 ns cap, and at first the rig kept its 10 pF references, because neither
+change lifts the cap at every corner. The section below gives the reason the references changed later. The runs with other references, step caps, capacitor
 orders and the unmerged extraction used copies of the bench, the rig and the cell list under
 build/, which are not kept. `make crossings` also runs `transfer_fine_step`, the copy with a 5 ns
 cap, which has given a figure where the 10 ns bench stopped before (doc/records.rst, Crossings, the
 run with M12 on IB).
+
+## The stall came back on refp
+
+After the sixth gain trim (R2F 34.63 um) the clean-clone CI run stopped the transfer bench at
+ss_cold_bcs at 5.3 us and the channel bench's +100 fF run at ss_cold at 317 us, both with
+"timestep too small, trouble with node refp". The runs before the trim had passed at the same
+corners, so the rig had no margin on that node. Each plate edge draws about 1 pC from a reference,
+and 10 pF behind 10 Ohm let the node sag by tens of mV at every edge. The rig's references now
+carry 1 nF each, the decoupling that a board would give them, and keep the 10 Ohm source and the
+10 ns cap. With it the channel bench at ss_cold ran through (`signoff sim signoff/hacro.toml
+channel --corner ss_cold`, estimate_error_pct 0.006%, settling 0.383 ms), and so did the transfer
+bench at both crossings (`signoff sim signoff/hacro_crossings.toml transfer --corner
+ss_cold_bcs,ff_hot_wcs`, 3.9535 and 3.2462 mV/fF). The earlier run with 1 nF references at
+ss_cold_bcs moved S by 0.0005%.

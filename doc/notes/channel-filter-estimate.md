@@ -93,5 +93,12 @@ is still averaged over whole periods. The period is refused where the edges are 
 where DP and DN disagree by more than 2%, or where the edges stop more than two periods before the
 record's end. A mean that needs more whole periods than the record holds raises MeasureError. Period
 means integrate the record's linear interpolant exactly, so a window need not start on a grid
-point. Every run at tt and ss_cold read 4.00000 us. The power_up and old_start records save neither
-DP nor DN, so their means keep the nominal 4 us.
+point. Every run at tt and ss_cold read 4.00000 us. The power_up records now save DP and DN and
+take the period after settle mode. The old_start record saves neither, so its means keep the
+nominal 4 us.
+
+With DP and DN swapped (the planted fault dp_dn_swapped) the transfer bench gave no figure, because
+DN left its operating-point level on the first time step and that rise counted as an edge, 3.4 us
+before the next one. The first rise of each phase is now skipped, which costs one period of a
+record. The fault then reads -3.56449 mV/fF at tt (patched copy, `signoff sim signoff/hacro.toml
+transfer --corner tt`), a miss, as it should.
