@@ -117,7 +117,7 @@ gmin stepping, which is a DC solution and not a transient one, and the bench gav
 
 The noise bench found no operating point at any corner in the first CI run on the CSA's flat
 merged extraction, because its guesses named the nodes of the schematic's capacitors and
-resistors (xcsa.xcc0.1 and the like), which the extraction does not have, and the bench fell back
-to a transient operating point. `make nodesets` wrote the guesses again from the op_csa block run on
+resistors (xcsa.xcc0.1 and the like), which the extraction does not have. Gmin stepping failed and so
+did ngspice's transient operating point. `make nodesets` wrote the guesses again from the op_csa block run on
 the extraction, and the bench then solved its operating point at every corner (`signoff sim
 signoff/hacro.toml noise --corner tt,ss_cold,ff_hot`, 1.2269, 1.1695 and 1.2290 aF, extracted CSA).
