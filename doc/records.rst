@@ -287,7 +287,14 @@ two corners is the row sensitivity_crossings of signoff/hacro_crossings.toml, so
 against the specification's 3.24 to 3.96 mV/fF. ``make crossings`` runs that row's bench with
 ``signoff sim`` and then ``transfer_fine_step``, the same bench with a 5 ns step cap.
 
-The latest figures come from ``make crossings JOBS=2`` on commit 952d6e0 with the crossings
+After the sixth trim (R2F 34.63 um, doc/notes/gain-trim.md) and with the plate references on 1 nF
+(doc/notes/channel-crossing-stop.md), the row sensitivity_crossings of the clean-clone CI run of
+commit 60b8aac gave 3.95354 mV/fF at ss_cold_bcs (0.16% under the top of the window) and 3.24621
+mV/fF at ff_hot_wcs (0.19% over its floor), extracted CSA and every other block as schematic. The
+fine-step copy, `signoff sim records/hacro_records.toml transfer_fine_step --corner
+ss_cold_bcs,ff_hot_wcs` on commit 1c2ddd9 (the same circuit), gave 3.9535 and 3.2462 mV/fF.
+
+Before the sixth trim, ``make crossings JOBS=2`` ran on commit 952d6e0 with the crossings
 configuration merged (the circuit of the fifth trim, R2F at 44 by 32.98 um), with the CSA on its
 merged extraction (doc/notes/csa-merged-extraction.md) and every other block as schematic. The
 transfer bench ran through at both crossings with its 10 ns step cap, and both lie inside the
