@@ -292,7 +292,7 @@ After the sixth trim (R2F 34.63 um, doc/notes/gain-trim.md) and with the plate r
 commit 60b8aac gave 3.95354 mV/fF at ss_cold_bcs (0.16% under the top of the window) and 3.24621
 mV/fF at ff_hot_wcs (0.19% over its floor), extracted CSA and every other block as schematic. The
 fine-step copy, `signoff sim records/hacro_records.toml transfer_fine_step --corner
-ss_cold_bcs,ff_hot_wcs` on commit 1c2ddd9 (the same circuit), gave 3.9535 and 3.2462 mV/fF.
+ss_cold_bcs,ff_hot_wcs` on commit 1c2ddd9 (the same circuit), gave 3.95355 and 3.24620 mV/fF.
 
 Before the sixth trim, ``make crossings JOBS=2`` ran on commit 952d6e0 with the crossings
 configuration merged (the circuit of the fifth trim, R2F at 44 by 32.98 um), with the CSA on its
