@@ -54,30 +54,31 @@ extraction of the CSA).
 ## Results
 
 The table comes from one clean-clone `.ci/run` of commit 60b8aac, with an empty HOME, on an
-otherwise idle 8-core machine. Every channel row simulates the drawn CSA from its merged extraction
-and every other block from its schematic, with junction areas and estimated wire loads.
+otherwise idle 8-core machine. The View column says what each row simulated. "Extracted CSA" means
+the drawn CSA from its merged extraction with every other block from its schematic, with junction
+areas and estimated wire loads. "Schematic" marks the two rows whose benches hold no CSA.
 csa_phase_margin also runs on the extraction alone in the CSA's own configuration, with the same
 figures. The channel configuration ended in SIGNOFF OPEN, with only the model's row open, and the
 crossings and CSA configurations in SIGNOFF PASS.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | at most 20 % | 1.152 | | | met |
-| function | channel.tracking_error_pct | at most 20 % | 1.152 | 10.007 | 9.957 | met |
-| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.56453 | 3.24545 | 3.95336 | met |
-| sensitivity_fast_low_supply | transfer, ff_hot at 3.0 V | 3.24 to 3.96 mV/fF | | | 3.95276 | met |
-| sensitivity_slow_hot | transfer, ss_cold at 85 C | 3.24 to 3.96 mV/fF | | 3.24442 | | met |
-| noise | noise.input_noise_af (estimate from .noise) | at most 1.5 aF rms | 1.227 | 1.170 | 1.229 | met |
-| noise_stretch | the same, stretch | at most 0.6 aF rms at tt | 1.227 | | | stretch, missed |
-| offset | offset.offset_mv, mean ± 3 sigma of 10 samples | within ±25 mV | -1.11 to 3.02 | -1.06 to 2.39 | -0.92 to 3.06 | met |
-| settling | channel.settling_ms, the later of the two steps | at most 0.5 ms | 0.315 | 0.383 | 0.2545 | met |
-| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.50 | 107.28 | 89.57 | met |
-| amplifier_phase_margin | amp_loops.min_phase_margin_deg | at least 45 deg | 60.43 | 65.40 | 55.48 | met |
-| supply_current | supply.supply_ma | at most 2.2 mA | 1.907 | | | met |
-| startup | startup.startup_us | at most 20 us | 0 | 0 | 0 | met |
-| power_up | power_up.power_up_ms | at most 1 ms | 0.369 | 0.460 | 0.2545 | met |
-| model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | not built, pending |
-| model_nonlinearity | model.nonlinearity_pct, stretch | under 0.1 % FS at tt | | | | not built |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | channel.tracking_error_pct | at most 20 % | 1.152 | | | extracted CSA | met |
+| function | channel.tracking_error_pct | at most 20 % | 1.152 | 10.007 | 9.957 | extracted CSA | met |
+| sensitivity | transfer.sensitivity_mv_per_ff | 3.24 to 3.96 mV/fF | 3.56453 | 3.24545 | 3.95336 | extracted CSA | met |
+| sensitivity_fast_low_supply | transfer, ff_hot at 3.0 V | 3.24 to 3.96 mV/fF | | | 3.95276 | extracted CSA | met |
+| sensitivity_slow_hot | transfer, ss_cold at 85 C | 3.24 to 3.96 mV/fF | | 3.24442 | | extracted CSA | met |
+| noise | noise.input_noise_af (estimate from .noise) | at most 1.5 aF rms | 1.227 | 1.170 | 1.229 | extracted CSA | met |
+| noise_stretch | the same, stretch | at most 0.6 aF rms at tt | 1.227 | | | extracted CSA | stretch, missed |
+| offset | offset.offset_mv, mean ± 3 sigma of 10 samples | within ±25 mV | -1.11 to 3.02 | -1.06 to 2.39 | -0.92 to 3.06 | extracted CSA | met |
+| settling | channel.settling_ms, the later of the two steps | at most 0.5 ms | 0.315 | 0.383 | 0.2545 | extracted CSA | met |
+| csa_phase_margin | csa_loop.phase_margin_deg | at least 50 deg | 96.50 | 107.28 | 89.57 | extracted CSA | met |
+| amplifier_phase_margin | amp_loops.min_phase_margin_deg | at least 45 deg | 60.43 | 65.40 | 55.48 | schematic | met |
+| supply_current | supply.supply_ma | at most 2.2 mA | 1.907 | | | extracted CSA | met |
+| startup | startup.startup_us | at most 20 us | 0 | 0 | 0 | schematic | met |
+| power_up | power_up.power_up_ms | at most 1 ms | 0.369 | 0.460 | 0.2545 | extracted CSA | met |
+| model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | model | not built, pending |
+| model_nonlinearity | model.nonlinearity_pct, stretch | under 0.1 % FS at tt | | | | model | not built |
 
 The crossings of passives and transistors are the row sensitivity_crossings of
 signoff/hacro_crossings.toml, held to the same 3.24 to 3.96 mV/fF: 3.95354 mV/fF at ss_cold_bcs (ss,
