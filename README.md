@@ -166,6 +166,9 @@ figures are in doc/records.rst.
 
 The clean-clone `.ci/run` of commit 60b8aac took 24.5 minutes of wall time and 139 CPU-minutes
 (user and system time of the whole run, `/usr/bin/time`) on an otherwise idle 8-core machine.
+A second clean-clone run, of commit 0ee1298 (documents changed only), took 26.7 minutes and 153
+CPU-minutes, and its figures agreed with the table within one unit of the last place shown,
+because Magic writes the extraction's capacitors in another order on each run.
 signoff runs the corners and samples side by side, and the channel bench starts two ngspice runs
 of its own. Each ngspice run uses one thread. The table gives each bench's runs in that CI run,
 with the wall time of each run from its files. Because up to about ten runs shared the eight cores,
