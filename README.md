@@ -168,8 +168,9 @@ The clean-clone `.ci/run` of commit 60b8aac took 24.5 minutes of wall time and 1
 (user and system time of the whole run, `/usr/bin/time`) on an otherwise idle 8-core machine.
 Two later clean-clone runs, of commits 0ee1298 and f6f92cf (documents changed only, the second
 with `make test` alone), took 26.7 and 28.7 minutes and 153 and 164 CPU-minutes on the same
-machine, so the CPU figure varies by about 15% between runs and is at or just over 150. Its figures agreed with the table within 0.00002 mV/fF in S and 0.0004 mV in offset,
-because Magic writes the extraction's capacitors in another order on each run.
+machine, so the CPU figure varies by about 15% between runs and is at or just over 150. Their
+figures agreed with the table within 0.00002 mV/fF in S and 0.0004 mV in offset, because Magic
+writes the extraction's capacitors in another order on each run.
 signoff runs the corners and samples side by side, and the channel bench starts two ngspice runs
 of its own. Each ngspice run uses one thread. The table gives each bench's runs in that CI run,
 with the wall time of each run from its files. Because up to about ten runs shared the eight cores,
