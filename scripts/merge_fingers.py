@@ -133,15 +133,21 @@ def merge(text, ports, name):
         out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} "
                    f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}{multiple} pre_layout=0")
     out.extend(others)
-    for fields in capacitors:
-        out.append(" ".join(fields))
+
+    # Magic lists the capacitors, and the two nodes of each, in another order on every run. The
+    # order changes the solver's path enough that one order stopped a crossing run ('timestep too
+    # small') where others ran through, so they are written sorted.
+    capacitors = sorted((sorted(fields[1:3]) + [fields[3]] for fields in capacitors),
+                        key=lambda nodes: (nodes[0], nodes[1], number(nodes[2])))
+    for index, (first, second, value) in enumerate(capacitors):
+        out.append(f"C{index} {first} {second} {value}")
 
     # Resistor bodies: the kit's rppd model already puts the body's capacitance on its bn pin,
     # so the body nodes only float on a leak to VSS to give ngspice an operating point.
     port_names = {port.lower() for port in ports}
     floating = OrderedDict()
     for fields in capacitors:
-        for net in fields[1:3]:
+        for net in fields[:2]:
             if net.lower() not in known and net.lower() not in port_names:
                 floating[net] = True
     for index, net in enumerate(floating):

@@ -60,9 +60,18 @@ def test_every_capacitor_stays_and_a_body_node_gets_a_leak():
     ), PORTS, "cell")
     lines = text.splitlines()
     assert lines[1] == ".subckt cell VDD VSS OUT"
-    assert [line for line in lines if line.startswith("C")] == ["C0 OUT VSS 2.5f", "C1 a_1_2# VSS 0.17p", "C2 a_1_2# OUT 0.1f"]
+    assert [line for line in lines if line.startswith("C")] == ["C0 OUT VSS 2.5f", "C1 OUT a_1_2# 0.1f", "C2 VSS a_1_2# 0.17p"]
     assert [line for line in lines if line.startswith("R")] == ["Rfloat0 a_1_2# VSS 1e15"]
     assert "X1 OUT VDD VSS rppd l=100u w=0.5u" in lines
+
+
+def test_capacitor_order_of_the_extraction_does_not_matter():
+    mos = "X0 OUT VDD VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u"
+    first = merge_fingers.merge(extraction(mos, "C0 OUT VSS 2.5f", "C1 VDD OUT 0.1f", "C2 OUT VDD 0.3f"), PORTS, "cell")
+    second = merge_fingers.merge(extraction(mos, "C7 OUT VDD 0.3f", "C8 VSS OUT 2.5f", "C9 OUT VDD 0.1f"), PORTS, "cell")
+    assert first == second
+    assert [line for line in first.splitlines() if line.startswith("C")] == [
+        "C0 OUT VDD 0.1f", "C1 OUT VDD 0.3f", "C2 OUT VSS 2.5f"]
 
 
 def test_port_on_no_device_fails():

@@ -60,3 +60,17 @@ channel --corner ss_cold`, estimate_error_pct 0.006%, settling 0.383 ms), and so
 bench at both crossings (`signoff sim signoff/hacro_crossings.toml transfer --corner
 ss_cold_bcs,ff_hot_wcs`, 3.9535 and 3.2462 mV/fF). The earlier run with 1 nF references at
 ss_cold_bcs moved S by 0.0005%.
+
+## The capacitor order decided a stop
+
+Magic lists the extraction's capacitors, and the two nodes of each, in another order on every
+`make pex`, with the same values. A `signoff run --release` of signoff/hacro_crossings.toml on one
+such order stopped the +200 fF run at ss_cold_bcs at 1.30 us with "timestep too small, trouble
+with node refp", 0.3 us after the first carrier edge, while the three clean-clone CI runs before it
+had passed on their own orders. So the order alone can tip the channel into the Newton failure of
+doc/notes/channel-step-cap.md, and CI passed or failed by chance. scripts/merge_fingers.py now
+writes the capacitors sorted by their nodes, and two `make pex` runs give the same file byte for
+byte. On the sorted file the transfer bench ran through at both crossings (`signoff sim
+signoff/hacro_crossings.toml transfer --corner ss_cold_bcs,ff_hot_wcs`, 3.95354 and 3.24621
+mV/fF, the figures of the last CI). This makes CI repeatable. It does not make the channel runs
+robust, because another netlist can still fall on a failing path.
