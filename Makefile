@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/hacro_csa.gds
 
 .PHONY: all netlists channel test unit signoff pending records offset100 blanking crossings blocks budget nodesets channel-nodesets clean
-.PHONY: layout pex
+.PHONY: layout pex datasheet-records plots
 
 all: channel
 
@@ -135,6 +135,30 @@ crossings: netlists pex
 	@status=0; \
 	signoff sim signoff/hacro_crossings.toml transfer --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer || status=1; \
 	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer_fine_step || status=1; \
+	exit $$status
+
+# runs behind the datasheet's plots, at tt, each in its own folder
+DATASHEET_RUNS := build/records/datasheet
+datasheet-records: netlists pex
+	signoff sim signoff/hacro.toml channel --corner tt --out $(DATASHEET_RUNS)/channel
+	signoff sim signoff/hacro.toml power_up --corner tt --out $(DATASHEET_RUNS)/power_up
+	signoff sim signoff/hacro.toml noise --corner tt --out $(DATASHEET_RUNS)/noise
+	signoff sim records/hacro_records.toml csa_loop_curve --corner tt --out $(DATASHEET_RUNS)/csa_loop_curve
+
+# the datasheet's plots; every plot is tried, and the target fails if any input is missing or wrong
+STEP_RUN ?= $(DATASHEET_RUNS)/channel/spec/channel/tt
+POWER_UP_RUN ?= $(DATASHEET_RUNS)/power_up/spec/power_up/tt
+NOISE_RUN ?= $(DATASHEET_RUNS)/noise/spec/noise/tt
+LOOP_CURVE ?= $(DATASHEET_RUNS)/csa_loop_curve/spec/csa_loop_curve/tt/csa_loop_curve.txt
+MODEL_POINTS ?= build/records/model/linearity/points.txt
+TRANSISTOR_POINTS ?= build/records/model/tt/transistor_points.txt
+plots: $(VENV)/ready
+	@status=0; \
+	$(PYTHON) scripts/plots.py step $(STEP_RUN)/p100 $(STEP_RUN)/m100 doc/hacro_step.png || status=1; \
+	$(PYTHON) scripts/plots.py power_up $(POWER_UP_RUN) doc/hacro_power_up.png || status=1; \
+	$(PYTHON) scripts/plots.py noise $(NOISE_RUN) doc/hacro_noise.png || status=1; \
+	$(PYTHON) scripts/plots.py loop $(LOOP_CURVE) doc/hacro_csa_loop.png || status=1; \
+	$(PYTHON) scripts/plots.py transfer $(MODEL_POINTS) $(TRANSISTOR_POINTS) doc/hacro_transfer.png || status=1; \
 	exit $$status
 
 # drawn CSA: layout/hacro_csa.tcl places the kit's generators and wires them

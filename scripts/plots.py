@@ -261,7 +261,7 @@ def plot_transfer(model_path, transistor_path, png):
     model = read_points(model_path, MODEL_MIN_POINTS)
     transistors = read_points(transistor_path, TRANSISTOR_POINTS)
     fig, axes = figure(2, 4.6)
-    for (dcf, out), style, name in ((model, "-", "model"), (transistors, "o", "transistors, tt")):
+    for (dcf, out), style, name in ((model, ".-", "model"), (transistors, "o", "transistors, tt")):
         slope, _, deviation = line_deviation(dcf, out)
         axes[0, 0].plot(dcf, 1e3 * out, style, ms=4, label=f"{name}, {1e3 * slope:.4f} mV/fF")
         axes[1, 0].plot(dcf, deviation, style, ms=4, label=f"{name}, largest {np.max(np.abs(deviation)):.4f} %")
