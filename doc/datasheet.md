@@ -1,0 +1,138 @@
+# Hacro datasheet (draft)
+
+Hacro is a continuous-time capacitance readout channel for a capacitive MEMS accelerometer on IHP
+SG13G2, built from 3.3 V sg13_hv devices only. It drives the two fixed plates of the sensor with a
+250 kHz square carrier in antiphase and holds the proof mass at virtual ground with a charge
+amplifier. The carrier that the amplifier returns carries dC = C1 - C2, and a gain stage, a blanked
+synchronous demodulator and a 3 kHz Sallen-Key filter bring it back to DC. The output is
+
+    OUT = VCM + S · dC,   S = 3.6 mV/fF nominal, over ±200 fF (±0.72 V)
+
+so dC > 0 puts OUT above VCM. Because the signal is carried at 250 kHz through the charge amplifier
+and the gain stage, their flicker noise stays below the carrier, and only the demodulator's
+inverter and the filter add noise in band.
+
+## Block diagram
+
+```
+ CLK ─► clockgen ─PH1,PH2─► driver ─► PLATE1 ┐C1          ┌────── Cf 0.5 pF ──────┐
+          │  │                 (REFP/REFN rails)          │  ┌─ pseudo-R ─┐        │
+          │  │                        PLATE2 ┘C2 ─► MASS ─┴──┤−  (SETTLE) ├────────┴─► gain ×3 ─► demod ─► lpf ─► OUT
+          │  │                                  Cp 2 pF      │+   csa     │                         ▲
+          │  └── SETTLE (power-up) ───────────────────────── VCMQ                                   │
+          └───── DP, DN (blanked phases) ───────────────────────────────────────────────────────────┘
+ bias ─► every amplifier, and BIASOK to clockgen      vcm: REFP/REFN divider ─► VCMQ (quiet) and VCM (buffered)
+```
+
+The charge amplifier (hacro_csa) is a two-stage PMOS-input folded cascode with Miller
+compensation, a 0.5 pF cap_cmim feedback capacitor and a back-to-back PMOS pseudo-resistor. It is
+the one drawn block (421 x 152 um). The other seven cells are schematics.
+
+Two details matter in use. The demodulator opens both of its switches for about 400 ns after every
+carrier edge, so the filter only sees the settled carrier. At power-up the clock generator holds
+the channel in settle mode for about 51 carrier periods once the bias and the supply (near 2.7 V)
+are both up. In settle mode the pseudo-resistor drops to about 13 MOhm and VCMQ is tied to its
+divider, so the carrier starts centred whatever dC is present.
+
+## Pins
+
+| Pin | Direction | Level and function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| CLK | in | 250 kHz carrier clock, 0 to VDD, 50% duty |
+| REFP, REFN | in | plate references, VDD/2 + 0.6 V and VDD/2 - 0.6 V (1.2 V peak to peak) |
+| PLATE1, PLATE2 | out | antiphase carriers to the fixed plates, between REFN and REFP |
+| MASS | in | proof mass, the charge amplifier's input |
+| OUT | out | VCM + S · dC, ±0.72 V about VCM at ±200 fF |
+| VCM | out | buffered mid-point of REFP and REFN, the zero of OUT |
+
+## Operating conditions
+
+Every figure below was simulated under these conditions, which the testbenches set up
+(benches/rig.inc and benches/sensor.inc).
+
+| Condition | Value |
+|---|---|
+| Supply | 3.0 to 3.6 V |
+| Temperature | -40 to 85 °C |
+| Sensor | C1 = 0.5 pF + dC/2 (PLATE1 to MASS), C2 = 0.5 pF - dC/2 (PLATE2 to MASS), 2 pF from MASS to VSS |
+| Full scale | dC from -200 to +200 fF |
+| CLK | from a CMOS driver on VDD through 200 Ohm, 5 ns edges |
+| REFP, REFN | VDD/2 ± 0.6 V, each through 10 Ohm with 1 nF to ground |
+| OUT load | 10 pF |
+
+The 1 nF on each reference stands for a board's decoupling. Each plate edge draws about 1 pC from
+a reference, and with only 10 pF on it the channel stalled at ss_cold.
+
+The three corners of the table are tt (typical transistors and passives, 3.3 V, 27 °C), ss_cold
+(slow transistors, worst-case passives, 3.0 V, -40 °C) and ff_hot (fast transistors, best-case
+passives, 3.6 V, 85 °C).
+
+## Electrical characteristics
+
+The figures come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run of the README's
+results table. The View column says what was simulated. "Extracted CSA" is the drawn charge
+amplifier from its merged extraction, with every other block from its schematic with junction
+areas and estimated wire loads. "Schematic" rows have no charge amplifier in their bench. The
+sensitivity and offset come from the settled-filter estimate (the README, section Design), which
+agreed with OUT's fitted final value within 0.006% in the same run.
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|---|
+| Sensitivity S | slope from -200 to +200 fF, untrimmed | 3.24 to 3.96 mV/fF | 3.56453 | 3.24545 | 3.95336 | extracted CSA |
+| Sensitivity, ff at 3.0 V and 85 °C | as above | 3.24 to 3.96 mV/fF | | | 3.95276 | extracted CSA |
+| Sensitivity, ss at 3.0 V and 85 °C | as above | 3.24 to 3.96 mV/fF | | 3.24442 | | extracted CSA |
+| Tracking error | worst plateau (0 and ±100 fF) against 3.6 mV/fF · dC, in % of 360 mV | at most 20 % | 1.152 % | 10.007 % | 9.957 % | extracted CSA |
+| Input-referred noise | 1 to 100 Hz, estimate from .noise | at most 1.5 aF rms | 1.227 aF | 1.170 aF | 1.229 aF | extracted CSA |
+| Output offset, min | dC = 0, mean - 3 sigma of 10 mismatch samples | -25 mV or more | -1.11 mV | -1.06 mV | -0.92 mV | extracted CSA |
+| Output offset, typ | mean of the same samples | | 0.96 mV | 0.67 mV | 1.07 mV | extracted CSA |
+| Output offset, max | mean + 3 sigma of the same samples | 25 mV or less | 3.02 mV | 2.39 mV | 3.06 mV | extracted CSA |
+| Settling | to 2% after a ±100 fF step, the later of the two | at most 0.5 ms | 0.315 ms | 0.383 ms | 0.2545 ms | extracted CSA |
+| Power-up | from zero state and a 10 us supply ramp, +200 fF held, until OUT stays within 2% FS of its final value | at most 1 ms | 0.369 ms | 0.460 ms | 0.2545 ms | extracted CSA |
+| CSA phase margin | with the sensor and the gain stage as load | at least 50° | 96.50° | 107.28° | 89.57° | extracted CSA |
+| Other amplifiers' phase margin | the least of the gain stage, demodulator inverter, filter and VCM buffer | at least 45° | 60.43° | 65.40° | 55.48° | schematic |
+| Supply current | mean over whole carrier periods, 3.3 V, dC = 0 | at most 2.2 mA | 1.907 mA | | | extracted CSA |
+| Bias start-up | bias current within 5% after the supply ramp | at most 20 us | 0 us | 0 us | 0 us | schematic |
+| Model sensitivity | against the transistors | within 3 % | | | | from the model bench, see below |
+| Model nonlinearity | largest deviation from the best-fit line, stretch | under 0.1 % FS at tt | | | | from the model bench, see below |
+
+The typical offset is the mean of the samples, taken here as the middle of the ±3 sigma range.
+The offset samples themselves lay between -0.36 and +2.10 mV. A start-up of 0 means that the bias
+current was within 5% of its final value before the supply ramp ended. The noise figure is an
+estimate, because ngspice has no periodic noise analysis. It adds the charge amplifier and gain
+stage at the carrier harmonics, weighted by the demodulator's blanked windows, to the demodulator's
+inverter and the filter in band.
+
+Over 100 mismatch samples at ss_cold (a record outside CI, doc/records.rst), the offset's mean ± 3
+sigma ran from -2.89 to +2.81 mV. The crossings of slow transistors with best-case passives
+(ss_cold_bcs) and fast transistors with worst-case passives (ff_hot_wcs) gave 3.95354 and 3.24621
+mV/fF in the same CI run.
+
+### Model rows
+
+The two model rows will come from the model bench, which runs the real-number SystemVerilog model
+with parameters taken from block simulations at the same corner, and from its linearity sweep at
+tt. Neither has run yet, so both rows are empty.
+
+## Layout
+
+![hacro_csa layout](hacro_csa_layout.png)
+
+The charge amplifier measures 421 x 152 um (63,986 um2) and carries 3756 fF of wiring capacitance
+in its extraction. It passes signoff's DRC with the kit's KLayout decks and LVS against its
+schematic. The picture is drawn from build/layout/hacro_csa.gds by scripts/layout_png.py
+(`make doc/hacro_csa_layout.png`) and shows the wells, diffusion, poly, the metals and the MIM
+plates.
+
+## Open items
+
+These are the items that signoff/pending lists as open.
+
+| Item | State |
+|---|---|
+| Model and model sensitivity | The real-number SystemVerilog model, its Verilator bench and the linearity sweep are not built, so the two model rows have no figure. |
+| Re-arming settle mode | Settle mode is not re-armed after an overload, or after a clock that stops during settle mode. |
+| Start without settle mode | Started at ±200 fF without settle mode, S fell to about 3.007 mV/fF on the charge amplifier's schematic at ss_cold, under the 3.24 mV/fF floor, and the +200 fF run stopped with "timestep too small" before its end. This record has not run on the extraction. |
+| Blanking sweep | Over 300 to 600 ns of blanking, S rose by 0.08 to 0.10% on the charge amplifier's schematic, against the 0.02% that the design review set. This record has not run on the extraction. |
+
+The noise stretch row (0.6 aF rms at tt) is missed, at 1.227 aF.
