@@ -9,6 +9,7 @@ import numpy as np
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 
 import noise_estimate  # noqa: E402
 import post  # noqa: E402
@@ -227,6 +228,9 @@ def plot_noise(folder, png):
     axis.loglog(frequency, 1e18 * run["back_end"], label=f"demodulator and filter, {run['back_end_af']:.3f} aF")
     axis.loglog(frequency, 1e18 * run["total"], "k", lw=1.4, label=f"sum, {run['total_af']:.3f} aF rms")
     axis.set_xlim(1, 100)
+    axis.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred density (aF/√Hz)")
     axis.grid(which="both", alpha=0.3)
@@ -246,7 +250,7 @@ def plot_loop(path, png):
     axes[1, 0].semilogx(run["frequency"], run["phase"], lw=1.0)
     axes[1, 0].axhline(-180, color="k", lw=0.6)
     axes[1, 0].annotate(f"phase margin {run['phase_margin']:.1f}°\nat {unity_mhz:.2f} MHz",
-                        xy=(run["unity_hz"], run["phase_margin"] - 180), xytext=(0.05, 0.2),
+                        xy=(run["unity_hz"], run["phase_margin"] - 180), xytext=(0.25, 0.35),
                         textcoords="axes fraction", fontsize=8, arrowprops={"arrowstyle": "->", "lw": 0.6})
     axes[1, 0].set_ylabel("loop phase (°)")
     axes[1, 0].set_xlabel("frequency (Hz)")
