@@ -14,7 +14,7 @@ from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 import noise_estimate  # noqa: E402
 import post  # noqa: E402
 from measure import (CARRIER_PERIOD, FULL_SCALE, SENSITIVITY_NOMINAL, MeasureError,  # noqa: E402
-                     fit_step_response, read_wrdata)
+                     carrier_period, fit_step_response, power_up_time, read_wrdata)
 
 WIDTH_IN = 6.4
 DPI = 100
@@ -97,12 +97,24 @@ def read_step(folder):
 
 
 def read_power_up(folder):
+    """The power_up bench's record, with SETTLE's release and the row's power-up time."""
+    vdd = post.read_echo("vdd_v", folder)
     data = read_wrdata(os.path.join(folder, "power_up.txt"),
-                       ["time", "v(out)", "v(vcm)", "v(dcf)", "v(xdut.csao)", "v(xdut.vcmq)", "v(xdut.settle)"])
-    released = post.settle_end(data["time"], data["v(xdut.settle)"])
-    return {"time": data["time"], "output": data["v(out)"] - data["v(vcm)"],
-            "csa": data["v(xdut.csao)"] - data["v(xdut.vcmq)"], "settle": data["v(xdut.settle)"],
-            "released": released, "dc_ff": float(np.median(data["v(dcf)"]))}
+                       ["time", "v(out)", "v(vcm)", "v(dcf)", "v(xdut.csao)", "v(xdut.vcmq)", "v(xdut.settle)",
+                        "v(xdut.dp)", "v(xdut.dn)"])
+    t = data["time"]
+    output = data["v(out)"] - data["v(vcm)"]
+    dc_ff = float(np.median(data["v(dcf)"]))
+    released = post.settle_end(t, data["v(xdut.settle)"])
+
+    # as the power_up row: the period from after settle mode, and a plausible final value
+    after = t >= released
+    period = carrier_period(t[after], data["v(xdut.dp)"][after], data["v(xdut.dn)"][after], vdd / 2)
+    low = post.SPEC_SENSITIVITY[0] * dc_ff - 0.02 * FULL_SCALE
+    high = post.SPEC_SENSITIVITY[1] * dc_ff + 0.02 * FULL_SCALE
+    settled = power_up_time(t, output, low, high, period=period)
+    return {"time": t, "output": output, "csa": data["v(xdut.csao)"] - data["v(xdut.vcmq)"],
+            "settle": data["v(xdut.settle)"], "released": released, "settled": settled, "dc_ff": dc_ff}
 
 
 def read_noise(folder):
@@ -203,10 +215,11 @@ def plot_power_up(folder, png):
     run = read_power_up(folder)
     fig, axes = figure(2, 4.2)
     t = 1e3 * run["time"]
-    axes[0, 0].plot(t, 1e3 * run["output"], lw=0.8, label="OUT - VCM")
-    axes[0, 0].plot(t, 1e3 * run["csa"], lw=0.4, alpha=0.6, label="CSA output - VCMQ")
+    axes[0, 0].plot(t, 1e3 * run["csa"], lw=0.4, color="0.6", label="CSA output - VCMQ")
+    axes[0, 0].plot(t, 1e3 * run["output"], lw=1.0, label="OUT - VCM")
     axes[0, 0].axhline(1e3 * SENSITIVITY_NOMINAL * run["dc_ff"], color="k", ls="--", lw=0.6,
                        label=f"3.6 mV/fF x {run['dc_ff']:.0f} fF")
+    axes[0, 0].axvline(1e3 * run["settled"], color="tab:blue", ls=":", lw=0.8)
     axes[0, 0].set_ylabel("mV")
     axes[0, 0].legend(loc="lower right", fontsize=8)
     axes[1, 0].plot(t, run["settle"], lw=0.8, color="tab:green")
@@ -215,7 +228,7 @@ def plot_power_up(folder, png):
     for axis in axes[:, 0]:
         axis.axvline(1e3 * run["released"], color="k", ls=":", lw=0.6)
         axis.grid(alpha=0.3)
-    print(f"power-up: SETTLE falls at {1e6 * run['released']:.2f} us")
+    print(f"power-up: SETTLE falls at {1e6 * run['released']:.2f} us, OUT settled at {1e3 * run['settled']:.5f} ms")
     save(fig, png)
 
 

@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 import plots
 from measure import MeasureError
-from test_post import channel_records, write_record
+from test_post import channel_records, phases, write_record
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -193,14 +193,16 @@ def test_step_record_without_a_step_fails(tmp_path):
         plots.read_step(str(tmp_path / "p100"))
 
 
-def power_up_record(folder, settle_end=200e-6):
+def power_up_record(folder, settle_end=200e-6, final=0.72):
     t = np.arange(0, 600e-6, 0.125e-6)
     settle = np.where((t > 12e-6) & (t < settle_end), 3.3, 0.0)
-    out = 1.65 + 0.72 * (1 - np.exp(-np.maximum(t - settle_end, 0) / 40e-6))
+    out = 1.65 + final * (1 - np.exp(-np.maximum(t - settle_end, 0) / 40e-6))
+    _, dp, dn = phases(t)
     write_record(folder / "power_up.txt", t, {
         "v(out)": out, "v(vcm)": np.full_like(t, 1.65), "v(dcf)": np.full_like(t, 200.0),
         "v(xdut.csao)": np.full_like(t, 1.65), "v(xdut.vcmq)": np.full_like(t, 1.65), "v(xdut.settle)": settle,
-        "v(xdut.dp)": np.zeros_like(t), "v(xdut.dn)": np.zeros_like(t)})
+        "v(xdut.dp)": dp, "v(xdut.dn)": dn})
+    (folder / "run.log").write_text("vdd_v = 3.3\n")
 
 
 def test_power_up_record(tmp_path):
@@ -209,6 +211,15 @@ def test_power_up_record(tmp_path):
     assert run["released"] == pytest.approx(200e-6, abs=0.2e-6)
     assert run["dc_ff"] == 200.0
     assert run["output"][-1] == pytest.approx(0.72, rel=1e-3)
+
+    # within 2% of 0.72 V full scale after 40 us * ln(50), late by about half a period of the mean
+    assert run["settled"] == pytest.approx(200e-6 + 40e-6 * np.log(50), abs=4e-6)
+
+
+def test_power_up_of_a_channel_that_stays_low_fails(tmp_path):
+    power_up_record(tmp_path, final=-0.72)
+    with pytest.raises(MeasureError, match="did not come up"):
+        plots.read_power_up(str(tmp_path))
 
 
 def test_power_up_with_settle_never_released_fails(tmp_path):
