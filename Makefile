@@ -150,7 +150,7 @@ STEP_RUN ?= $(DATASHEET_RUNS)/channel/spec/channel/tt
 POWER_UP_RUN ?= $(DATASHEET_RUNS)/power_up/spec/power_up/tt
 NOISE_RUN ?= $(DATASHEET_RUNS)/noise/spec/noise/tt
 LOOP_CURVE ?= $(DATASHEET_RUNS)/csa_loop_curve/spec/csa_loop_curve/tt/csa_loop_curve.txt
-MODEL_POINTS ?= build/records/model/linearity/points.txt
+MODEL_POINTS ?= build/records/model/linearity/tt_model_params/linearity_points.txt
 TRANSISTOR_POINTS ?= build/records/model/tt/transistor_points.txt
 plots: $(VENV)/ready
 	@status=0; \
