@@ -114,6 +114,66 @@ The two model rows will come from the model bench, which runs the real-number Sy
 with parameters taken from block simulations at the same corner, and from its linearity sweep at
 tt. Neither has run yet, so both rows are empty.
 
+## Plots
+
+Every plot is made by scripts/plots.py through `make plots`, which reads the runs under
+build/records (each path is a make variable). The runs behind the first four plots are
+`make datasheet-records`, which runs each bench once at tt into build/records/datasheet. They ran
+on the circuit of commit 59e21a7, whose circuit and benches are those of 60b8aac, and gave the same
+figures as the CI run in the table above.
+
+### Step response
+
+![Step response](hacro_step.png)
+
+OUT - VCM after dC steps from 0 to +100 fF and from 0 to -100 fF (a 1 us ramp at 24 us), at tt,
+extracted CSA. The shaded bands are ±2% of each run's final value from the fit of the filter's
+step response, and the dotted line is where the settling row reads 0.315 ms after the step (both
+steps). The final values are 356.74 and -356.26 mV. Run: `signoff sim signoff/hacro.toml channel
+--corner tt --out build/records/datasheet/channel`, 11.0 minutes of wall time for its two ngspice
+runs side by side.
+
+### Power-up
+
+![Power-up from zero state](hacro_power_up.png)
+
+The channel from zero state with a 10 us supply ramp and +200 fF held, at tt, extracted CSA. SETTLE
+rises once the bias and the supply are up and falls at 213 us. OUT then comes in from below and
+stays within 2% of full scale of its final value from 0.369 ms (blue dotted line), which is the
+power_up row's figure. The grey trace is the carrier at the CSA output. Run: `signoff sim
+signoff/hacro.toml power_up --corner tt --out build/records/datasheet/power_up`, 13.3 minutes of
+wall time.
+
+### Noise
+
+![Input-referred noise density](hacro_noise.png)
+
+Input-referred noise density from 1 to 100 Hz at tt, extracted CSA, as the noise row estimates it
+from .noise. The chopped CSA and gain stage enter as one white density at baseband, after the
+demodulator's blanked windows (duty 0.8025) and the filter's averaging. The demodulator's inverter
+in its DN state and the filter are taken from an in-band .noise run at OUT. Both are referred to
+the input by the chain's sensitivity at the carrier (3.5528 mV/fF). The rms figures in the legend
+are over 1 to 100 Hz and add up to the row's 1.227 aF. The flicker noise of the unchopped back end
+sets most of it. Run: `signoff sim signoff/hacro.toml noise --corner tt --out
+build/records/datasheet/noise`.
+
+### CSA loop gain
+
+![CSA loop gain and phase](hacro_csa_loop.png)
+
+Loop gain of the charge amplifier with the sensor and the gain stage's input as load, at tt,
+extracted CSA, opened at OUT by Blackman's formula as in the csa_loop bench. It crosses 0 dB at
+5.5 MHz with 96.5° of phase margin. Run: `signoff sim records/hacro_records.toml csa_loop_curve
+--corner tt --out build/records/datasheet/csa_loop_curve`, a copy of the csa_loop bench that also
+writes the curve.
+
+### Transfer curve
+
+OUT - VCM against dC over ±200 fF with each point's deviation from its best-fit line, from the
+model's linearity sweep at tt (`make model-linearity`, at least 41 points) and the seven points of
+the transistors at tt from the model bench (extracted CSA). Neither run exists yet, so
+doc/hacro_transfer.png is not made. `make plots` writes it once both files are in place.
+
 ## Layout
 
 ![hacro_csa layout](hacro_csa_layout.png)
