@@ -117,8 +117,9 @@ tt. Neither has run yet, so both rows are empty.
 ## Plots
 
 Every plot is made by scripts/plots.py through `make plots`, which reads the runs under
-build/records (each path is a make variable). The runs behind the first four plots are
-`make datasheet-records`, which runs each bench once at tt into build/records/datasheet. They ran
+build/records (each path is a make variable). The runs behind the first four plots are the
+commands named in each caption, which `make datasheet-records` also runs, each bench once at tt
+into build/records/datasheet. They ran
 on the circuit of commit 59e21a7, whose circuit and benches are those of 60b8aac, and gave the same
 figures as the CI run in the table above.
 
@@ -153,8 +154,8 @@ from .noise. The chopped CSA and gain stage enter as one white density at baseba
 demodulator's blanked windows (duty 0.8025) and the filter's averaging. The demodulator's inverter
 in its DN state and the filter are taken from an in-band .noise run at OUT. Both are referred to
 the input by the chain's sensitivity at the carrier (3.5528 mV/fF). The rms figures in the legend
-are over 1 to 100 Hz and add up to the row's 1.227 aF. The flicker noise of the unchopped back end
-sets most of it. Run: `signoff sim signoff/hacro.toml noise --corner tt --out
+are over 1 to 100 Hz and add up to the row's 1.227 aF. The back end gives 84% of the mean square,
+mostly as flicker noise. Run: `signoff sim signoff/hacro.toml noise --corner tt --out
 build/records/datasheet/noise`.
 
 ### CSA loop gain
