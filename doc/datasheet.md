@@ -119,9 +119,8 @@ tt. Neither has run yet, so both rows are empty.
 Every plot is made by scripts/plots.py through `make plots`, which reads the runs under
 build/records (each path is a make variable). The runs behind the first four plots are the
 commands named in each caption, which `make datasheet-records` also runs, each bench once at tt
-into build/records/datasheet. They ran
-on the circuit of commit 59e21a7, whose circuit and benches are those of 60b8aac, and gave the same
-figures as the CI run in the table above.
+into build/records/datasheet. They ran on the circuit of commit 59e21a7, whose circuit and benches
+are those of 60b8aac, and gave the same figures as the CI run in the table above.
 
 ### Step response
 
