@@ -70,7 +70,7 @@ passives, 3.6 V, 85 °C).
 
 ## Electrical characteristics
 
-The figures come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run of the README's
+The figures of every row come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run of the README's
 results table. The View column says what was simulated. "Extracted CSA" is the drawn charge
 amplifier from its merged extraction, with every other block from its schematic with junction
 areas and estimated wire loads. "Schematic" rows have no charge amplifier in their bench. The
@@ -131,7 +131,7 @@ extracted CSA. The shaded bands are ±2% of each run's final value from the fit 
 step response, and the dotted line is where the settling row reads 0.315 ms after the step (both
 steps). The final values are 356.74 and -356.26 mV. Run: `signoff sim signoff/hacro.toml channel
 --corner tt --out build/records/datasheet/channel`, 11.0 minutes of wall time for its two ngspice
-runs side by side.
+runs side by side. Plot: `scripts/plots.py step`.
 
 ### Power-up
 
@@ -142,7 +142,7 @@ rises once the bias and the supply are up and falls at 213 us. OUT then comes in
 stays within 2% of full scale of its final value from 0.369 ms (blue dotted line), which is the
 power_up row's figure. The grey trace is the carrier at the CSA output. Run: `signoff sim
 signoff/hacro.toml power_up --corner tt --out build/records/datasheet/power_up`, 13.3 minutes of
-wall time.
+wall time. Plot: `scripts/plots.py power_up`.
 
 ### Noise
 
@@ -155,7 +155,7 @@ in its DN state and the filter are taken from an in-band .noise run at OUT. Both
 the input by the chain's sensitivity at the carrier (3.5528 mV/fF). The rms figures in the legend
 are over 1 to 100 Hz and add up to the row's 1.227 aF. The back end gives 84% of the mean square,
 mostly as flicker noise. Run: `signoff sim signoff/hacro.toml noise --corner tt --out
-build/records/datasheet/noise`.
+build/records/datasheet/noise`. Plot: `scripts/plots.py noise`.
 
 ### CSA loop gain
 
@@ -165,14 +165,14 @@ Loop gain of the charge amplifier with the sensor and the gain stage's input as 
 extracted CSA, opened at OUT by Blackman's formula as in the csa_loop bench. It crosses 0 dB at
 5.5 MHz with 96.5° of phase margin. Run: `signoff sim records/hacro_records.toml csa_loop_curve
 --corner tt --out build/records/datasheet/csa_loop_curve`, a copy of the csa_loop bench that also
-writes the curve.
+writes the curve. Plot: `scripts/plots.py loop`.
 
 ### Transfer curve
 
 OUT - VCM against dC over ±200 fF with each point's deviation from its best-fit line, from the
 model's linearity sweep at tt (`make model-linearity`, at least 41 points) and the seven points of
 the transistors at tt from the model bench (extracted CSA). Neither run exists yet, so
-doc/hacro_transfer.png is not made. `make plots` writes it once both files are in place.
+doc/hacro_transfer.png is not made. `make plots` writes it (`scripts/plots.py transfer`) once both files are in place.
 
 ## Layout
 
