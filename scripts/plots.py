@@ -21,12 +21,13 @@ DPI = 100
 MAX_PNG_BYTES = 100_000
 MODEL_MIN_POINTS = 41
 TRANSISTOR_POINTS = 7
+FULL_SCALE_FF = 200.0
 
 
 # readers
 
 def read_points(path, min_points):
-    """dC in fF and OUT - VCM in V from a points file whose header names dcf_ff and out_v."""
+    """dC in fF and OUT - VCM in V, over the full scale, from a file whose header names dcf_ff and out_v."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     header, rows = None, []
@@ -67,6 +68,8 @@ def read_points(path, min_points):
     dcf, out = dcf[order], out[order]
     if np.any(np.diff(dcf) <= 0):
         raise MeasureError(f"{path}: a dC value appears twice")
+    if dcf[0] > -FULL_SCALE_FF or dcf[-1] < FULL_SCALE_FF:
+        raise MeasureError(f"{path}: dC runs from {dcf[0]:g} to {dcf[-1]:g} fF, not over ±{FULL_SCALE_FF:g} fF")
     return dcf, out
 
 

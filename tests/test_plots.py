@@ -36,10 +36,17 @@ def test_transistor_points():
 
 def test_points_in_any_order_come_back_sorted(tmp_path):
     path = tmp_path / "points.txt"
-    path.write_text("out_v dcf_ff\n0.36 100\n-0.36 -100\n0 0\n")
+    path.write_text("out_v dcf_ff\n0.72 200\n-0.72 -200\n0 0\n")
     dcf, out = plots.read_points(path, 3)
-    assert list(dcf) == [-100, 0, 100]
-    assert list(out) == [-0.36, 0, 0.36]
+    assert list(dcf) == [-200, 0, 200]
+    assert list(out) == [-0.72, 0, 0.72]
+
+
+def test_points_short_of_full_scale_fail(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("dcf_ff out_v\n-200 -0.72\n0 0\n100 0.36\n")
+    with pytest.raises(MeasureError, match="not over"):
+        plots.read_points(path, 3)
 
 
 @pytest.mark.parametrize("name", ["transistor_points_garbled.txt", "transistor_points_short.txt",
@@ -56,7 +63,7 @@ def test_model_sweep_needs_41_points():
 
 def test_repeated_point_fails(tmp_path):
     path = tmp_path / "points.txt"
-    path.write_text("dcf_ff out_v\n0 0\n100 0.36\n100 0.35\n")
+    path.write_text("dcf_ff out_v\n-200 -0.72\n200 0.72\n200 0.71\n")
     with pytest.raises(MeasureError, match="twice"):
         plots.read_points(path, 3)
 
