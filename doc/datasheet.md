@@ -8,9 +8,9 @@ synchronous demodulator and a 3 kHz Sallen-Key filter bring it back to DC. The o
 
     OUT = VCM + S · dC,   S = 3.6 mV/fF nominal, over ±200 fF (±0.72 V)
 
-so dC > 0 puts OUT above VCM. Because the signal is carried at 250 kHz through the charge amplifier
-and the gain stage, their flicker noise stays below the carrier, and only the demodulator's
-inverter and the filter add noise in band.
+so dC > 0 puts OUT above VCM. The signal passes the charge amplifier and the gain stage as a
+250 kHz carrier, so their flicker noise lands at the carrier after demodulation and is filtered
+out. Only the demodulator's inverter and the filter add flicker noise in band.
 
 ## Block diagram
 
@@ -70,8 +70,8 @@ passives, 3.6 V, 85 °C).
 
 ## Electrical characteristics
 
-The figures of every row come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run of the README's
-results table. The View column says what was simulated. "Extracted CSA" is the drawn charge
+The figures of every row come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run
+of the README's results table. The View column says what was simulated. "Extracted CSA" is the drawn charge
 amplifier from its merged extraction, with every other block from its schematic with junction
 areas and estimated wire loads. "Schematic" rows have no charge amplifier in their bench. The
 sensitivity and offset come from the settled-filter estimate (the README, section Design), which
@@ -172,7 +172,8 @@ writes the curve. Plot: `scripts/plots.py loop`.
 OUT - VCM against dC over ±200 fF with each point's deviation from its best-fit line, from the
 model's linearity sweep at tt (`make model-linearity`, at least 41 points) and the seven points of
 the transistors at tt from the model bench (extracted CSA). Neither run exists yet, so
-doc/hacro_transfer.png is not made. `make plots` writes it (`scripts/plots.py transfer`) once both files are in place.
+doc/hacro_transfer.png is not made. `make plots` writes it (`scripts/plots.py transfer`) once both
+files are in place.
 
 ## Layout
 
