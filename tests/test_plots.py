@@ -42,6 +42,14 @@ def test_points_in_any_order_come_back_sorted(tmp_path):
     assert list(out) == [-0.72, 0, 0.72]
 
 
+def test_header_in_a_comment_line(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("# dcf_ff out_v\n-200.000 -7.15e-01\n0.000 1e-4\n200.000 7.16e-01\n")
+    dcf, out = plots.read_points(path, 3)
+    assert list(dcf) == [-200, 0, 200]
+    assert out[0] == -0.715 and out[-1] == 0.716
+
+
 def test_points_short_of_full_scale_fail(tmp_path):
     path = tmp_path / "points.txt"
     path.write_text("dcf_ff out_v\n-200 -0.72\n0 0\n100 0.36\n")
