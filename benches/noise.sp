@@ -1,7 +1,9 @@
 * noise: input-referred noise estimate from .noise, CSA and gain stage at the carrier, demodulator and filter in band
 
 * The normal-mode pseudo-resistor carries femtoamperes, so the operating point needs a small gmin.
-.option gmin=1e-15 itl1=1000
+* Newton takes several hundred iterations from the guess, and at ff_hot on one capacitor order of
+* the extraction more than 1000, so the limit is 5000.
+.option gmin=1e-15 itl1=5000
 
 * operating point of this bench, per corner (scripts/nodesets.py --blocks writes the files)
 .if (vdd == 3.0)
