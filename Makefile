@@ -14,6 +14,7 @@ LAYOUT := build/layout/hacro_csa.gds
 
 .PHONY: all netlists channel test unit signoff pending records offset100 blanking crossings blocks budget nodesets channel-nodesets clean
 .PHONY: layout pex
+.PHONY: model model-linearity model-noise
 
 all: channel
 
@@ -36,11 +37,11 @@ build/xschem/%.spice: cells/%.sch
 channel: netlists pex
 	signoff sim signoff/hacro.toml channel --corner tt
 
-unit: $(VENV)/ready
+unit: $(VENV)/ready model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them failed
-signoff: netlists pex
+signoff: netlists pex model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || { echo "$$config failed"; status=1; }; done; \
 	exit $$status
 
@@ -48,7 +49,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the open items are printed whatever signoff's verdict
-test: netlists unit
+test: netlists model unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # operating-point guess of the channel benches, from each block's own operating point
@@ -136,6 +137,33 @@ crossings: netlists pex
 	signoff sim signoff/hacro_crossings.toml transfer --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer || status=1; \
 	signoff sim records/hacro_records.toml transfer_fine_step --corner ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/records/crossings/transfer_fine_step || status=1; \
 	exit $$status
+
+# real-number model of the channel in Verilator (model/, doc/model.md)
+MODEL := build/model/hacro_model
+MODEL_SOURCES := model/hacro_model_pkg.sv model/hacro_model_clock.sv model/hacro_model_csa.sv \
+  model/hacro_model_gain.sv model/hacro_model_demod.sv model/hacro_model_lpf.sv model/hacro_model_noise.sv \
+  model/hacro_model_offset.sv model/hacro_model_channel.sv model/hacro_model_tb.sv
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@verilator --version || { echo "verilator is not on PATH; the model needs Verilator 5"; exit 1; }
+	rm -rf build/model/obj
+	verilator --binary -O3 --x-assign fast --x-initial fast -j 2 -MAKEFLAGS OPT_FAST=-O2 \
+	  -Mdir build/model/obj --top-module hacro_model_tb -o hacro_model $(MODEL_SOURCES) >build/model.log 2>&1 \
+	  || { tail -30 build/model.log; echo "Verilator failed; see build/model.log"; exit 1; }
+	cp build/model/obj/hacro_model $@
+
+# records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100
+PARAMS ?= build/records/model/tt/model_params.txt
+SECONDS ?= 100
+MODEL_RUN = $(notdir $(patsubst %/,%,$(dir $(PARAMS))))_$(notdir $(basename $(PARAMS)))
+model-linearity: $(MODEL) $(VENV)/ready
+	@test -f $(PARAMS) || { echo "$(PARAMS) is missing; run the model bench or give PARAMS=FILE"; exit 1; }
+	$(PYTHON) scripts/model.py linearity $(PARAMS) build/records/model/linearity/$(MODEL_RUN)
+
+model-noise: $(MODEL) $(VENV)/ready
+	@test -f $(PARAMS) || { echo "$(PARAMS) is missing; run the model bench or give PARAMS=FILE"; exit 1; }
+	$(PYTHON) scripts/model.py noise $(PARAMS) build/records/model/noise/$(MODEL_RUN) --seconds $(SECONDS)
 
 # drawn CSA: layout/hacro_csa.tcl places the kit's generators and wires them
 layout: $(LAYOUT)

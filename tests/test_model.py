@@ -1,0 +1,143 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+
+# U * dC / Cf * G of the hand-made files
+U_V = 0.6
+CF_FF = 500.0
+G = 2.9834
+IDEAL_MV_PER_FF = U_V / CF_FF * G * 1e3
+
+
+@pytest.fixture(scope="session")
+def binary():
+    # builds through make, so a missing verilator fails here
+    result = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert model.MODEL_BINARY.is_file()
+    return model.MODEL_BINARY
+
+
+def run_binary(binary, params, tmp_path):
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("0 0\n10e-6 100\n")
+    return subprocess.run([str(binary), f"+params={params}", f"+stimulus={stimulus}",
+                           f"+out={tmp_path / 'out.txt'}", "+stop=20e-6"], capture_output=True, text=True)
+
+
+def sensitivity(params, workdir):
+    points = [-200.0, 200.0]
+    return model.sensitivity_mv_per_ff(points, model.settled_outputs(params, points, workdir))
+
+
+def test_ideal_file_gives_u_dc_over_cf_times_g(binary, tmp_path):
+    params = CASES / "ideal.txt"
+    error = model.stated_error(model.read_params(params))
+    tolerance = abs(error["dp"]) + abs(error["dn"]) + error["filter"]
+    assert tolerance < 1e-4
+    outputs = model.settled_outputs(params, [-200.0, 100.0, 200.0], tmp_path)
+    assert outputs[1] > 0
+    assert outputs[1] == pytest.approx(0.1 * IDEAL_MV_PER_FF, rel=tolerance)
+    slope = model.sensitivity_mv_per_ff([-200.0, 100.0, 200.0], outputs)
+    assert slope == pytest.approx(IDEAL_MV_PER_FF, rel=tolerance)
+
+
+def test_design_file_within_stated_error(binary, tmp_path):
+    params = CASES / "design.txt"
+    values = model.read_params(params)
+    error = model.stated_error(values)
+    expected = model.expected_sensitivity_mv_per_ff(values)
+    assert expected == pytest.approx(IDEAL_MV_PER_FF, rel=abs(error["dp"]) + abs(error["dn"]) + 1e-12)
+    assert sensitivity(params, tmp_path) == pytest.approx(expected, rel=error["filter"] + 1e-5)
+
+
+def test_swapped_windows_flip_the_sign(binary, tmp_path):
+    params = CASES / "swapped.txt"
+    assert model.window_sign(model.read_params(params)) == {"dp": -1.0, "dn": -1.0}
+    assert sensitivity(params, tmp_path) == pytest.approx(-IDEAL_MV_PER_FF, rel=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("zero_duty.txt", "zero or negative duty"),
+    ("garbled.txt", "is not a number"),
+    ("missing_key.txt", "gain_tau_s is missing"),
+    ("no_such_file.txt", "cannot be opened"),
+])
+def test_bad_parameter_file_stops_the_model(binary, tmp_path, case, message):
+    result = run_binary(binary, CASES / case, tmp_path)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("zero_duty.txt", "zero or negative duty"),
+    ("garbled.txt", "is not a number"),
+    ("missing_key.txt", "gain_tau_s is missing"),
+    ("no_such_file.txt", "no such file"),
+])
+def test_bad_parameter_file_stops_the_runner(tmp_path, case, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.run(CASES / case, [(0.0, 0.0), (1e-5, 1.0)], tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("lpf_c2_f = nan", "not a number"),
+    ("lpf_c2_f = inf", "not a number"),
+    ("lpf_c2_f = 0", "must be positive"),
+    ("lpf_c2_f 92.3e-12", "expected 'name = value'"),
+    ("lpf_c3_f = 1e-12", "unknown key"),
+])
+def test_bad_values_stop_both(binary, tmp_path, line, message):
+    lines = (CASES / "ideal.txt").read_text().splitlines()
+    if line.startswith("lpf_c3_f"):
+        lines.append(line)
+    else:
+        lines = [line if text.startswith("lpf_c2_f") else text for text in lines]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match=message):
+        model.read_params(params)
+    result = run_binary(binary, params, tmp_path)
+    assert result.returncode != 0
+    assert "Fatal" in result.stdout + result.stderr
+
+
+def test_garbled_stimulus_stops_the_model(binary, tmp_path):
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("0 0\n10e-6\n")
+    result = subprocess.run([str(binary), f"+params={CASES / 'ideal.txt'}", f"+stimulus={stimulus}",
+                             f"+out={tmp_path / 'out.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "expected 'time_s dcf_ff'" in result.stdout + result.stderr
+
+
+def test_sensitivity_and_nonlinearity_figures():
+    points = np.linspace(-200.0, 200.0, 41)
+    line = 3.6e-3 * points
+    assert model.sensitivity_mv_per_ff(points, line) == pytest.approx(3.6)
+    assert model.sensitivity_mv_per_ff(points, -line) == pytest.approx(-3.6)
+    assert model.nonlinearity_pct(points, line) == pytest.approx(0.0, abs=1e-9)
+
+    # a bow of 0.72 mV at the ends against the middle: the fit splits it
+    bow = line + 0.72e-3 * (points / 200.0) ** 2
+    _, _, deviation = model.best_fit(points, bow)
+    assert model.nonlinearity_pct(points, bow) == pytest.approx(100 * np.max(np.abs(deviation)) / 0.72)
+    assert 0.04 < model.nonlinearity_pct(points, bow) < 0.1
+    with pytest.raises(model.ModelError):
+        model.sensitivity_mv_per_ff(points[1:], line[1:])
+
+
+def test_recovery_time():
+    t = np.arange(0, 1e-3, 4e-6)
+    out = 0.36 + np.where(t > 1e-4, 0.1 * np.exp(-(t - 1e-4) / 5e-5), 0.5)
+    expected = 5e-5 * np.log(0.1 / 0.0072)
+    assert model.recovery_time(t, out, 1e-4, 0.36, 0.0072) == pytest.approx(expected, abs=4e-6)
+    with pytest.raises(model.ModelError):
+        model.recovery_time(t, out + 0.1 * (t > 9.9e-4), 1e-4, 0.36, 0.0072)
