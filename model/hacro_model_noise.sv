@@ -1,11 +1,10 @@
 // Gaussian noise of density S(f) = white * (1 + corner / f)
 //
 // The white part is a new sample every tick with variance white * fs / 2. The 1/f part is a sum of
-// first-order low-passed white sources with three poles per decade from 0.01 Hz, stepped once per
-// carrier period. Each pole's level falls as 1/pole, which makes the sum 1/f between the first and
-// last pole. The last pole is ten times the corner, or a twenty-fifth of the carrier frequency where
-// that is lower, so that the once-per-period steps stay well resolved. The poles start from their
-// stationary spread, so the record has no start-up drift.
+// first-order low-passed white sources, three poles per decade from 0.01 Hz up to ten times the
+// corner (at most a twenty-fifth of the carrier frequency), each stepped once per carrier period
+// with a level that falls as 1/pole. The poles start from their stationary spread, so a record has
+// no start-up drift.
 
 module hacro_model_noise
   import hacro_model_pkg::*;
@@ -31,6 +30,8 @@ module hacro_model_noise
   localparam real TWO_PI = 6.283185307179586;
 
   longint unsigned state;
+  real spare_v;
+  logic has_spare = 1'b0;
   logic started = 1'b0;
   real pole_v[MAX_POLES];
   real white_sigma_v;
@@ -39,13 +40,20 @@ module hacro_model_noise
   real pole_sigma_v[MAX_POLES];
   real pole_spread_v[MAX_POLES];
 
-  function automatic real gaussian(inout longint unsigned rng);
-    real u1, u2;
+  // Box-Muller gives two independent samples, and the second is kept for the next call
+  function automatic real gaussian(inout longint unsigned rng, inout real spare, inout logic spare_valid);
+    real radius, angle;
+    if (spare_valid) begin
+      spare_valid = 1'b0;
+      return spare;
+    end
     rng = xorshift_next(rng);
-    u1 = uniform_from(rng);
+    radius = $sqrt(-2.0 * $ln(uniform_from(rng)));
     rng = xorshift_next(rng);
-    u2 = uniform_from(rng);
-    return box_muller(u1, u2);
+    angle = TWO_PI * uniform_from(rng);
+    spare = radius * $sin(angle);
+    spare_valid = 1'b1;
+    return radius * $cos(angle);
   endfunction
 
   // pole levels, from the integral of sum(A_k / (1 + (f / p_k)^2)) over log-spaced p_k
@@ -72,21 +80,26 @@ module hacro_model_noise
   // which spares Verilator a shadow copy of the array on every tick.
   always_ff @(posedge clk) begin
     longint unsigned rng;
-    real pink_v;
+    real spare, pink_v;
+    logic spare_valid;
     if (enable) begin
       rng = started ? state : splitmix64(seed ^ SALT);
+      spare = spare_v;
+      spare_valid = started && has_spare;
       if (!started) begin
         for (int k = 0; k < poles; k++)
-          pole_v[k] = pole_spread_v[k] * gaussian(rng);
+          pole_v[k] = pole_spread_v[k] * gaussian(rng, spare, spare_valid);
       end else if (period_end) begin
         for (int k = 0; k < poles; k++)
-          pole_v[k] = pole_v[k] + pole_lag[k] * (pole_sigma_v[k] * gaussian(rng) - pole_v[k]);
+          pole_v[k] = pole_v[k] + pole_lag[k] * (pole_sigma_v[k] * gaussian(rng, spare, spare_valid) - pole_v[k]);
       end
       pink_v = 0.0;
       for (int k = 0; k < poles; k++)
         pink_v += pole_v[k];
-      noise_v <= white_sigma_v * gaussian(rng) + pink_v;
+      noise_v <= white_sigma_v * gaussian(rng, spare, spare_valid) + pink_v;
       state <= rng;
+      spare_v <= spare;
+      has_spare <= spare_valid;
       started <= 1'b1;
     end else begin
       noise_v <= 0.0;

@@ -1,10 +1,6 @@
-// Testbench of the channel model: reads the parameter file and the dC stimulus, runs the
-// channel on the tick clock and writes OUT averaged over blocks of carrier periods.
-//
-// Plusargs: +params=FILE +stimulus=FILE +out=FILE, and optionally +seed=N, +noise=0|1,
-// +average=PERIODS, +stop=SECONDS (default: the last breakpoint) and +ticks=N per period
-// (default 160). The stimulus holds "time_s dcf_ff" breakpoints, linear in between and held
-// after the last one. Every fault of either file stops the run through $fatal.
+// Testbench of the channel model. It reads the parameter file and the dC stimulus named by its
+// plusargs, runs the channel on the tick clock and writes OUT averaged over blocks of carrier
+// periods. Any fault in either file stops the run through $fatal.
 
 module hacro_model_tb
   import hacro_model_pkg::*;

@@ -402,7 +402,7 @@ def noise_prediction(params, sensitivity_v_per_ff):
     }
 
 
-def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=40):
+def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20):
     from scipy.signal import welch
 
     params = read_params(params_path)
@@ -447,7 +447,7 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
     figures["record_s"] = float(t[-1])
     figures["resolution_hz"] = rate / segment
     figures["out_rms_uv"] = rms * 1e6
-    figures["input_noise_af"] = rms / (fine * 1e-3) * 1e18
+    figures["input_noise_af"] = rms / (fine * 1e-3) * 1e3
     figures["mean_out_mv"] = float(np.mean(kept)) * 1e3
     figures.update(noise_prediction(params, fine * 1e-3))
     return figures
@@ -455,7 +455,7 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
 
 def print_figures(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.7g}")
 
 
 def main(argv=None):
@@ -469,7 +469,7 @@ def main(argv=None):
     noise.add_argument("workdir")
     noise.add_argument("--seconds", type=float, default=100.0)
     noise.add_argument("--seed", type=int, default=1)
-    noise.add_argument("--ticks", type=int, default=40)
+    noise.add_argument("--ticks", type=int, default=20)
     arguments = parser.parse_args(argv)
 
     wall = time.time()
