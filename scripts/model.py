@@ -402,14 +402,28 @@ def noise_prediction(params, sensitivity_v_per_ff):
     }
 
 
-def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20):
+def record_spectrum(values, rate, low=1.0, high=100.0):
+    """Welch density (V^2/Hz, one-sided) of a record sampled at rate, with segments of about 10 s
+    or a quarter of the record, and its rms from low to high."""
     from scipy.signal import welch
 
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("the noise record holds a value that is not finite")
+    segment = 1 << int(math.floor(math.log2(min(len(values) / 4, 10 * rate))))
+    if rate / segment > low / 2:
+        raise ModelError(f"the record gives {rate / segment:g} Hz of resolution, too coarse for {low:g} Hz")
+    frequency, density = welch(values, fs=rate, nperseg=segment, detrend="constant")
+    band = (frequency >= low) & (frequency <= high)
+    return frequency, density, math.sqrt(np.trapezoid(density[band], frequency[band]))
+
+
+def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20):
     params = read_params(params_path)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if seconds < 1.0:
-        raise ModelError("a noise record needs at least 1 s for the 1 Hz end of the band")
+    if seconds < 15.0:
+        raise ModelError("a noise record needs at least 15 s for 0.5 Hz of resolution at the band's 1 Hz end")
     figures = {}
 
     # sensitivity at the record's tick and at the fine tick
@@ -435,17 +449,13 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
     kept = out[t > 0.1]
     if len(kept) < 1024:
         raise ModelError("the noise record is too short")
-    rate = 1.0 / block
-    segment = 1 << int(math.floor(math.log2(min(len(kept) / 4, 10 * rate))))
-    frequency, density = welch(kept - np.mean(kept), fs=rate, nperseg=segment, detrend="constant")
-    band = (frequency >= 1.0) & (frequency <= 100.0)
-    rms = math.sqrt(np.trapezoid(density[band], frequency[band]))
+    frequency, density, rms = record_spectrum(kept, 1.0 / block)
     with open(workdir / "noise_spectrum.txt", "w") as handle:
         handle.write("# f_hz density_v2_hz\n")
         for f, d in zip(frequency[1:], density[1:]):
             handle.write(f"{f:.6g} {d:.6e}\n")
     figures["record_s"] = float(t[-1])
-    figures["resolution_hz"] = rate / segment
+    figures["resolution_hz"] = float(frequency[1])
     figures["out_rms_uv"] = rms * 1e6
     figures["input_noise_af"] = rms / (fine * 1e-3) * 1e3
     figures["mean_out_mv"] = float(np.mean(kept)) * 1e3

@@ -141,3 +141,43 @@ def test_recovery_time():
     assert model.recovery_time(t, out, 1e-4, 0.36, 0.0072) == pytest.approx(expected, abs=4e-6)
     with pytest.raises(model.ModelError):
         model.recovery_time(t, out + 0.1 * (t > 9.9e-4), 1e-4, 0.36, 0.0072)
+
+
+def test_back_end_white_noise_has_its_density(binary, tmp_path):
+    # each period's mean of white noise at the tick rate has variance S * fp / 2
+    params = CASES / "be_white.txt"
+    t, _, out = model.run(params, [(0.0, 0.0)], tmp_path, seed=3, noise=True, stop_s=0.05, ticks_per_period=20)
+    expected = np.sqrt(6.7e-14 * 250e3 / 2)
+    assert np.std(out[t > 1e-3]) == pytest.approx(expected, rel=0.03)
+
+    _, _, again = model.run(params, [(0.0, 0.0)], tmp_path, seed=3, noise=True, stop_s=0.05, ticks_per_period=20)
+    _, _, other = model.run(params, [(0.0, 0.0)], tmp_path, seed=4, noise=True, stop_s=0.05, ticks_per_period=20)
+    assert np.array_equal(out, again)
+    assert not np.allclose(out, other)
+
+
+def test_noise_prediction_of_white_densities():
+    values = model.read_params(CASES / "design.txt")
+    values.update(fe_white_v2_hz=8e-14, fe_corner_hz=0.0, be_white_v2_hz=4e-14, be_corner_hz=0.0)
+    sensitivity = 3.6e-3  # V/fF
+    figures = model.noise_prediction(values, sensitivity)
+    # white front end through the windows: S / duty at baseband, duty 0.8
+    chopped = np.sqrt(8e-14 / 0.8 * 99)
+    unchopped = np.sqrt(4e-14 * 99)
+    assert figures["predicted_chopped_af"] == pytest.approx(chopped / 3.6e-3 * 1e3, rel=2e-3)
+    assert figures["predicted_unchopped_af"] == pytest.approx(unchopped / 3.6e-3 * 1e3, rel=1e-9)
+    assert figures["predicted_input_noise_af"] == pytest.approx(np.hypot(chopped, unchopped) / 3.6e-3 * 1e3,
+                                                                rel=2e-3)
+
+
+def test_record_spectrum_of_a_known_density():
+    rate = 10e3
+    generator = np.random.default_rng(5)
+    density = 2e-12
+    values = generator.normal(0.0, np.sqrt(density * rate / 2), int(40 * rate))
+    frequency, spectrum, rms = model.record_spectrum(values, rate)
+    assert frequency[1] == pytest.approx(rate / 2 ** 16)
+    assert np.median(spectrum[1:]) == pytest.approx(density, rel=0.05)
+    assert rms == pytest.approx(np.sqrt(density * 99), rel=0.05)
+    with pytest.raises(model.ModelError):
+        model.record_spectrum(values[:4000], rate)
