@@ -155,7 +155,7 @@ module hacro_model_tb
       value_text = trim(text.substr(equals + 1, text.len() - 1));
       if (!is_name(name))
         $fatal(1, "%s line %0d: '%s' is not a key name", path, line_number, name);
-      if (values.exists(name))
+      if (values.exists(name) != 0)
         $fatal(1, "%s line %0d: key %s given twice", path, line_number, name);
       values[name] = to_real(value_text, $sformatf("%s line %0d, key %s", path, line_number, name));
     end
@@ -171,7 +171,7 @@ module hacro_model_tb
   endfunction
 
   function automatic real need(string name);
-    if (!values.exists(name))
+    if (values.exists(name) == 0)
       $fatal(1, "parameter file: key %s is missing", name);
     return values[name];
   endfunction
