@@ -146,7 +146,12 @@ MODEL_SOURCES := model/hacro_model_pkg.sv model/hacro_model_clock.sv model/hacro
 model: $(MODEL)
 
 $(MODEL): $(MODEL_SOURCES)
-	@verilator --version || { echo "verilator is not on PATH; the model needs Verilator 5"; exit 1; }
+	@version=$$(verilator --version 2>/dev/null | awk '{print $$2}'); \
+	  case "$$version" in \
+	    5.04[6-9]*|5.0[5-9]*|5.[1-9]*|[6-9].*) echo "Verilator $$version";; \
+	    "") echo "verilator is not on PATH; the model needs Verilator 5.046 or later"; exit 1;; \
+	    *) echo "Verilator $$version is too old; the model needs 5.046 or later"; exit 1;; \
+	  esac
 	rm -rf build/model/obj
 	@mkdir -p build/model
 	verilator --binary -O3 --x-assign fast --x-initial fast -j 2 -MAKEFLAGS OPT_FAST=-O2 \

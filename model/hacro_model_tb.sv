@@ -176,7 +176,8 @@ module hacro_model_tb
     return values[name];
   endfunction
 
-  task automatic fill_params(string path);
+  function automatic params_t params_from(string path);
+    params_t loaded;
     string name;
     if (values.first(name) != 0)
       do
@@ -186,50 +187,51 @@ module hacro_model_tb
     foreach (KEYS[i])
       void'(need(KEYS[i]));
 
-    p.carrier_period_s = values["carrier_period_s"];
-    p.dn_open_s = values["dn_open_s"];
-    p.dn_close_s = values["dn_close_s"];
-    p.dp_open_s = values["dp_open_s"];
-    p.dp_close_s = values["dp_close_s"];
-    p.plate_amplitude_v = values["plate_amplitude_v"];
-    p.csa_c1_v_per_ff = values["csa_c1_v_per_ff"];
-    p.csa_c2_v_per_ff2 = values["csa_c2_v_per_ff2"];
-    p.csa_c3_v_per_ff3 = values["csa_c3_v_per_ff3"];
-    p.csa_centre_v = values["csa_centre_v"];
-    p.csa_low_v = values["csa_low_v"];
-    p.csa_high_v = values["csa_high_v"];
-    p.csa_tau_s = values["csa_tau_s"];
-    p.csa_droop_tau_s = values["csa_droop_tau_s"];
-    p.gain_g1 = values["gain_g1"];
-    p.gain_g2_per_v = values["gain_g2_per_v"];
-    p.gain_g3_per_v2 = values["gain_g3_per_v2"];
-    p.gain_offset_v = values["gain_offset_v"];
-    p.gain_low_v = values["gain_low_v"];
-    p.gain_high_v = values["gain_high_v"];
-    p.gain_tau_s = values["gain_tau_s"];
-    p.inv_k1 = values["inv_k1"];
-    p.inv_k2_per_v = values["inv_k2_per_v"];
-    p.inv_k3_per_v2 = values["inv_k3_per_v2"];
-    p.inv_offset_v = values["inv_offset_v"];
-    p.inv_low_v = values["inv_low_v"];
-    p.inv_high_v = values["inv_high_v"];
-    p.inv_tau_s = values["inv_tau_s"];
-    p.switch_r_ohm = values["switch_r_ohm"];
-    p.lpf_r1_ohm = values["lpf_r1_ohm"];
-    p.lpf_r2_ohm = values["lpf_r2_ohm"];
-    p.lpf_c1_f = values["lpf_c1_f"];
-    p.lpf_c2_f = values["lpf_c2_f"];
-    p.lpf_gain = values["lpf_gain"];
-    p.lpf_offset_v = values["lpf_offset_v"];
-    p.lpf_low_v = values["lpf_low_v"];
-    p.lpf_high_v = values["lpf_high_v"];
-    p.fe_white_v2_hz = values["fe_white_v2_hz"];
-    p.fe_corner_hz = values["fe_corner_hz"];
-    p.be_white_v2_hz = values["be_white_v2_hz"];
-    p.be_corner_hz = values["be_corner_hz"];
-    p.offset_mean_v = values["offset_mean_v"];
-    p.offset_sigma_v = values["offset_sigma_v"];
-  endtask
+    loaded.carrier_period_s = values["carrier_period_s"];
+    loaded.dn_open_s = values["dn_open_s"];
+    loaded.dn_close_s = values["dn_close_s"];
+    loaded.dp_open_s = values["dp_open_s"];
+    loaded.dp_close_s = values["dp_close_s"];
+    loaded.plate_amplitude_v = values["plate_amplitude_v"];
+    loaded.csa_c1_v_per_ff = values["csa_c1_v_per_ff"];
+    loaded.csa_c2_v_per_ff2 = values["csa_c2_v_per_ff2"];
+    loaded.csa_c3_v_per_ff3 = values["csa_c3_v_per_ff3"];
+    loaded.csa_centre_v = values["csa_centre_v"];
+    loaded.csa_low_v = values["csa_low_v"];
+    loaded.csa_high_v = values["csa_high_v"];
+    loaded.csa_tau_s = values["csa_tau_s"];
+    loaded.csa_droop_tau_s = values["csa_droop_tau_s"];
+    loaded.gain_g1 = values["gain_g1"];
+    loaded.gain_g2_per_v = values["gain_g2_per_v"];
+    loaded.gain_g3_per_v2 = values["gain_g3_per_v2"];
+    loaded.gain_offset_v = values["gain_offset_v"];
+    loaded.gain_low_v = values["gain_low_v"];
+    loaded.gain_high_v = values["gain_high_v"];
+    loaded.gain_tau_s = values["gain_tau_s"];
+    loaded.inv_k1 = values["inv_k1"];
+    loaded.inv_k2_per_v = values["inv_k2_per_v"];
+    loaded.inv_k3_per_v2 = values["inv_k3_per_v2"];
+    loaded.inv_offset_v = values["inv_offset_v"];
+    loaded.inv_low_v = values["inv_low_v"];
+    loaded.inv_high_v = values["inv_high_v"];
+    loaded.inv_tau_s = values["inv_tau_s"];
+    loaded.switch_r_ohm = values["switch_r_ohm"];
+    loaded.lpf_r1_ohm = values["lpf_r1_ohm"];
+    loaded.lpf_r2_ohm = values["lpf_r2_ohm"];
+    loaded.lpf_c1_f = values["lpf_c1_f"];
+    loaded.lpf_c2_f = values["lpf_c2_f"];
+    loaded.lpf_gain = values["lpf_gain"];
+    loaded.lpf_offset_v = values["lpf_offset_v"];
+    loaded.lpf_low_v = values["lpf_low_v"];
+    loaded.lpf_high_v = values["lpf_high_v"];
+    loaded.fe_white_v2_hz = values["fe_white_v2_hz"];
+    loaded.fe_corner_hz = values["fe_corner_hz"];
+    loaded.be_white_v2_hz = values["be_white_v2_hz"];
+    loaded.be_corner_hz = values["be_corner_hz"];
+    loaded.offset_mean_v = values["offset_mean_v"];
+    loaded.offset_sigma_v = values["offset_sigma_v"];
+    return loaded;
+  endfunction
 
   // value checks
   task automatic require_positive(string name);
@@ -359,7 +361,7 @@ module hacro_model_tb
     noise_on = noise_value == 1;
 
     read_params(params_path);
-    fill_params(params_path);
+    p = params_from(params_path);
     tick_s = p.carrier_period_s / ticks_per_period;
     check_params();
     read_stimulus(stimulus_path);
