@@ -460,6 +460,10 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
     figures["input_noise_af"] = rms / (fine * 1e-3) * 1e3
     figures["mean_out_mv"] = float(np.mean(kept)) * 1e3
     figures.update(noise_prediction(params, fine * 1e-3))
+    # the model's front-end flicker stops far below the carrier, so its share there is left out
+    white_front = dict(params, fe_corner_hz=0.0)
+    figures["predicted_input_noise_no_front_flicker_af"] = \
+        noise_prediction(white_front, fine * 1e-3)["predicted_input_noise_af"]
     return figures
 
 

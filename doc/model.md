@@ -1,0 +1,214 @@
+# Channel model
+
+The channel model is a real-number SystemVerilog description of the readout chain in model/, one
+module per block, built by Verilator into build/model/hacro_model (`make model`, Verilator 5.046 or
+later). Every voltage is a deviation from VCM, so VCM is 0 V in the model. The model advances on a
+fixed tick of one 160th of the carrier period (25 ns at 250 kHz), and every state update is a
+discrete-time form of its block's equation. A first-order lag, for example, is
+y += (1 - exp(-Ts/tau)) * (x - y). The model takes its numbers from one parameter file, which the
+model bench writes for each corner from the block runs in benches/model/. We use it for what is too
+long for ngspice: the 41-point linearity sweep, the overload recovery and noise records of 100 s.
+
+## Blocks
+
+Within a tick the blocks are evaluated in signal order. Each block's output is its new state,
+computed from the new output of the block before it, so the chain adds no delay of a tick per stage.
+
+| Module | Block | Per tick |
+|---|---|---|
+| hacro_model_clock | carrier and windows | phase k = 0 ... N-1, PLATE1 high for k < N/2. The window weights wDP and wDN are the part of the tick for which each window is open, so a window edge between two ticks keeps its duty. |
+| hacro_model_csa | sensor and CSA | s = +1 while PLATE1 is high and -1 while it is low. The charge state is x = x * exp(-Ts/csa_droop_tau_s) - (s dC - s' dC'), the primed values being those of the tick before. The output follows csa_centre_v + c1 x + c2 x^2 + c3 x^3, clipped to [csa_low_v, csa_high_v], through csa_tau_s. |
+| hacro_model_gain | gain stage | gain_offset_v + g1 v + g2 v^2 + g3 v^3 of the CSA output, clipped, through gain_tau_s. The front-end noise is added at its output. |
+| hacro_model_demod | demodulator | The inverter is inv_offset_v + k1 v + k2 v^2 + k3 v^3 of the gain stage output, clipped, through inv_tau_s. The filter is driven by (wDP v_gain + wDN v_inv) / (wDP + wDN) with the weight wDP + wDN. |
+| hacro_model_lpf | Sallen-Key | i1 = (wDP + wDN) (v_drive - x1) / (lpf_r1_ohm + switch_r_ohm), C1 d(x1 - OUT)/dt = i1 - (x1 - y)/R2, C2 dy/dt = (x1 - y)/R2, OUT = lpf_gain y + lpf_offset_v, clipped. One forward-Euler step per tick. |
+| hacro_model_noise | noise sources | white samples of variance S fs / 2, plus a sum of low-passed white sources for the 1/f part |
+| hacro_model_offset | offset | offset_mean_v + offset_sigma_v N(0, 1), one seeded draw, added at OUT |
+| hacro_model_channel | channel | wires the blocks. OUT = filter output + back-end noise + offset. |
+| hacro_model_tb | testbench | reads and checks the files, drives the clock and writes the averaged OUT |
+
+The sensor is in charge form. Only the change of s dC is injected, so a dC reached while the
+carrier runs leaves the carrier centred, and the model starts centred, as settle mode leaves the
+channel. For dC > 0, PLATE1 high gives x = -dC and pulls the CSA output down, the gain stage keeps
+the sign, the inverter turns it positive and DN passes it, so OUT rises above VCM. With linear
+blocks the settled output is
+
+    OUT = c1 * g1 * lpf_gain * (tDP - k1 tDN) / (tDP + tDN) * dC
+
+where tDP and tDN are the window lengths. For the design values (c1 = U/Cf = 0.6 V / 500 fF,
+g1 = 2.9834, k1 = -1) this is 3.58008 mV/fF.
+
+Because R1 only conducts inside the windows, it acts as R1 divided by the duty d. The testbench
+refuses a file whose filter time constants (R1 + switch) C1, R2 C1 or R2 C2 are shorter than ten
+ticks, where the explicit step would lose accuracy.
+
+A window is measured from its own plate edge (DN from PLATE1 rising, DP from PLATE1 falling) and
+may run past the end of the period. Swapped DP and DN gates therefore appear in the file as windows
+that lie in the other half-period (DN from 2.4 to 4.0 us after PLATE1 rises), and OUT changes sign.
+
+## Noise
+
+Each noise source gives S(f) = white (1 + corner / f). The white part is a new Gaussian sample every
+tick with variance white fs / 2. The 1/f part is a sum of first-order low-pass filtered white
+sources with three poles per decade, stepped once per carrier period. With poles p_k spaced by a
+ratio r, a level A_k = (2 ln r / pi) white corner / p_k for each source makes the sum
+white corner / f between the first and the last pole. The poles run from 0.01 Hz to ten times the
+corner, and at most to a twenty-fifth of the carrier frequency (10 kHz), so that the once-per-period
+steps stay well resolved. Each pole starts from its stationary spread, so the record has no drift
+at its start. The random numbers come from our own xorshift64* generator, seeded through splitmix64
+from +seed and a salt per source, and Box-Muller turns each pair of uniforms into two Gaussian
+samples.
+
+The front-end source (fe_*) is added at the gain stage output, where the demodulator chops it. The
+back-end source (be_*) is added at OUT. With +noise=0 both sources are off and the offset is
+offset_mean_v alone, so a noise-free run does not depend on the seed.
+
+## Parameters
+
+One `name = value` per line, SI units, `#` starts a comment, blank lines allowed. Every key is
+required. The model stops with $fatal, a message that names the line or the key, and a non-zero exit
+on a missing or unreadable file, a line that does not parse, an unknown, repeated or missing key, a
+value that is not a finite number, a non-positive time constant, R, C, carrier period or plate
+amplitude, a negative noise density, corner or sigma, a window of zero or negative duty, one longer
+than half a period or opening more than a period after its edge, and empty clipping limits.
+scripts/model.py applies the same checks (`read_params`, raising `ModelError`).
+
+| Key | Meaning | Block run that gives it (benches/model/) |
+|---|---|---|
+| carrier_period_s | carrier period | clock.sp, PLATE1 rising edges |
+| dn_open_s, dn_close_s | DN window, from PLATE1's rising edge | clock.sp, DN edges at VDD/2 |
+| dp_open_s, dp_close_s | DP window, from PLATE1's falling edge | clock.sp, DP edges at VDD/2 |
+| plate_amplitude_v | U, half the plate swing | clock.sp, PLATE1 levels with the sensor load |
+| csa_c1_v_per_ff, csa_c2_v_per_ff2, csa_c3_v_per_ff3 | CSA static transfer L(x) | csa.sp, settled half-periods against x |
+| csa_centre_v | mean of the CSA output | csa.sp |
+| csa_low_v, csa_high_v | CSA output limits | csa.sp, an overload level |
+| csa_tau_s | CSA settling after each edge | csa.sp, fit of the edge response |
+| csa_droop_tau_s | leak of the charge on Cf, about Rp Cf | csa.sp, slope inside a half-period |
+| gain_g1, gain_g2_per_v, gain_g3_per_v2, gain_offset_v | gain stage static transfer P(v) | gain.sp, .dc about VCM |
+| gain_low_v, gain_high_v | gain stage output limits | gain.sp, wider .dc |
+| gain_tau_s | gain stage lag | gain.sp, AC with the demodulator load |
+| inv_k1, inv_k2_per_v, inv_k3_per_v2, inv_offset_v | inverter static transfer | demod.sp, .dc |
+| inv_low_v, inv_high_v, inv_tau_s | inverter limits and lag | demod.sp |
+| switch_r_ohm | passing switch, in series with R1 | demod.sp |
+| lpf_r1_ohm, lpf_r2_ohm, lpf_c1_f, lpf_c2_f | Sallen-Key components | lpf.sp, AC with two source resistances |
+| lpf_gain, lpf_offset_v, lpf_low_v, lpf_high_v | filter buffer | lpf.sp, .dc |
+| fe_white_v2_hz, fe_corner_hz | front-end noise at the gain stage output | noise.sp, at the carrier and at low frequency |
+| be_white_v2_hz, be_corner_hz | demodulator and filter noise at OUT | noise.sp, at 1 Hz and 100 Hz |
+| offset_mean_v, offset_sigma_v | OUT offset over mismatch | the offset bench of a recorded CI run, in model/offset_params.txt |
+
+The same labels stand beside the fields of `params_t` in model/hacro_model_pkg.sv.
+
+tests/cases/model/ holds hand-made files. design.txt carries the design values (U = 0.6 V,
+Cf = 0.5 pF, G = 2.9834, 400 ns of blanking, RA, RB, CA and CB of hacro_lpf) with noise densities
+chosen for about 1.2 aF. Nothing in it was measured on the block runs. ideal.txt has no droop,
+lags far below a tick, linear blocks and no noise or offset. The others are faults for the tests.
+
+## Running it
+
+| Plusarg | Meaning | Default |
+|---|---|---|
+| +params=FILE | parameter file | required |
+| +stimulus=FILE | dC breakpoints, "time_s dcf_ff" per line, linear in between, held after the last | required |
+| +out=FILE | output, "time_s dcf_ff out_v" per block | required |
+| +seed=N | seed of the noise and of the offset draw | 1 |
+| +noise=0\|1 | noise sources and the offset draw on | 0 |
+| +average=N | carrier periods per output line | 1 |
+| +stop=SECONDS | length of the run | the last breakpoint |
+| +ticks=N | ticks per carrier period, even | 160 |
+
+Each output line holds the block's end time, the mean dC and the mean OUT against VCM over the
+block. scripts/model.py wraps the binary:
+
+| Function | What it does |
+|---|---|
+| `read_params(path)` | the file as a dict, with the model's checks |
+| `run(params, stimulus, workdir, seed, noise, average_periods)` | one run, returning (time_s, dcf_ff, out_v) |
+| `settled_outputs(params, points_ff, workdir)` | each point from dC = 0 by a 20 us ramp, held 1 ms, the mean OUT of the last 0.25 ms in whole periods, noise off |
+| `sensitivity_mv_per_ff(points, outputs)` | slope between -200 and +200 fF |
+| `nonlinearity_pct(points, outputs)` | largest deviation from the least-squares line, in % of the 0.72 V full scale |
+| `stated_error(params)`, `expected_sensitivity_mv_per_ff(params)` | the error below, and the sensitivity that the equations give with it |
+
+## Stated error
+
+The settled sensitivity differs from c1 g1 lpf_gain (tDP - k1 tDN)/(tDP + tDN) for three reasons.
+scripts/model.py computes each from the parameter file.
+
+Droop. After an edge, x jumps by 2 dC and then decays with tau_d = csa_droop_tau_s. In the steady
+state the value just after an edge is a = 2 dC / (1 + exp(-T/(2 tau_d))), about dC (1 + T/(4 tau_d)).
+Over a window from o to c after its edge, x averages a (1 - (o + c)/(2 tau_d)). The relative error
+is therefore (T/2 - o - c) / (2 tau_d). For 0.4 to 2 us and tau_d = 90 ms this is -2.2e-6.
+
+Settling. Each edge is a step of twice the level through the chain of lags (CSA and gain stage for
+DP, and the inverter as well for DN). If r(t) is the chain's unit-step residue,
+r(t) = sum_i exp(-t/tau_i) prod_(j != i) tau_i / (tau_i - tau_j), the window reads low by
+2 / (c - o) times the integral of r from o to c. For 15, 30 and 30 ns this is -1.2e-7 (DP) and
+-1.8e-6 (DN).
+
+Filter ringing. settled_outputs averages from 0.75 ms after the ramp. The filter's slowest decay
+rate is sigma = zeta omega0, with omega0 = 1/sqrt(R1' R2 C1 C2), zeta = C2 (R1' + R2) omega0 / 2
+and R1' = (R1 + switch) / d, so the ringing left is at most exp(-0.75 ms sigma) / sqrt(1 - zeta^2)
+of the step. With the design values this bounds the error at 6.7e-5.
+
+For design.txt the droop and settling terms give 3.580069 mV/fF, within 6.7e-5 from ringing. The
+model gives 3.580101 mV/fF (+5.8e-6 against 3.58008). For ideal.txt the first two terms vanish and
+the model gives 3.580107 mV/fF (+7.5e-6). The tests hold both files to these bounds, so a factor
+of 2 or a swapped sign fails by far. The stated error covers neither the c2, c3, g2, g3, k2 and k3
+terms, which are the nonlinearity that the model is meant to show, nor the offsets.
+
+## What the model leaves out
+
+- The pseudo-resistor is a linear leak at every level, also in overload, where the real one
+  conducts much harder.
+- Settle mode is not modelled. A run starts centred, as settle mode leaves the channel, with every
+  other state at zero.
+- There is no charge injection or clock feed-through of the demodulator switches, and the
+  switches carry no charge between windows.
+- Each amplifier is a static polynomial, a clip and one lag. There is no slew limit, so overload
+  recovery comes from the clips and the filter alone, and the filter buffer has no bandwidth of
+  its own.
+- The noise is stationary, with one front-end density chopped by the windows and one back-end
+  density at OUT. The front-end 1/f part stops at ten times its corner and at most at 10 kHz, so
+  its share at the carrier harmonics is left out (0.1% of the prediction for design.txt).
+- Temperature and supply enter only through the corner's parameter file.
+
+## Records
+
+The figures below come from the model on tests/cases/model/design.txt, the hand-made file, so they
+describe the design values and not the block runs. Each record has its own folder under
+build/records/model/.
+
+### Linearity and overload
+
+`make model-linearity PARAMS=tests/cases/model/design.txt` runs 41 settled points over -200 to
++200 fF, fits a line and writes linearity_points.txt ("dcf_ff out_v") and linearity_deviation.txt.
+It then overloads the channel to +1000 fF and, in a second run, to -1000 fF, each reached by a
+20 us ramp with the carrier running and held 100 us, and goes back to +100 fF by another 20 us
+ramp. The recovery time runs from the end of that ramp until the per-period mean of OUT stays
+within 2% of the settled +100 fF output.
+
+| Figure | design.txt |
+|---|---|
+| sensitivity, -200 to +200 fF | 3.580101 mV/fF |
+| best-fit slope and intercept | 3.580101 mV/fF, 0.960 mV |
+| nonlinearity | 9e-10 % FS (the file's transfers are linear) |
+| settled output at +100 fF | 358.970 mV |
+| recovery after +1000 fF | 368 us |
+| recovery after -1000 fF | 376 us |
+| CPU time | 1.6 s |
+
+### Noise
+
+`make model-noise PARAMS=tests/cases/model/design.txt SECONDS=100` takes the sensitivity from a
+settled_outputs run at -200 and +200 fF, then records 100 s at dC = 0 with noise on (seed 1),
+averages OUT over blocks of 25 periods (100 us), drops the first 0.1 s, and writes the Welch density
+to noise_spectrum.txt ("f_hz density_v2_hz", segments of 2^16 blocks, 0.153 Hz). The rms from 1 to
+100 Hz is referred to the input with the model's own sensitivity. The record runs on a tick of one
+20th of the period (200 ns), which moves the sensitivity by 0.00006%, and the record stops if that
+change exceeds 0.01%. The prediction puts the same file's densities through the chopping formula of
+scripts/noise_estimate.py.
+
+| Figure | design.txt |
+|---|---|
+| OUT rms, 1 to 100 Hz | 4.310 uV |
+| input referred, model | 1.204 aF |
+| prediction (0.697 aF chopped, 0.999 aF unchopped) | 1.219 aF |
+| CPU time of the 100 s record | 189 s |
