@@ -160,7 +160,8 @@ $(MODEL): $(MODEL_SOURCES)
 	cp build/model/obj/hacro_model $@
 
 # records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100
-PARAMS ?= build/records/model/tt/model_params.txt
+# The default is where `signoff sim signoff/hacro.toml model --corner tt --out build/records/model/tt` leaves it.
+PARAMS ?= build/records/model/tt/spec/model/tt/model_params.txt
 SECONDS ?= 100
 MODEL_RUN = $(notdir $(patsubst %/,%,$(dir $(PARAMS))))_$(notdir $(basename $(PARAMS)))
 model-linearity: $(MODEL) $(VENV)/ready
