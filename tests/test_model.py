@@ -181,3 +181,12 @@ def test_record_spectrum_of_a_known_density():
     assert rms == pytest.approx(np.sqrt(density * 99), rel=0.05)
     with pytest.raises(model.ModelError):
         model.record_spectrum(values[:4000], rate)
+
+
+def test_cubic_csa_term_gives_its_nonlinearity(binary, tmp_path):
+    points = np.linspace(-200.0, 200.0, 11)
+    outputs = model.settled_outputs(CASES / "cubic.txt", points, tmp_path)
+    expected = G * (1.2e-3 * points + 1e-11 * points ** 3)
+    assert outputs == pytest.approx(expected, rel=1e-4, abs=1e-7)
+    assert model.nonlinearity_pct(points, outputs) == pytest.approx(model.nonlinearity_pct(points, expected),
+                                                                    rel=0.01)
