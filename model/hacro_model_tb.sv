@@ -369,7 +369,7 @@ module hacro_model_tb
     stop_s = breakpoint_s[$];
     if ($value$plusargs("stop=%s", text))
       stop_s = to_real(text, "+stop");
-    total_ticks = longint'(stop_s / tick_s + 0.5);
+    total_ticks = longint'($rtoi(stop_s / tick_s + 0.5));
     if (total_ticks < ticks_per_period * average_periods)
       $fatal(1, "the run of %g s is shorter than one output block", stop_s);
 
