@@ -139,6 +139,7 @@ crossings: netlists pex
 	exit $$status
 
 # real-number model of the channel in Verilator (model/, doc/model.md)
+# The binary is replaced by a rename, so a record that is running keeps its own copy.
 MODEL := build/model/hacro_model
 MODEL_SOURCES := model/hacro_model_pkg.sv model/hacro_model_clock.sv model/hacro_model_csa.sv \
   model/hacro_model_gain.sv model/hacro_model_demod.sv model/hacro_model_lpf.sv model/hacro_model_noise.sv \
@@ -157,7 +158,8 @@ $(MODEL): $(MODEL_SOURCES)
 	verilator --binary -O3 --x-assign fast --x-initial fast -j 2 -MAKEFLAGS OPT_FAST=-O2 \
 	  -Mdir build/model/obj --top-module hacro_model_tb -o hacro_model $(MODEL_SOURCES) >build/model.log 2>&1 \
 	  || { tail -30 build/model.log; echo "Verilator failed; see build/model.log"; exit 1; }
-	cp build/model/obj/hacro_model $@
+	cp build/model/obj/hacro_model $@.new
+	mv -f $@.new $@
 
 # records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100
 # The default is where `signoff sim signoff/hacro.toml model --corner tt --out build/records/model/tt` leaves it.
