@@ -161,7 +161,7 @@ $(MODEL): $(MODEL_SOURCES)
 	cp build/model/obj/hacro_model $@.new
 	mv -f $@.new $@
 
-# records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100
+# records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100 [PARTS=1]
 # The default is where `signoff sim signoff/hacro.toml model --corner tt --out build/records/model/tt` leaves it.
 PARAMS ?= build/records/model/tt/spec/model/tt/model_params.txt
 SECONDS ?= 100
@@ -172,7 +172,7 @@ model-linearity: $(MODEL) $(VENV)/ready
 
 model-noise: $(MODEL) $(VENV)/ready
 	@test -f $(PARAMS) || { echo "$(PARAMS) is missing; run the model bench or give PARAMS=FILE"; exit 1; }
-	$(PYTHON) scripts/model.py noise $(PARAMS) build/records/model/noise/$(MODEL_RUN) --seconds $(SECONDS)
+	$(PYTHON) scripts/model.py noise $(PARAMS) build/records/model/noise/$(MODEL_RUN) --seconds $(SECONDS) $(if $(PARTS),--parts)
 
 # drawn CSA: layout/hacro_csa.tcl places the kit's generators and wires them
 layout: $(LAYOUT)

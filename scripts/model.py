@@ -418,7 +418,15 @@ def record_spectrum(values, rate, low=1.0, high=100.0):
     return frequency, density, math.sqrt(np.trapezoid(density[band], frequency[band]))
 
 
-def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20):
+def write_params(path, params, header):
+    with open(path, "w") as handle:
+        handle.write(f"# {header}\n")
+        for key in KEYS:
+            handle.write(f"{key} = {params[key]:.12g}\n")
+
+
+def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20,
+                 parts=False):
     params = read_params(params_path)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -460,6 +468,20 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
     figures["input_noise_af"] = rms / (fine * 1e-3) * 1e3
     figures["mean_out_mv"] = float(np.mean(kept)) * 1e3
     figures.update(noise_prediction(params, fine * 1e-3))
+
+    # each source alone, from copies of the file with the other density at zero
+    if parts:
+        for label, silent in (("chopped", ("be_white_v2_hz", "be_corner_hz")),
+                              ("unchopped", ("fe_white_v2_hz", "fe_corner_hz"))):
+            alone = dict(params, **{key: 0.0 for key in silent})
+            alone_path = workdir / f"params_{label}.txt"
+            write_params(alone_path, alone, f"{params_path} with {' and '.join(silent)} at zero")
+            t, _, out = run(alone_path, [(0.0, 0.0)], workdir, seed=seed, noise=True,
+                            average_periods=average_periods, stop_s=seconds, ticks_per_period=ticks_per_period,
+                            name=f"noise_{label}")
+            _, _, part_rms = record_spectrum(out[t > 0.1], 1.0 / block)
+            figures[f"{label}_af"] = part_rms / (fine * 1e-3) * 1e3
+
     # the model's front-end flicker stops far below the carrier, so its share there is left out
     white_front = dict(params, fe_corner_hz=0.0)
     figures["predicted_input_noise_no_front_flicker_af"] = \
@@ -484,6 +506,7 @@ def main(argv=None):
     noise.add_argument("--seconds", type=float, default=100.0)
     noise.add_argument("--seed", type=int, default=1)
     noise.add_argument("--ticks", type=int, default=20)
+    noise.add_argument("--parts", action="store_true", help="also a record of each noise source alone")
     arguments = parser.parse_args(argv)
 
     wall = time.time()
@@ -493,7 +516,8 @@ def main(argv=None):
             figures = linearity_record(arguments.params, arguments.workdir)
         else:
             figures = noise_record(arguments.params, arguments.workdir, seconds=arguments.seconds,
-                                   seed=arguments.seed, ticks_per_period=arguments.ticks)
+                                   seed=arguments.seed, ticks_per_period=arguments.ticks,
+                                   parts=arguments.parts)
     except MeasureError as error:
         print(f"model record failed: {error}", file=sys.stderr)
         return 1
