@@ -364,6 +364,9 @@ def linearity_record(params_path, workdir, seed=1):
         "nonlinearity_pct": nonlinearity_pct(points, outputs),
         "expected_sensitivity_mv_per_ff": expected_sensitivity_mv_per_ff(params),
     }
+    for point, value in zip(points, deviation):
+        name = f"{'m' if point < 0 else 'p'}{abs(point):.0f}"
+        figures[f"deviation_{name}ff_pct_fs"] = 100 * value / FULL_SCALE
 
     # overload to +-1000 fF with the carrier running, held, then +100 fF
     final = settled_outputs(params_path, [100.0], workdir / "final", seed=seed)[0]
