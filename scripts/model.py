@@ -417,8 +417,19 @@ def record_spectrum(values, rate, low=1.0, high=100.0):
     if rate / segment > low / 2:
         raise ModelError(f"the record gives {rate / segment:g} Hz of resolution, too coarse for {low:g} Hz")
     frequency, density = welch(values, fs=rate, nperseg=segment, detrend="constant")
-    band = (frequency >= low) & (frequency <= high)
-    return frequency, density, math.sqrt(np.trapezoid(density[band], frequency[band]))
+    return frequency, density, band_rms(frequency, density, low, high)
+
+
+def band_rms(frequency, density, low, high):
+    """rms of a one-sided density from low to high, trapezoidal, with the density interpolated at
+    both ends, because at 1 Hz the part of a bin left out is a percent of a 1/f band."""
+    if frequency[0] > low or frequency[-1] < high:
+        raise ModelError(f"the spectrum does not cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate((np.interp([low], frequency, density), density[inside],
+                             np.interp([high], frequency, density)))
+    return math.sqrt(np.trapezoid(values, grid))
 
 
 def write_params(path, params, header):

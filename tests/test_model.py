@@ -190,3 +190,15 @@ def test_cubic_csa_term_gives_its_nonlinearity(binary, tmp_path):
     assert outputs == pytest.approx(expected, rel=1e-4, abs=1e-7)
     assert model.nonlinearity_pct(points, outputs) == pytest.approx(model.nonlinearity_pct(points, expected),
                                                                     rel=0.01)
+
+
+
+def test_band_rms_of_a_1_over_f_density():
+    # K / f on a 0.15 Hz grid that misses both band ends: sqrt(K ln 100)
+    frequency = np.arange(1, 2000) * 0.1526
+    level = 3e-12
+    rms = model.band_rms(frequency, level / frequency, 1.0, 100.0)
+    assert rms == pytest.approx(np.sqrt(level * np.log(100)), rel=1e-3)
+    assert model.band_rms(frequency, np.full_like(frequency, 2e-14), 1.0, 100.0) == pytest.approx(np.sqrt(2e-14 * 99))
+    with pytest.raises(model.ModelError):
+        model.band_rms(frequency[10:], level / frequency[10:], 1.0, 100.0)
