@@ -116,7 +116,10 @@ lags far below a tick, linear blocks and no noise or offset. The others are faul
 | +ticks=N | ticks per carrier period, even | 160 |
 
 Each output line holds the block's end time, the mean dC and the mean OUT against VCM over the
-block. scripts/model.py wraps the binary:
+block. A tick costs about 0.2 us of CPU without noise and 0.35 us with it, so a settled point
+(1.02 ms, 40,800 ticks) takes a few tens of milliseconds. Most of that is Verilator's scheduler,
+which is why the clock falls after a zero delay instead of a timed one (a timed fall doubled the
+cost). scripts/model.py wraps the binary:
 
 | Function | What it does |
 |---|---|
@@ -167,48 +170,71 @@ terms, which are the nonlinearity that the model is meant to show, nor the offse
   its own.
 - The noise is stationary, with one front-end density chopped by the windows and one back-end
   density at OUT. The front-end 1/f part stops at ten times its corner and at most at 10 kHz, so
-  its share at the carrier harmonics is left out (0.1% of the prediction for design.txt).
+  its share at the carrier harmonics is left out (0.1% of the predicted input noise for design.txt
+  and 2.5% for the tt file below).
 - Temperature and supply enter only through the corner's parameter file.
 
 ## Records
 
-The figures below come from the model on tests/cases/model/design.txt, the hand-made file, so they
-describe the design values and not the block runs. Each record has its own folder under
-build/records/model/.
+Every figure below comes from the model. Two parameter files were run. design.txt is the hand-made
+file of tests/cases/model/, so its figures describe the design values and not the block runs. tt is
+model_params.txt of one model bench run at tt (`signoff sim signoff/hacro.toml model --corner tt
+--out build/records/model/tt`, transistors with the extracted CSA), taken as it stood when the
+records ran. Its figures move whenever the bench writes the file again. Each record has its own
+folder under build/records/model/.
 
 ### Linearity and overload
 
-`make model-linearity PARAMS=tests/cases/model/design.txt` runs 41 settled points over -200 to
-+200 fF, fits a line and writes linearity_points.txt ("dcf_ff out_v") and linearity_deviation.txt.
-It then overloads the channel to +1000 fF and, in a second run, to -1000 fF, each reached by a
-20 us ramp with the carrier running and held 100 us, and goes back to +100 fF by another 20 us
-ramp. The recovery time runs from the end of that ramp until the per-period mean of OUT stays
-within 2% of the settled +100 fF output.
+`make model-linearity PARAMS=FILE` runs 41 settled points over -200 to +200 fF, fits a line and
+writes linearity_points.txt ("dcf_ff out_v") and linearity_deviation.txt, and prints the deviation
+of every point. It then overloads the channel to +1000 fF and, in a second run, to -1000 fF, each
+reached by a 20 us ramp with the carrier running and held 100 us, and goes back to +100 fF by
+another 20 us ramp. The recovery time runs from the end of that ramp until the per-period mean of
+OUT stays within 2% of the settled +100 fF output.
 
-| Figure | design.txt |
-|---|---|
-| sensitivity, -200 to +200 fF | 3.580101 mV/fF |
-| best-fit slope and intercept | 3.580101 mV/fF, 0.960 mV |
-| nonlinearity | 9e-10 % FS (the file's transfers are linear) |
-| settled output at +100 fF | 358.970 mV |
-| recovery after +1000 fF | 368 us |
-| recovery after -1000 fF | 376 us |
-| CPU time | 1.6 s |
+| Figure | design.txt | tt |
+|---|---|---|
+| sensitivity, -200 to +200 fF, mV/fF | 3.580101 | 3.556664 |
+| best-fit slope, mV/fF | 3.580101 | 3.556649 |
+| best-fit intercept, mV | 0.960 | 0.936 |
+| nonlinearity, % FS | 9e-10 (linear transfers) | 0.00048 |
+| sensitivity the equations give with the stated error, mV/fF | 3.580069 | 3.556462 |
+| settled output at +100 fF, mV | 358.970 | 356.599 |
+| recovery after +1000 fF, us | 368 | 372 |
+| recovery after -1000 fF, us | 376 | 380 |
+| CPU time of the record, s | 1.6 | 1.5 |
+
+The overload reaches 1.23 V (design.txt) and 1.30 V (tt) at OUT within the 100 us hold, and the
+output after recovery agrees with the settled +100 fF output within 4 uV. Because the
+pseudo-resistor is linear in the model, this recovery is the clips and the filter alone.
 
 ### Noise
 
-`make model-noise PARAMS=tests/cases/model/design.txt SECONDS=100` takes the sensitivity from a
-settled_outputs run at -200 and +200 fF, then records 100 s at dC = 0 with noise on (seed 1),
-averages OUT over blocks of 25 periods (100 us), drops the first 0.1 s, and writes the Welch density
-to noise_spectrum.txt ("f_hz density_v2_hz", segments of 2^16 blocks, 0.153 Hz). The rms from 1 to
-100 Hz is referred to the input with the model's own sensitivity. The record runs on a tick of one
-20th of the period (200 ns), which moves the sensitivity by 0.00006%, and the record stops if that
-change exceeds 0.01%. The prediction puts the same file's densities through the chopping formula of
-scripts/noise_estimate.py.
+`make model-noise PARAMS=FILE SECONDS=100 PARTS=1` takes the sensitivity from a settled_outputs run
+at -200 and +200 fF, then records 100 s at dC = 0 with noise on (seed 1), averages OUT over blocks
+of 25 periods (100 us), drops the first 0.1 s, and writes the Welch density to noise_spectrum.txt
+("f_hz density_v2_hz", segments of 2^16 blocks, 0.153 Hz). The rms from 1 to 100 Hz is referred to
+the input with the model's own sensitivity. PARTS=1 repeats the record with each source alone. The
+record runs on a tick of one 20th of the period (200 ns), which moved the sensitivity by 0.00006%
+(design.txt) and 0.0032% (tt), and the record stops if that change exceeds 0.01%.
 
-| Figure | design.txt |
-|---|---|
-| OUT rms, 1 to 100 Hz | 4.310 uV |
-| input referred, model | 1.204 aF |
-| prediction (0.697 aF chopped, 0.999 aF unchopped) | 1.219 aF |
-| CPU time of the 100 s record | 189 s |
+The prediction puts the same file's densities through the chopping formula of
+scripts/noise_estimate.py. Read literally, S(f) = white (1 + corner / f) also puts front-end
+flicker at the carrier harmonics, which the model leaves out. The tt file has a front-end corner of
+84 kHz, so the table gives the prediction both with and without that flicker.
+
+| Figure | design.txt | tt |
+|---|---|---|
+| OUT rms, 1 to 100 Hz, uV | 4.325 | 4.306 |
+| input referred, model, aF | 1.208 | 1.211 |
+| front-end source alone, model, aF | 0.697 | 0.487 |
+| back-end source alone, model, aF | 0.980 | 1.111 |
+| prediction without front-end flicker, aF | 1.217 | 1.225 |
+| prediction, chopped part without flicker, aF | 0.695 | 0.487 |
+| prediction, unchopped part, aF | 0.999 | 1.124 |
+| prediction with front-end flicker at the harmonics, aF | 1.219 | 1.255 |
+| CPU time of the 100 s record, s | 160 | 170 |
+
+The chopped part agrees with the formula within 0.3%. The back-end part reads 1.1 to 1.9% low, and
+the cause has not been separated between the three-pole-per-decade 1/f synthesis and the scatter
+of a 100 s record, whose 1/f part sits mostly below 10 Hz.
