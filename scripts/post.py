@@ -181,16 +181,25 @@ def step_settling(t, output, t_step, period, final):
     return settling_time(ends, smooth, t_step, final, SETTLING_BAND * abs(final))
 
 
-def transfer():
-    vdd = read_echo("vdd_v")
+def transfer_values(names=("transfer_p200.txt", "transfer_m200.txt"), folder=None):
+    """Settled OUT - VCM of each transfer record by its final dC, and the carrier centre of each."""
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    vdd = read_echo("vdd_v", folder)
     values, centres = {}, []
-    for name in ("transfer_p200.txt", "transfer_m200.txt"):
-        data = record(name, SETTLED + ["v(vcm)", "v(dcf)"])
+    for name in names:
+        data = read_wrdata(os.path.join(folder, name), SETTLED + ["v(vcm)", "v(dcf)"])
         t = data["time"]
         period = record_period(data, vdd)
         dc_ff = round(float(data["v(dcf)"][-1]), 3)
+        if dc_ff in values:
+            raise MeasureError(f"two transfer records end at {dc_ff} fF")
         values[dc_ff] = settled_output(data, vdd, period=period) - period_mean(t, data["v(vcm)"], t[-1], period=period)
         centres.append(carrier_centre(data, t[-1], period))
+    return values, centres
+
+
+def transfer():
+    values, centres = transfer_values()
     if sorted(values) != [-200.0, 200.0]:
         raise MeasureError(f"expected runs at -200 and +200 fF, found {sorted(values)}")
     for dc_ff in (-200.0, 200.0):
