@@ -148,6 +148,7 @@ model: $(MODEL)
 $(MODEL): $(MODEL_SOURCES)
 	@verilator --version || { echo "verilator is not on PATH; the model needs Verilator 5"; exit 1; }
 	rm -rf build/model/obj
+	@mkdir -p build/model
 	verilator --binary -O3 --x-assign fast --x-initial fast -j 2 -MAKEFLAGS OPT_FAST=-O2 \
 	  -Mdir build/model/obj --top-module hacro_model_tb -o hacro_model $(MODEL_SOURCES) >build/model.log 2>&1 \
 	  || { tail -30 build/model.log; echo "Verilator failed; see build/model.log"; exit 1; }
