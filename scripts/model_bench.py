@@ -300,7 +300,7 @@ def main():
         print(f"sensitivity_mv_per_ff = {model_s:.5f}")
         print(f"sensitivity_error_pct = {100 * abs(model_s - transistor_s) / abs(transistor_s):.4f}")
         print(f"nonlinearity_pct = {model.nonlinearity_pct(MODEL_POINTS, outputs):.5f}")
-    except (MeasureError, getattr(model, "ModelError", MeasureError)) as error:
+    except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:

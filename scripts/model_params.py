@@ -409,7 +409,12 @@ def chopped_white(densities, windows, period):
 
 
 def front_end_corner(white, f_low, s_low):
-    """corner of white (1 + corner / f) that gives s_low at f_low."""
+    """corner of white (1 + corner / f) that gives s_low at f_low.
+
+    At 1 Hz the gain stage output carries mostly the pseudo-resistor's noise through the CSA, some
+    tens of uV/rtHz, so the corner comes out near 100 kHz. The demodulator's two windows cancel that
+    part to within their difference in width, which is what the model reproduces with it.
+    """
     if not white > 0 or not f_low > 0 or not s_low > 0:
         raise MeasureError("noise densities and frequency must be positive")
     if s_low <= white:
