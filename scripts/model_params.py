@@ -233,7 +233,7 @@ def csa_fit(runs, timing, fit_span_ff=300.0):
     """
     if not runs:
         raise MeasureError("no CSA runs")
-    points, overload, taus = [], [], []
+    points, halves, overload, taus = [], [], [], []
     for run in runs:
         found, (rise, fall) = csa_levels(run["time"], run["out"], run["dcf"], run["plate1"],
                                          run["plate_middle"], timing)
@@ -241,12 +241,13 @@ def csa_fit(runs, timing, fit_span_ff=300.0):
         if dc_ff > fit_span_ff:
             overload.extend(level for _, level, _ in found)
             continue
-        points.extend(found)
         if dc_ff >= CSA_MIN_EDGE_FF:
             (_, high_half, _), (_, low_half, _) = found
             taus.append(edge_tau(run["time"], run["out"], rise, low_half, high_half, timing["dn_open_s"]))
             taus.append(edge_tau(run["time"], run["out"], fall, high_half, low_half, timing["dp_open_s"]))
-        points.extend(zero_levels(run, timing))
+        for pair in (found, zero_levels(run, timing)):
+            points.extend(pair)
+            halves.extend([0, 1])
     if not overload:
         raise MeasureError("no overload run beyond the fitted span")
     if not taus:
@@ -258,8 +259,12 @@ def csa_fit(runs, timing, fit_span_ff=300.0):
     if not c[1] < 0 and not c[1] > 0:
         raise MeasureError("the CSA gain is zero")
 
-    # droop: the output moves back toward its centre at a rate proportional to its distance
-    droop = np.polyfit(level - c[0], slope, 1)[0]
+    # Droop: the output moves back toward its centre at a rate proportional to its distance. Each
+    # half period gets its own intercept, because the PLATE1-low half showed a slope of several
+    # hundred V/s at every level after a start in settle mode.
+    halves = np.array(halves)
+    basis = np.column_stack([level - c[0], halves == 0, halves == 1]).astype(float)
+    droop = np.linalg.lstsq(basis, slope, rcond=None)[0][0]
     if not droop < 0:
         raise MeasureError(f"the CSA output moves away from its centre inside a half period ({droop:.3g} /s)")
     low, high = min(overload), max(overload)

@@ -115,7 +115,8 @@ def test_corner_tau_refuses_a_flat_response():
 
 # charge amplifier
 
-def csa_run(level, centre=0.002, c=(1.2e-3, 5e-8, 6e-12), tau=35e-9, droop=0.5e-3, first_rise=1e-6):
+def csa_run(level, centre=0.002, c=(1.2e-3, 5e-8, 6e-12), tau=35e-9, droop=0.5e-3, first_rise=1e-6,
+            low_half_slope=0.0):
     """CSA output of one csa.sp run: dC = 0, a ramp from 5.1 to 7.1 us, held to 13.1 us."""
     t = np.arange(0, 13.1e-6 + 1e-12, 2e-9)
     dcf = np.interp(t, [0, 5.1e-6, 7.1e-6, 14e-6], [0, 0, level, level])
@@ -125,6 +126,7 @@ def csa_run(level, centre=0.002, c=(1.2e-3, 5e-8, 6e-12), tau=35e-9, droop=0.5e-
     since_edge = np.mod(phase, PERIOD / 2)
     x = sign * dcf * np.exp(-since_edge / droop)
     target = centre + c[0] * x + c[1] * x ** 2 + c[2] * x ** 3
+    target = target + np.where(sign > 0, low_half_slope * since_edge, 0.0)
     target = np.clip(target, -1.05, 1.15)
     out = np.empty_like(target)
     out[0] = target[0]
@@ -144,6 +146,11 @@ def test_csa_fit_recovers_transfer_tau_droop_and_limits():
     assert fit["csa_droop_tau_s"] == pytest.approx(0.5e-3, rel=0.1)
     assert fit["csa_low_v"] == pytest.approx(-1.05, abs=1e-3)
     assert fit["csa_high_v"] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_csa_droop_ignores_a_slope_common_to_one_half():
+    runs = [csa_run(level, low_half_slope=-600.0) for level in (100, 200, 300, -100, -200, -300, 1000)]
+    assert mp.csa_fit(runs, TIMING)["csa_droop_tau_s"] == pytest.approx(0.5e-3, rel=0.1)
 
 
 def test_csa_fit_keeps_the_sign_of_the_gain():

@@ -32,12 +32,17 @@ cw_plate2 plate2 0 100f
 vdcf dcf 0 pwl(0 0 5.1u 0 7.1u {dcf_level} 14u {dcf_level})
 xsensor plate1 plate2 mass 0 dcf hacro_sensor
 
-* charge amplifier in normal mode, quiet reference and VCM from hacro_vcm
+* charge amplifier, quiet reference and VCM from hacro_vcm
+* The operating point is found in settle mode, as the channel starts, because in normal mode it
+* failed at ff_hot. SETTLE falls at 0.5 us, half a microsecond before the first plate edge.
+vsettle settle_src 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
+rsettle settle_src settle 1k
+cw_settle settle 0 40f
 ib_vcm vdd ib_vcm 10u
-xvcm vdd 0 ib_vcm refp refn vcm vcmq 0 hacro_vcm
+xvcm vdd 0 ib_vcm refp refn vcm vcmq settle hacro_vcm
 cw_vcm vcm 0 80f
 ib_csa vdd ib_csa 10u
-xcsa vdd 0 ib_csa mass vcmq 0 csao hacro_csa
+xcsa vdd 0 ib_csa mass vcmq settle csao hacro_csa
 
 * next stage
 ib_gain vdd ib_gain 10u

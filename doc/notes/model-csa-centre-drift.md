@@ -13,5 +13,5 @@ constant of milliseconds.
 Each level now has its own run from the operating point at dC = 0 (alterparam and reset), reached in
 half a period and read in the whole period after it. Each level is then read with the same short
 history as in the transfer runs. The model's droop is linear and symmetric, so the bench fits one
-time constant to the slope inside the windows against the level (0.51 ms at tt). That averages the
-two sides and does not reproduce the creep.
+time constant to the slope inside the windows against the level. That averages the two sides and
+does not reproduce the creep.
