@@ -3,7 +3,9 @@
 * This is the circuit of the noise bench (benches/noise.sp) without its transient, because the model
 * bench takes the windows from its clock run.
 * The normal-mode pseudo-resistor carries femtoamperes, so the operating point needs a small gmin.
-.option gmin=1e-15 itl1=1000
+* Newton takes 837 iterations from the guess at tt. With the planted gain fault it needed more than
+* the noise bench's 1000 and fell into gmin stepping, which failed, so the limit is 5000 here.
+.option gmin=1e-15 itl1=5000
 .if (vdd == 3.0)
 .include ../noise_nodeset_ss_cold.inc
 .elseif (vdd == 3.6)
