@@ -1,0 +1,27 @@
+# Model sensitivity 0.2% under the transistors'
+
+The first full model bench runs gave a model sensitivity 0.22% (tt), 0.23% (ss_cold) and 0.21%
+(ff_hot) below the transistors' transfer runs, on the extracted CSA. Every stage of the model agrees
+with the channel to better than that. In a copy of the transfer deck that wrote the raw time points
+(tt, +200 and -200 fF, not kept), the window means of the channel's own stages were:
+
+| Stage, +200 fF | DN window | DP window |
+|---|---|---|
+| csao against VCM | -243.352 mV | +233.569 mV |
+| gain stage output | -726.227 mV | +696.613 mV |
+| inverter output | +726.166 mV | -696.598 mV |
+
+Weighted by the window widths from the clock run, these levels give 3.55697 mV/fF over -200 to
++200 fF, and the model gives 3.55666 mV/fF, 0.009% less. The transistors' settled output gives
+3.56453 mV/fF, 0.21% more than their own window levels, and an offset 0.35 mV higher.
+
+The difference is made during the blanking. When DN opens its switches at PLATE1's fall, the
+demodulator output (demo) jumps from 724 mV to 782 mV above VCM within 0.2 ns, and R1 then carries
+that charge into the filter while both switches are open. The jump is the switches' channel charge,
+and it follows the passed level, because the NMOS and PMOS of each transmission gate carry different
+charge at different levels. So it adds gain as well as offset.
+
+The model's equations have no term for this, so no block parameter can carry it without being
+wrong for its own block. The measurements stay as they are. A term for the charge that demo holds at
+each window's close, with a kick linear in the passed level, would close the gap. A clocked run of
+hacro_demod and hacro_lpf with a carrier-shaped input would measure it.
