@@ -15,9 +15,9 @@ Weighted by the window widths from the clock run, these levels give 3.55697 mV/f
 +200 fF, and the model gives 3.55666 mV/fF, 0.009% less. The transistors' settled output gives
 3.56453 mV/fF, 0.21% more than their own window levels, and an offset 0.35 mV higher.
 
-The difference is made during the blanking. When DN opens its switches at PLATE1's fall, the
-demodulator output (demo) jumps from 724 mV to 782 mV above VCM within 0.2 ns, and R1 then carries
-that charge into the filter while both switches are open. The jump is the switches' channel charge,
+The difference is made during the blanking. When the DN window ends at PLATE1's fall and its
+switches turn off, the demodulator output (demo) jumps from 724 mV to 782 mV above VCM within half a
+nanosecond, and R1 then carries that charge into the filter while both switches are off. The jump is the switches' channel charge,
 and it follows the passed level, because the NMOS and PMOS of each transmission gate carry different
 charge at different levels. So it adds gain as well as offset.
 
