@@ -4,7 +4,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -22,8 +21,7 @@ TRANSFER = ROOT / "benches" / "transfer.sp"
 OFFSETS = ROOT / "model" / "offset_params.txt"
 MAX_RUNS = 3
 
-# transfer points: the sensitivity row's two, and five more at tt for the transistors' nonlinearity
-TRANSFER_ENDS = [200.0, -200.0]
+# five transfer points besides the sensitivity row's two, at tt, for the transistors' nonlinearity
 EXTRA_POINTS = [[0.0, 200.0 / 3, -200.0 / 3], [400.0 / 3, -400.0 / 3]]
 NONLINEARITY_CORNER = "tt"
 MODEL_POINTS = np.linspace(-200.0, 200.0, 21)
@@ -37,10 +35,9 @@ RUN_PARAM = re.compile(r"dcf_target=\S+")
 
 # decks
 
-def compose(deck, header, netlist, title=None):
+def compose(deck, header, netlist):
     body = channel_runs.inline(deck)
-    first, body = body[0], body[1:]
-    return "\n".join([title or first, f".include {header}", f".include {netlist}"] + body) + "\n"
+    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
 def point_label(dc_ff):
