@@ -1,0 +1,58 @@
+# Model parameters from block runs
+
+The channel model takes every parameter from block runs at the corner it models. The model bench
+(`signoff sim signoff/hacro.toml model --corner CORNER`, scripts/model_bench.py) runs the decks of
+benches/model, fits them (scripts/model_params.py) and writes model_params.txt into its run folder.
+It then runs benches/transfer.sp on the transistors and the model on that file, and prints the
+model's sensitivity against the transistors'. Every block run uses the extracted CSA and the
+schematics of the other cells, fed from the corner's supply. Bias currents are 10 uA bench sources.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| clock.sp | hacro_clockgen and hacro_driver, sensor and CSA on the plates, hacro_demod's gates on DP and DN, from zero state | carrier period, DN and DP windows, plate amplitude |
+| csa.sp | hacro_driver on bench phases, charge-form sensor, CSA in its loop, hacro_vcm, hacro_gain as load; one run per dC level from the operating point in settle mode | CSA cubic, centre, limits, edge time constant, droop |
+| gain.sp | hacro_gain with hacro_demod (DP passing) and hacro_lpf as load, hacro_vcm | gain cubic and offset over +-0.3 V, limits rail to rail, time constant from the -3 dB point |
+| demod.sp | hacro_demod in the DN state into hacro_lpf, two more copies passing into 100 kOhm | inverter cubic over +-0.9 V, limits, time constant, switch resistance over +-0.72 V |
+| lpf.sp | hacro_lpf from 10 kOhm and from 300 kOhm | buffer gain and offset, limits, R1, R2, C1 and C2 |
+| noise.sp | the circuit of the noise bench | front-end and back-end densities |
+
+The windows are given from PLATE1's rise (DN) and from the middle of the period (DP), because the
+model puts PLATE1's fall at exactly half a period (doc/notes/model-window-half-period.md). The CSA
+levels are window means of its output, in the DN window for x = -dC and in the DP window for
+x = +dC. The Sallen-Key components come from the two denominators, each fitted as
+1 + j w a - w^2 b up to 10 kHz. The front-end white density is the one that gives the same chopped
+baseband noise through the measured windows as the noise bench's densities at the 32 carrier
+harmonics. Its corner comes from the density at 1 Hz. The back-end density keeps the power over 1 to
+100 Hz and the density at 100 Hz (doc/notes/model-backend-noise-fit.md). The offsets come from
+model/offset_params.txt, whose header names the CI run they were taken from.
+
+## Results
+
+From the model bench at each corner (extracted CSA for the transistors):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.transistor_sensitivity_mv_per_ff | 3.56453 | 3.24544 | 3.95336 |
+| model.sensitivity_mv_per_ff | 3.55666 | 3.23802 | 3.94526 |
+| model.sensitivity_error_pct | 0.2206 | 0.2288 | 0.2050 |
+| model.nonlinearity_pct | 0.00045 | 0.00056 | 0.00338 |
+| model.transistor_nonlinearity_pct | 0.03139 | | |
+
+The model's sensitivity lies about 0.2% under the transistors' at every corner, because its
+equations have no term for the charge that the demodulator's switches leave on the filter input at
+the end of each window (doc/notes/model-demod-injection.md). The transistors' nonlinearity comes from
+seven transfer runs from -200 to +200 fF, written to transistor_points.txt in the run folder.
+
+Selected parameters at tt:
+
+| Parameter | Value |
+|---|---|
+| dn_open_s, dn_close_s | 394.4 ns, 1999.2 ns |
+| dp_open_s, dp_close_s | 394.0 ns, 1999.7 ns |
+| csa_c1_v_per_ff | 1.19228 mV/fF |
+| csa_tau_s, csa_droop_tau_s | 35.3 ns, 1.54 ms |
+| gain_g1, gain_tau_s | 2.98331, 20.0 ns |
+| inv_k1, inv_tau_s | -0.999997, 24.0 ns |
+| switch_r_ohm | 701 Ohm |
+| lpf_r1_ohm, lpf_r2_ohm | 318.5 kOhm, 408.1 kOhm |
+| lpf_c1_f, lpf_c2_f | 188.7 pF, 91.9 pF |
