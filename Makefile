@@ -139,6 +139,7 @@ crossings: netlists pex
 	exit $$status
 
 # real-number model of the channel in Verilator (model/, doc/model.md)
+# The binary is replaced by a rename, so a record that is running keeps its own copy.
 MODEL := build/model/hacro_model
 MODEL_SOURCES := model/hacro_model_pkg.sv model/hacro_model_clock.sv model/hacro_model_csa.sv \
   model/hacro_model_gain.sv model/hacro_model_demod.sv model/hacro_model_lpf.sv model/hacro_model_noise.sv \
@@ -146,16 +147,23 @@ MODEL_SOURCES := model/hacro_model_pkg.sv model/hacro_model_clock.sv model/hacro
 model: $(MODEL)
 
 $(MODEL): $(MODEL_SOURCES)
-	@verilator --version || { echo "verilator is not on PATH; the model needs Verilator 5"; exit 1; }
+	@version=$$(verilator --version 2>/dev/null | awk '{print $$2}'); \
+	  case "$$version" in \
+	    5.04[6-9]*|5.0[5-9]*|5.[1-9]*|[6-9].*) echo "Verilator $$version";; \
+	    "") echo "verilator is not on PATH; the model needs Verilator 5.046 or later"; exit 1;; \
+	    *) echo "Verilator $$version is too old; the model needs 5.046 or later"; exit 1;; \
+	  esac
 	rm -rf build/model/obj
 	@mkdir -p build/model
 	verilator --binary -O3 --x-assign fast --x-initial fast -j 2 -MAKEFLAGS OPT_FAST=-O2 \
 	  -Mdir build/model/obj --top-module hacro_model_tb -o hacro_model $(MODEL_SOURCES) >build/model.log 2>&1 \
 	  || { tail -30 build/model.log; echo "Verilator failed; see build/model.log"; exit 1; }
-	cp build/model/obj/hacro_model $@
+	cp build/model/obj/hacro_model $@.new
+	mv -f $@.new $@
 
-# records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100
-PARAMS ?= build/records/model/tt/model_params.txt
+# records on the model: make model-linearity PARAMS=FILE, make model-noise PARAMS=FILE SECONDS=100 [PARTS=1]
+# The default is where `signoff sim signoff/hacro.toml model --corner tt --out build/records/model/tt` leaves it.
+PARAMS ?= build/records/model/tt/spec/model/tt/model_params.txt
 SECONDS ?= 100
 MODEL_RUN = $(notdir $(patsubst %/,%,$(dir $(PARAMS))))_$(notdir $(basename $(PARAMS)))
 model-linearity: $(MODEL) $(VENV)/ready
@@ -164,7 +172,7 @@ model-linearity: $(MODEL) $(VENV)/ready
 
 model-noise: $(MODEL) $(VENV)/ready
 	@test -f $(PARAMS) || { echo "$(PARAMS) is missing; run the model bench or give PARAMS=FILE"; exit 1; }
-	$(PYTHON) scripts/model.py noise $(PARAMS) build/records/model/noise/$(MODEL_RUN) --seconds $(SECONDS)
+	$(PYTHON) scripts/model.py noise $(PARAMS) build/records/model/noise/$(MODEL_RUN) --seconds $(SECONDS) $(if $(PARTS),--parts)
 
 # drawn CSA: layout/hacro_csa.tcl places the kit's generators and wires them
 layout: $(LAYOUT)

@@ -364,6 +364,9 @@ def linearity_record(params_path, workdir, seed=1):
         "nonlinearity_pct": nonlinearity_pct(points, outputs),
         "expected_sensitivity_mv_per_ff": expected_sensitivity_mv_per_ff(params),
     }
+    for point, value in zip(points, deviation):
+        name = f"{'m' if point < 0 else 'p'}{abs(point):.0f}"
+        figures[f"deviation_{name}ff_pct_fs"] = 100 * value / FULL_SCALE
 
     # overload to +-1000 fF with the carrier running, held, then +100 fF
     final = settled_outputs(params_path, [100.0], workdir / "final", seed=seed)[0]
@@ -402,14 +405,47 @@ def noise_prediction(params, sensitivity_v_per_ff):
     }
 
 
-def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=40):
+def record_spectrum(values, rate, low=1.0, high=100.0):
+    """Welch density (V^2/Hz, one-sided) of a record sampled at rate, with segments of about 10 s
+    or a quarter of the record, and its rms from low to high."""
     from scipy.signal import welch
 
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("the noise record holds a value that is not finite")
+    segment = 1 << int(math.floor(math.log2(min(len(values) / 4, 10 * rate))))
+    if rate / segment > low / 2:
+        raise ModelError(f"the record gives {rate / segment:g} Hz of resolution, too coarse for {low:g} Hz")
+    frequency, density = welch(values, fs=rate, nperseg=segment, detrend="constant")
+    return frequency, density, band_rms(frequency, density, low, high)
+
+
+def band_rms(frequency, density, low, high):
+    """rms of a one-sided density from low to high, trapezoidal, with the density interpolated at
+    both ends, because at 1 Hz the part of a bin left out is a percent of a 1/f band."""
+    if frequency[0] > low or frequency[-1] < high:
+        raise ModelError(f"the spectrum does not cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate((np.interp([low], frequency, density), density[inside],
+                             np.interp([high], frequency, density)))
+    return math.sqrt(np.trapezoid(values, grid))
+
+
+def write_params(path, params, header):
+    with open(path, "w") as handle:
+        handle.write(f"# {header}\n")
+        for key in KEYS:
+            handle.write(f"{key} = {params[key]:.12g}\n")
+
+
+def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20,
+                 parts=False):
     params = read_params(params_path)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if seconds < 1.0:
-        raise ModelError("a noise record needs at least 1 s for the 1 Hz end of the band")
+    if seconds < 15.0:
+        raise ModelError("a noise record needs at least 15 s for 0.5 Hz of resolution at the band's 1 Hz end")
     figures = {}
 
     # sensitivity at the record's tick and at the fine tick
@@ -435,27 +471,41 @@ def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25
     kept = out[t > 0.1]
     if len(kept) < 1024:
         raise ModelError("the noise record is too short")
-    rate = 1.0 / block
-    segment = 1 << int(math.floor(math.log2(min(len(kept) / 4, 10 * rate))))
-    frequency, density = welch(kept - np.mean(kept), fs=rate, nperseg=segment, detrend="constant")
-    band = (frequency >= 1.0) & (frequency <= 100.0)
-    rms = math.sqrt(np.trapezoid(density[band], frequency[band]))
+    frequency, density, rms = record_spectrum(kept, 1.0 / block)
     with open(workdir / "noise_spectrum.txt", "w") as handle:
         handle.write("# f_hz density_v2_hz\n")
         for f, d in zip(frequency[1:], density[1:]):
             handle.write(f"{f:.6g} {d:.6e}\n")
     figures["record_s"] = float(t[-1])
-    figures["resolution_hz"] = rate / segment
+    figures["resolution_hz"] = float(frequency[1])
     figures["out_rms_uv"] = rms * 1e6
-    figures["input_noise_af"] = rms / (fine * 1e-3) * 1e18
+    figures["input_noise_af"] = rms / (fine * 1e-3) * 1e3
     figures["mean_out_mv"] = float(np.mean(kept)) * 1e3
     figures.update(noise_prediction(params, fine * 1e-3))
+
+    # each source alone, from copies of the file with the other density at zero
+    if parts:
+        for label, silent in (("chopped", ("be_white_v2_hz", "be_corner_hz")),
+                              ("unchopped", ("fe_white_v2_hz", "fe_corner_hz"))):
+            alone = dict(params, **{key: 0.0 for key in silent})
+            alone_path = workdir / f"params_{label}.txt"
+            write_params(alone_path, alone, f"{params_path} with {' and '.join(silent)} at zero")
+            t, _, out = run(alone_path, [(0.0, 0.0)], workdir, seed=seed, noise=True,
+                            average_periods=average_periods, stop_s=seconds, ticks_per_period=ticks_per_period,
+                            name=f"noise_{label}")
+            _, _, part_rms = record_spectrum(out[t > 0.1], 1.0 / block)
+            figures[f"{label}_af"] = part_rms / (fine * 1e-3) * 1e3
+
+    # the model's front-end flicker stops far below the carrier, so its share there is left out
+    white_front = dict(params, fe_corner_hz=0.0)
+    figures["predicted_input_noise_no_front_flicker_af"] = \
+        noise_prediction(white_front, fine * 1e-3)["predicted_input_noise_af"]
     return figures
 
 
 def print_figures(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.7g}")
 
 
 def main(argv=None):
@@ -469,7 +519,8 @@ def main(argv=None):
     noise.add_argument("workdir")
     noise.add_argument("--seconds", type=float, default=100.0)
     noise.add_argument("--seed", type=int, default=1)
-    noise.add_argument("--ticks", type=int, default=40)
+    noise.add_argument("--ticks", type=int, default=20)
+    noise.add_argument("--parts", action="store_true", help="also a record of each noise source alone")
     arguments = parser.parse_args(argv)
 
     wall = time.time()
@@ -479,7 +530,8 @@ def main(argv=None):
             figures = linearity_record(arguments.params, arguments.workdir)
         else:
             figures = noise_record(arguments.params, arguments.workdir, seconds=arguments.seconds,
-                                   seed=arguments.seed, ticks_per_period=arguments.ticks)
+                                   seed=arguments.seed, ticks_per_period=arguments.ticks,
+                                   parts=arguments.parts)
     except MeasureError as error:
         print(f"model record failed: {error}", file=sys.stderr)
         return 1
