@@ -46,7 +46,8 @@ wire loads.
    * - ``blanking`` at tt, ss_cold and ff_hot
      - the transfer bench with the blanking stretched from 300 to 600 ns
      - S rises with the blanking by 0.085% (tt), 0.104% (ss_cold) and 0.084% (ff_hot), against
-       the 0.02% of the design review's R3 (section Blanking sweep)
+       the 0.02% of the design review's R3 (section Blanking sweep). On the extracted CSA (commit
+       71ba064) the spread is 0.084%, 0.155% and 0.079%
    * - ``crossings`` at ss_cold_bcs and ff_hot_wcs
      - the transfer bench with the passives of one extreme and the transistors of the other, and
        ``transfer_fine_step``, the same bench with a 5 ns step cap
@@ -273,6 +274,107 @@ ff_hot every point lies above the window's 3.96 mV/fF. The transfer bench itself
 (``signoff sim signoff/hacro.toml transfer --corner ff_hot``, schematic, f653405) gives 3.96407
 mV/fF at ff_hot, so the sensitivity row is missed there at this commit, and 3.96338 mV/fF at ff_hot
 at 3.0 V, so sensitivity_fast_low_supply is missed as well (doc/notes/sensitivity-estimate-shift.md).
+
+On the extracted CSA
+~~~~~~~~~~~~~~~~~~~
+
+``make blanking JOBS=3`` ran again on commit 71ba064, with the CSA's merged extraction (capacitors
+sorted), the sixth gain trim and the settled-filter estimate that agrees with OUT's fitted final
+value within 0.006% (README). The twelve points ran through, in about 10 minutes of wall time with
+three runs at a time. The obtained blanking is that of the table above to 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Corner
+     - Obtained, ns
+     - -200 fF, mV
+     - +200 fF, mV
+     - S, mV/fF
+     - Against the nominal point
+   * - tt
+     - 303.2
+     - -713.436
+     - 713.023
+     - 3.56615
+     - +0.043%
+   * - tt
+     - 400.0
+     - -712.582
+     - 713.256
+     - 3.56460
+     - nominal
+   * - tt
+     - 496.7
+     - -712.823
+     - 713.541
+     - 3.56591
+     - +0.037%
+   * - tt
+     - 593.3
+     - -713.126
+     - 713.913
+     - 3.56760
+     - +0.084%
+   * - ss_cold
+     - 347.3
+     - -651.202
+     - 648.998
+     - 3.25050
+     - +0.155%
+   * - ss_cold
+     - 458.6
+     - -648.827
+     - 649.358
+     - 3.24546
+     - nominal
+   * - ss_cold
+     - 569.8
+     - -649.045
+     - 649.684
+     - 3.24682
+     - +0.042%
+   * - ss_cold
+     - 680.9
+     - -649.392
+     - 650.090
+     - 3.24870
+     - +0.100%
+   * - ff_hot
+     - 257.0
+     - -790.547
+     - 790.521
+     - 3.95267
+     - -0.019%
+   * - ff_hot
+     - 338.5
+     - -790.613
+     - 790.757
+     - 3.95343
+     - nominal
+   * - ff_hot
+     - 420.0
+     - -790.788
+     - 790.962
+     - 3.95437
+     - +0.024%
+   * - ff_hot
+     - 501.5
+     - -791.038
+     - 791.288
+     - 3.95581
+     - +0.060%
+
+The nominal points give the CI run's S within 0.00007 mV/fF, because the copy's blanking
+capacitors are scaled and not the product's own. The spread over the sweep is 0.084% (tt), 0.155%
+(ss_cold) and 0.079% (ff_hot), so design review R3's 0.02% is still missed, now with an estimate
+whose own error is under 0.006%. Above the nominal blanking, S rises by 0.03 to 0.04% per 100 ns at
+every corner, with both plateaus growing, which is the direction of the demodulator switches'
+charge (doc/notes/model-demod-injection.md): the charge is the same each period while the windows
+shorten. Below it, at 303 ns (tt) and 347 ns (ss_cold), the -200 fF plateau grows by 0.85 and 2.4 mV
+while the +200 fF plateau hardly moves, which points at a settling residue of the negative swing
+only. Neither effect was separated further.
 
 Crossings
 ---------

@@ -29,3 +29,16 @@ differed from OUT by 0.12% of the response at tt in the last CI run, before its 
 None yet. The next step is to read S from OUT itself at two blanking times, on records long enough
 for the filter to settle to 0.01% (about 0.5 ms each), and so tell the estimate's share from the
 channel's.
+
+## On the extracted CSA
+
+The sweep ran again on the CSA's merged extraction at commit 71ba064, with the estimate that agrees
+with OUT within 0.006% (doc/records.rst, Blanking sweep, On the extracted CSA). The spread is 0.084%
+(tt), 0.155% (ss_cold) and 0.079% (ff_hot), so the estimate was not the cause. Above the nominal
+blanking both plateaus grow together by 0.03 to 0.04% per 100 ns, as the demodulator switches'
+charge would make them: the charge per period stays while the windows shorten (the model bench
+finds the same charge making the transistors' S 0.2% above the model's,
+doc/notes/model-demod-injection.md). Below it only the -200 fF plateau grows, by 2.4 mV at 347 ns
+at ss_cold, which looks like a settling residue of the negative swing. The fix would be a
+demodulator whose switches inject less charge (smaller devices, dummy half-size switches), and it
+was not made.
