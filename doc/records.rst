@@ -30,7 +30,8 @@ wire loads.
      - the channel started from its operating point with +-200 fF already present, without settle
        mode
      - S of 3.007 mV/fF, 7% under the window (section Old start). The +200 fF run stopped with
-       "timestep too small" at 595.45 us, so signoff gives no figure
+       "timestep too small" at 595.45 us, so signoff gives no figure. On the extracted CSA (commit
+       71ba064) S is 3.005 mV/fF at 575 us and the +200 fF run stopped at 579.45 us
    * - ``power_up_slow`` at ss_cold
      - power-up with a 1 ms supply ramp and +200 fF held
      - power_up_ms 1.1346 from the start of the ramp, SETTLE falls at 1084.5 us, carrier centre
@@ -103,6 +104,44 @@ too small" at 595.45 us (trouble with node refp), 453 ns after a carrier edge, w
 ends at ss_cold. That is the stop of doc/notes/channel-step-cap.md, so signoff voided the run and
 printed no figure, and the figures above come from the record written before the stop. The deck
 saves only OUT, VCM and dC, so the stage that loses the gain was not found (doc/notes/channel-old-start.md).
+
+On the extracted CSA, ``make record/old_start/ss_cold`` ran again at commit 71ba064 (merged
+extraction, sorted capacitors, sixth gain trim). The -200 fF run ran through to 0.8 ms. The +200 fF
+run stopped again with "timestep too small" (trouble with node refp) at 579.45 us, so signoff gave
+no figure, and its column below is read from the record written before the stop. The wall time was
+about 34 minutes for both runs, one after the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Time, us
+     - +200 fF, mV
+     - -200 fF, mV
+     - S, mV/fF
+   * - 300
+     - 608.02
+     - -633.03
+     - 3.1026
+   * - 400
+     - 598.01
+     - -617.62
+     - 3.0391
+   * - 500
+     - 593.06
+     - -608.30
+     - 3.0034
+   * - 575
+     - 594.39
+     - -607.56
+     - 3.0049
+   * - 800
+     - no figure
+     - -610.30
+     -
+
+The extraction repeats the schematic's result within 0.1%: without settle mode S is about 3.005
+mV/fF after 0.5 ms at ss_cold, 7% under the window, as design review R1 expected.
 
 Power-up records
 ----------------
