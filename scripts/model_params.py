@@ -13,19 +13,20 @@ import noise_estimate
 
 # every key of the parameter file, in the order written
 KEYS = [
-    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s", "plate_amplitude_v",
+    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s",
     "csa_c1_v_per_ff", "csa_c2_v_per_ff2", "csa_c3_v_per_ff3", "csa_centre_v", "csa_low_v", "csa_high_v",
     "csa_tau_s", "csa_droop_tau_s",
     "gain_g1", "gain_g2_per_v", "gain_g3_per_v2", "gain_offset_v", "gain_low_v", "gain_high_v", "gain_tau_s",
     "inv_k1", "inv_k2_per_v", "inv_k3_per_v2", "inv_offset_v", "inv_low_v", "inv_high_v", "inv_tau_s",
     "switch_r_ohm",
+    "demod_hold_tau_s", "demod_kick_v", "demod_kick_k1", "demod_kick_k2_per_v", "demod_kick_k3_per_v2",
     "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v", "lpf_low_v", "lpf_high_v",
     "fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
-    "offset_mean_v", "offset_sigma_v",
+    "offset_sigma_v",
 ]
-POSITIVE = {"carrier_period_s", "dn_close_s", "dp_close_s", "plate_amplitude_v", "csa_tau_s",
-            "csa_droop_tau_s", "gain_tau_s", "inv_tau_s", "switch_r_ohm", "lpf_r1_ohm", "lpf_r2_ohm",
-            "lpf_c1_f", "lpf_c2_f", "fe_white_v2_hz", "be_white_v2_hz"}
+POSITIVE = {"carrier_period_s", "dn_close_s", "dp_close_s", "csa_tau_s",
+            "csa_droop_tau_s", "gain_tau_s", "inv_tau_s", "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm",
+            "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "fe_white_v2_hz", "be_white_v2_hz"}
 
 EDGE_BAND = (0.02, 0.3)   # share of the step in which the edge response is fitted
 CSA_MIN_EDGE_FF = 150     # fF, smallest level whose edges are fitted
@@ -61,7 +62,7 @@ def window_slope(t, y, start, end):
 # clock generator and driver
 
 def clock_timing(t, plate1, dp, dn, refp, refn, vdd):
-    """Carrier period, DN window from PLATE1's rise, DP window from its fall, and half the plate swing.
+    """Carrier period, DN window from PLATE1's rise and DP window from its fall.
 
     PLATE1's edges are read at the middle of the references, DP and DN at VDD/2. Each value is the
     mean over every whole period of the record. The model puts PLATE1's fall at exactly half a period,
@@ -88,7 +89,7 @@ def clock_timing(t, plate1, dp, dn, refp, refn, vdd):
             raise MeasureError(f"{len(found)} window edges in the half period from {1e6 * time:.3f} us")
         return float(found[0]) - time
 
-    dn_open, dn_close, dp_open, dp_close, high, low = [], [], [], [], [], []
+    dn_open, dn_close, dp_open, dp_close = [], [], [], []
     for rise, next_rise in zip(rises[:-1], rises[1:]):
         fall = falls[(falls > rise) & (falls < next_rise)]
         if len(fall) != 1:
@@ -99,19 +100,14 @@ def clock_timing(t, plate1, dp, dn, refp, refn, vdd):
         middle = rise + 0.5 * (next_rise - rise)
         dp_open.append(after(dp_rises, middle, next_rise - middle + 0.01 * period))
         dp_close.append(after(dp_falls, middle, next_rise - middle + 0.01 * period))
-        high.append(window_mean(t, plate1, fall - 0.25 * (fall - rise), fall - 0.02 * period))
-        low.append(window_mean(t, plate1, next_rise - 0.25 * (next_rise - fall), next_rise - 0.02 * period))
     timing = {
         "carrier_period_s": period,
         "dn_open_s": float(np.mean(dn_open)), "dn_close_s": float(np.mean(dn_close)),
         "dp_open_s": float(np.mean(dp_open)), "dp_close_s": float(np.mean(dp_close)),
-        "plate_amplitude_v": 0.5 * float(np.mean(high) - np.mean(low)),
     }
     for name in ("dn", "dp"):
         if not 0 < timing[f"{name}_open_s"] < timing[f"{name}_close_s"] <= period / 2:
             raise MeasureError(f"the {name.upper()} window does not lie inside its half period")
-    if not timing["plate_amplitude_v"] > 0:
-        raise MeasureError("PLATE1 is not higher in its high half than in its low half")
     return timing
 
 
@@ -311,6 +307,63 @@ def switch_resistance(v_source, v_out, v_load, load_ohm, span, centre):
     return float(np.mean(resistance))
 
 
+# demodulator output in the blanking
+
+HOLD_FIT = (20e-9, 120e-9)   # s after a close over which the output's decay is fitted
+HOLD_MIN_V = 1e-3            # smallest distance from x at which a decay point is used
+BEFORE_CLOSE = (60e-9, 5e-9)  # s before a close over which the passed level is read
+
+
+def window_closes(t, demo, x, dp, dn, vdd, skip):
+    """(passed level, integral of demo - x from the close to the next opening, mean x, decay time
+    constant or None) of every DP and DN close after skip seconds that another window follows."""
+    t, demo = checked_record(t, demo)
+    _, x = checked_record(t, x)
+    found = []
+    for gate, other in ((dp, dn), (dn, dp)):
+        opens = crossings(t, other, vdd / 2, rising=True)
+        for close in crossings(t, gate, vdd / 2, rising=False):
+            later = opens[opens > close]
+            if close < skip or not len(later):
+                continue
+            opening = float(later[0])
+            level = window_mean(t, demo, close - BEFORE_CLOSE[0], close - BEFORE_CLOSE[1])
+            held = window_mean(t, demo - x, close, opening) * (opening - close)
+            x_mean = window_mean(t, x, close, opening)
+            chosen = (t > close + HOLD_FIT[0]) & (t < close + HOLD_FIT[1])
+            distance = (demo - x)[chosen]
+            tau = None
+            if np.count_nonzero(chosen) >= 5 and np.all(np.abs(distance) > HOLD_MIN_V) and \
+                    np.all(np.sign(distance) == np.sign(distance[0])):
+                slope = np.polyfit(t[chosen], np.log(np.abs(distance)), 1)[0]
+                if slope < 0:
+                    tau = -1 / slope
+            found.append((level, held, x_mean, tau))
+    return found
+
+
+def demod_hold(closes, span=None):
+    """Time constant of the floating demodulator output and the cubic of its step at a close.
+
+    closes holds (passed level, integral of demo - x over the blanking, mean x, time constant or
+    None) about VCM. The node's charge leaves through R1 with tau = R1 C, so the integral is
+    tau (level + kick - x) once the decay has run out, and the kick is what remains of it.
+    """
+    if len(closes) < 5:
+        raise MeasureError(f"{len(closes)} window closes, too few for the demodulator's kick")
+    taus = [tau for *_, tau in closes if tau is not None]
+    if len(taus) < 2:
+        raise MeasureError("fewer than two closes with a clean decay of the demodulator output")
+    tau = float(np.mean(taus))
+    if np.ptp(taus) > 0.2 * tau:
+        raise MeasureError(f"the decay after a close varies from {min(taus):.3g} to {max(taus):.3g} s")
+    level = np.array([c[0] for c in closes])
+    kick = np.array([held / tau - (passed - x_mean) for passed, held, x_mean, _ in closes])
+    c = polynomial(level, kick, 3, span)
+    return {"demod_hold_tau_s": tau, "demod_kick_v": float(c[0]), "demod_kick_k1": float(c[1]),
+            "demod_kick_k2_per_v": float(c[2]), "demod_kick_k3_per_v2": float(c[3])}
+
+
 # Sallen-Key
 
 def denominator(frequency, response, gain, top):
@@ -453,24 +506,24 @@ def format_params(params, header=()):
 
 
 def read_offsets(text, corner):
-    """offset_mean_v and offset_sigma_v of one corner from a table of 'corner mean sigma' rows."""
+    """offset_sigma_v of one corner from a table of 'corner sigma' rows."""
     found = {}
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"offset table line {number}: expected corner, mean and sigma")
+        if len(fields) != 2:
+            raise MeasureError(f"offset table line {number}: expected corner and sigma")
         try:
-            mean, sigma = float(fields[1]), float(fields[2])
+            sigma = float(fields[1])
         except ValueError:
             raise MeasureError(f"offset table line {number}: not a number") from None
-        if not (math.isfinite(mean) and math.isfinite(sigma)) or sigma < 0:
-            raise MeasureError(f"offset table line {number}: mean or sigma out of range")
+        if not math.isfinite(sigma) or sigma < 0:
+            raise MeasureError(f"offset table line {number}: sigma out of range")
         if fields[0] in found:
             raise MeasureError(f"offset table: corner {fields[0]} twice")
-        found[fields[0]] = (mean, sigma)
+        found[fields[0]] = sigma
     if corner not in found:
         raise MeasureError(f"offset table has no corner {corner} (has {', '.join(sorted(found)) or 'none'})")
-    return {"offset_mean_v": found[corner][0], "offset_sigma_v": found[corner][1]}
+    return {"offset_sigma_v": found[corner]}

@@ -9,7 +9,7 @@ from measure import MeasureError
 
 PERIOD = 4e-6
 TIMING = {"carrier_period_s": PERIOD, "dn_open_s": 0.4e-6, "dn_close_s": 1.99e-6,
-          "dp_open_s": 0.39e-6, "dp_close_s": 1.98e-6, "plate_amplitude_v": 0.6}
+          "dp_open_s": 0.39e-6, "dp_close_s": 1.98e-6}
 
 
 def square(t, first_rise, high=1.0, low=0.0, edge=2e-9):
@@ -35,7 +35,7 @@ def test_crossings_of_a_ramp():
     assert len(mp.crossings(t, t, 0.55, rising=False)) == 0
 
 
-def test_clock_timing_reads_windows_and_amplitude():
+def test_clock_timing_reads_windows():
     t = np.arange(0, 3.2 * PERIOD, 0.5e-9)
     plate1 = square(t, 0.1e-6, high=2.25, low=1.05)
     dn = window_wave(t, 0.1e-6, 0.4e-6, 1.99e-6)
@@ -48,7 +48,6 @@ def test_clock_timing_reads_windows_and_amplitude():
     assert timing["dn_close_s"] == pytest.approx(1.989e-6, abs=1e-9)
     assert timing["dp_open_s"] == pytest.approx(0.389e-6, abs=1e-9)
     assert timing["dp_close_s"] == pytest.approx(1.979e-6, abs=1e-9)
-    assert timing["plate_amplitude_v"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_clock_timing_refuses_swapped_windows():
@@ -252,7 +251,7 @@ def test_front_end_corner():
 
 def full_params():
     params = {key: 1e-6 for key in mp.KEYS}
-    params.update({"inv_k1": -1.0, "offset_mean_v": -1e-3})
+    params.update({"inv_k1": -1.0, "gain_offset_v": -1e-3})
     return params
 
 
@@ -283,24 +282,26 @@ def test_check_params_refuses_missing_unknown_and_bad_values():
 
 
 OFFSETS = """# test table
-tt 0.955e-3 0.688e-3
-ss_cold 0.665e-3 0.575e-3
+tt 0.688e-3
+ss_cold 0.575e-3
 """
 
 
 def test_read_offsets_picks_the_corner():
-    assert mp.read_offsets(OFFSETS, "ss_cold") == {"offset_mean_v": 0.665e-3, "offset_sigma_v": 0.575e-3}
+    assert mp.read_offsets(OFFSETS, "ss_cold") == {"offset_sigma_v": 0.575e-3}
 
 
 def test_read_offsets_refuses_unknown_corner_and_garbage():
     with pytest.raises(MeasureError, match="ff_hot"):
         mp.read_offsets(OFFSETS, "ff_hot")
     with pytest.raises(MeasureError):
-        mp.read_offsets("tt 1e-3\n", "tt")
+        mp.read_offsets("tt 1e-3 1e-3\n", "tt")
     with pytest.raises(MeasureError):
-        mp.read_offsets("tt one 1e-3\n", "tt")
+        mp.read_offsets("tt one\n", "tt")
     with pytest.raises(MeasureError):
-        mp.read_offsets(OFFSETS + "tt 0 0\n", "tt")
+        mp.read_offsets(OFFSETS + "tt 0\n", "tt")
+    with pytest.raises(MeasureError):
+        mp.read_offsets("tt -1e-3\n", "tt")
 
 
 def test_offset_table_of_the_project_has_every_corner():
@@ -331,3 +332,51 @@ def test_check_refuses_a_run_that_stalled_or_wrote_nothing(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.check(tmp_path, 0, ["csa_100"])
     model_bench.check(tmp_path, 0, ["clock.txt"])
+
+
+# demodulator output in the blanking
+
+def blanking_record(level, kick, tau, x_offset=0.002):
+    """demo and x about VCM over three periods: DP passes +level from 0.4 to 2 us after each
+    period's middle, DN from 0.4 to 2 us after its start, and after each close demo steps by
+    kick and decays towards x."""
+    t = np.arange(0, 3 * PERIOD, 0.5e-9)
+    phase = np.mod(t, PERIOD / 2)
+    dn = np.where((t % PERIOD < PERIOD / 2) & (phase >= 0.4e-6) & (phase < 1.999e-6), 3.3, 0.0)
+    dp = np.where((t % PERIOD >= PERIOD / 2) & (phase >= 0.4e-6) & (phase < 1.999e-6), 3.3, 0.0)
+    x = np.full_like(t, level + x_offset)
+    since = phase - 1.999e-6
+    since = np.where(since < 0, since + PERIOD / 2, since)
+    demo = np.where(phase < 0.4e-6, x + (level + kick - x) * np.exp(-since / tau), level)
+    demo = np.where((phase >= 1.999e-6), x + (level + kick - x) * np.exp(-since / tau), demo)
+    return t, demo, x, dp, dn
+
+
+def test_demod_hold_finds_the_kick_and_its_decay():
+    tau = 44e-9
+    cubic = [8e-3, 0.09, 0.02, -0.05]
+    closes = []
+    for level in (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75):
+        kick = np.polynomial.polynomial.polyval(level, cubic)
+        t, demo, x, dp, dn = blanking_record(level, kick, tau)
+        found = mp.window_closes(t, demo, x, dp, dn, 3.3, PERIOD / 2)
+        assert len(found) == 4
+        closes += found
+    values = mp.demod_hold(closes)
+    assert values["demod_hold_tau_s"] == pytest.approx(tau, rel=1e-3)
+    assert values["demod_kick_v"] == pytest.approx(cubic[0], abs=1e-4)
+    assert values["demod_kick_k1"] == pytest.approx(cubic[1], abs=1e-3)
+    assert values["demod_kick_k2_per_v"] == pytest.approx(cubic[2], abs=5e-4)
+    assert values["demod_kick_k3_per_v2"] == pytest.approx(cubic[3], abs=5e-4)
+
+
+def test_demod_hold_refuses_too_few_closes_and_no_decay():
+    t, demo, x, dp, dn = blanking_record(0.5, 0.03, 44e-9)
+    closes = mp.window_closes(t, demo, x, dp, dn, 3.3, PERIOD / 2)
+    with pytest.raises(MeasureError, match="too few"):
+        mp.demod_hold(closes)
+    flat = [(level, 0.0, level, None) for level in np.linspace(-0.7, 0.7, 7)]
+    with pytest.raises(MeasureError, match="clean decay"):
+        mp.demod_hold(flat)
+    with pytest.raises(MeasureError):
+        mp.window_closes(t, demo[:-1], x, dp, dn, 3.3, PERIOD / 2)
