@@ -19,6 +19,10 @@ module hacro_model_channel
   logic plate_high;
   real  dp_weight;
   real  dn_weight;
+  logic dp_closing;
+  logic dn_closing;
+  logic closing;
+  real  hold_v;
   real  charge_ff;
   real  csa_v;
   real  front_noise_v;
@@ -33,7 +37,8 @@ module hacro_model_channel
   assign tick_s = p.carrier_period_s / ticks_per_period;
 
   hacro_model_clock clock (
-    .clk, .load, .p, .ticks_per_period, .plate_high, .period_end, .dp_weight, .dn_weight
+    .clk, .load, .p, .ticks_per_period, .plate_high, .period_end, .dp_weight, .dn_weight,
+    .dp_closing, .dn_closing
   );
 
   hacro_model_csa csa (
@@ -50,11 +55,12 @@ module hacro_model_channel
   );
 
   hacro_model_demod demod (
-    .clk, .load, .p, .tick_s, .gain_v, .dp_weight, .dn_weight, .inverter_v, .drive_v, .drive_weight
+    .clk, .load, .p, .tick_s, .gain_v, .dp_weight, .dn_weight, .dp_closing, .dn_closing, .inverter_v,
+    .drive_v, .drive_weight, .closing, .hold_v
   );
 
   hacro_model_lpf lpf (
-    .clk, .p, .tick_s, .drive_v, .drive_weight, .lpf_v
+    .clk, .p, .tick_s, .drive_v, .drive_weight, .closing, .hold_v, .lpf_v
   );
 
   hacro_model_noise #(.SALT(64'h2)) back_noise (

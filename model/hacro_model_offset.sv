@@ -1,5 +1,5 @@
-// Output offset over mismatch: one seeded draw of mean + sigma * N(0, 1), or the mean alone
-// while the random parts are off
+// Output offset over mismatch: one seeded draw of sigma * N(0, 1) about the nominal offset that
+// the blocks' own offsets give, or nothing while the random parts are off
 
 module hacro_model_offset
   import hacro_model_pkg::*;
@@ -18,8 +18,7 @@ module hacro_model_offset
     longint unsigned first, second;
     first = xorshift_next(splitmix64(seed ^ SALT));
     second = xorshift_next(first);
-    offset_v <= enable ? p.offset_mean_v + p.offset_sigma_v * box_muller(uniform_from(first), uniform_from(second))
-                       : p.offset_mean_v;
+    offset_v <= enable ? p.offset_sigma_v * box_muller(uniform_from(first), uniform_from(second)) : 0.0;
   end
 
 endmodule

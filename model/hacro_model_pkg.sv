@@ -10,7 +10,6 @@ package hacro_model_pkg;
     real dn_close_s;         // clock.sp, DN edges at VDD/2
     real dp_open_s;          // clock.sp, DP edges at VDD/2
     real dp_close_s;         // clock.sp, DP edges at VDD/2
-    real plate_amplitude_v;  // clock.sp, PLATE1 levels with the sensor load
     real csa_c1_v_per_ff;    // csa.sp, settled half-periods against x
     real csa_c2_v_per_ff2;   // csa.sp, settled half-periods against x
     real csa_c3_v_per_ff3;   // csa.sp, settled half-periods against x
@@ -34,6 +33,11 @@ package hacro_model_pkg;
     real inv_high_v;         // demod.sp, .dc
     real inv_tau_s;          // demod.sp, AC
     real switch_r_ohm;       // demod.sp, passing switch
+    real demod_hold_tau_s;   // blanking.sp, decay of the output through R1 after a close
+    real demod_kick_v;       // blanking.sp, output step at a close against the passed level
+    real demod_kick_k1;      // blanking.sp, output step at a close against the passed level
+    real demod_kick_k2_per_v;    // blanking.sp, output step at a close against the passed level
+    real demod_kick_k3_per_v2;   // blanking.sp, output step at a close against the passed level
     real lpf_r1_ohm;         // lpf.sp, AC with two source resistances
     real lpf_r2_ohm;         // lpf.sp, AC with two source resistances
     real lpf_c1_f;           // lpf.sp, AC with two source resistances
@@ -46,7 +50,6 @@ package hacro_model_pkg;
     real fe_corner_hz;       // noise.sp, gain stage output at low frequency
     real be_white_v2_hz;     // noise.sp, OUT at 1 Hz and 100 Hz
     real be_corner_hz;       // noise.sp, OUT at 1 Hz and 100 Hz
-    real offset_mean_v;      // offset bench of a recorded CI run
     real offset_sigma_v;     // offset bench of a recorded CI run
   } params_t;
 
@@ -54,9 +57,18 @@ package hacro_model_pkg;
     return value < low ? low : (value > high ? high : value);
   endfunction
 
-  // y += lag * (x - y) over one tick
+  // A first-order lag keeps its value at the end of each tick, y += (1 - exp(-Ts/tau)) (x - y), and
+  // hands on its mean over the tick, x + (y_start - x) tau/Ts (1 - exp(-Ts/tau)). The input holds
+  // still within a tick, so a chain of lags keeps the delay sum(tau) of the continuous chain exactly.
   function automatic real lag_factor(real tick_s, real tau_s);
     return 1.0 - $exp(-tick_s / tau_s);
+  endfunction
+
+  // (1 - exp(-a)) / a, by its series where the difference would cancel
+  function automatic real lag_mean_factor(real tick_s, real tau_s);
+    real a;
+    a = tick_s / tau_s;
+    return a < 1e-3 ? 1.0 - a / 2.0 + a * a / 6.0 : (1.0 - $exp(-a)) / a;
   endfunction
 
   // Random numbers: splitmix64 spreads a seed, xorshift64* runs the sequence

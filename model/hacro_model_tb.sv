@@ -6,18 +6,19 @@ module hacro_model_tb
   import hacro_model_pkg::*;
 ;
 
-  localparam int KEY_COUNT = 43;
+  localparam int KEY_COUNT = 46;
   localparam string KEYS[KEY_COUNT] = '{
-    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s", "plate_amplitude_v",
+    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s",
     "csa_c1_v_per_ff", "csa_c2_v_per_ff2", "csa_c3_v_per_ff3", "csa_centre_v", "csa_low_v",
     "csa_high_v", "csa_tau_s", "csa_droop_tau_s",
     "gain_g1", "gain_g2_per_v", "gain_g3_per_v2", "gain_offset_v", "gain_low_v", "gain_high_v",
     "gain_tau_s",
     "inv_k1", "inv_k2_per_v", "inv_k3_per_v2", "inv_offset_v", "inv_low_v", "inv_high_v", "inv_tau_s",
-    "switch_r_ohm", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v",
+    "switch_r_ohm", "demod_hold_tau_s", "demod_kick_v", "demod_kick_k1", "demod_kick_k2_per_v",
+    "demod_kick_k3_per_v2", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v",
     "lpf_low_v", "lpf_high_v",
     "fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
-    "offset_mean_v", "offset_sigma_v"
+    "offset_sigma_v"
   };
 
   logic            clk = 1'b0;
@@ -192,7 +193,6 @@ module hacro_model_tb
     loaded.dn_close_s = values["dn_close_s"];
     loaded.dp_open_s = values["dp_open_s"];
     loaded.dp_close_s = values["dp_close_s"];
-    loaded.plate_amplitude_v = values["plate_amplitude_v"];
     loaded.csa_c1_v_per_ff = values["csa_c1_v_per_ff"];
     loaded.csa_c2_v_per_ff2 = values["csa_c2_v_per_ff2"];
     loaded.csa_c3_v_per_ff3 = values["csa_c3_v_per_ff3"];
@@ -216,6 +216,11 @@ module hacro_model_tb
     loaded.inv_high_v = values["inv_high_v"];
     loaded.inv_tau_s = values["inv_tau_s"];
     loaded.switch_r_ohm = values["switch_r_ohm"];
+    loaded.demod_hold_tau_s = values["demod_hold_tau_s"];
+    loaded.demod_kick_v = values["demod_kick_v"];
+    loaded.demod_kick_k1 = values["demod_kick_k1"];
+    loaded.demod_kick_k2_per_v = values["demod_kick_k2_per_v"];
+    loaded.demod_kick_k3_per_v2 = values["demod_kick_k3_per_v2"];
     loaded.lpf_r1_ohm = values["lpf_r1_ohm"];
     loaded.lpf_r2_ohm = values["lpf_r2_ohm"];
     loaded.lpf_c1_f = values["lpf_c1_f"];
@@ -228,7 +233,6 @@ module hacro_model_tb
     loaded.fe_corner_hz = values["fe_corner_hz"];
     loaded.be_white_v2_hz = values["be_white_v2_hz"];
     loaded.be_corner_hz = values["be_corner_hz"];
-    loaded.offset_mean_v = values["offset_mean_v"];
     loaded.offset_sigma_v = values["offset_sigma_v"];
     return loaded;
   endfunction
@@ -268,8 +272,8 @@ module hacro_model_tb
 
   task automatic check_params();
     foreach (KEYS[i])
-      if (KEYS[i] inside {"carrier_period_s", "plate_amplitude_v", "csa_tau_s", "csa_droop_tau_s",
-                          "gain_tau_s", "inv_tau_s", "switch_r_ohm", "lpf_r1_ohm", "lpf_r2_ohm",
+      if (KEYS[i] inside {"carrier_period_s", "csa_tau_s", "csa_droop_tau_s",
+                          "gain_tau_s", "inv_tau_s", "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm",
                           "lpf_c1_f", "lpf_c2_f"})
         require_positive(KEYS[i]);
       else if (KEYS[i] inside {"fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",

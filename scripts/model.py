@@ -18,19 +18,20 @@ MODEL_BINARY = ROOT / "build" / "model" / "hacro_model"
 TICKS_PER_PERIOD = 160
 
 KEYS = (
-    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s", "plate_amplitude_v",
+    "carrier_period_s", "dn_open_s", "dn_close_s", "dp_open_s", "dp_close_s",
     "csa_c1_v_per_ff", "csa_c2_v_per_ff2", "csa_c3_v_per_ff3", "csa_centre_v", "csa_low_v",
     "csa_high_v", "csa_tau_s", "csa_droop_tau_s",
     "gain_g1", "gain_g2_per_v", "gain_g3_per_v2", "gain_offset_v", "gain_low_v", "gain_high_v",
     "gain_tau_s",
     "inv_k1", "inv_k2_per_v", "inv_k3_per_v2", "inv_offset_v", "inv_low_v", "inv_high_v", "inv_tau_s",
-    "switch_r_ohm", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v",
+    "switch_r_ohm", "demod_hold_tau_s", "demod_kick_v", "demod_kick_k1", "demod_kick_k2_per_v",
+    "demod_kick_k3_per_v2", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v",
     "lpf_low_v", "lpf_high_v",
     "fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
-    "offset_mean_v", "offset_sigma_v",
+    "offset_sigma_v",
 )
-POSITIVE = ("carrier_period_s", "plate_amplitude_v", "csa_tau_s", "csa_droop_tau_s", "gain_tau_s",
-            "inv_tau_s", "switch_r_ohm", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f")
+POSITIVE = ("carrier_period_s", "csa_tau_s", "csa_droop_tau_s", "gain_tau_s",
+            "inv_tau_s", "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f")
 NOT_NEGATIVE = ("fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz", "offset_sigma_v")
 LIMITS = (("CSA", "csa"), ("gain stage", "gain"), ("inverter", "inv"), ("filter", "lpf"))
 
@@ -297,14 +298,33 @@ def cascade_residue_mean(taus, opening, closing):
 
 
 def expected_sensitivity_mv_per_ff(params):
-    """Small-signal sensitivity that the equations give, with the stated error included."""
+    """Small-signal sensitivity that the equations give, with the stated error included.
+
+    R1 carries the window's level for the window's length through R1 + switch, and after each close
+    the charge tau_hold / R1 (1 + k1) level of the floating demodulator output. The filter settles
+    where the two sums of charge balance.
+    """
     parts = stated_error(params)
+    period = params["carrier_period_s"]
+    half = period / 2
     dp_time = params["dp_close_s"] - params["dp_open_s"]
     dn_time = params["dn_close_s"] - params["dn_open_s"]
     sign = window_sign(params)
     dp_gain = sign["dp"] * (1 + parts["dp"])
     dn_gain = sign["dn"] * -params["inv_k1"] * (1 + parts["dn"])
-    mean_gain = (dp_time * dp_gain + dn_time * dn_gain) / (dp_time + dn_time)
+
+    # blanking after each close, until the other window opens
+    tau = params["demod_hold_tau_s"]
+    after_dp = (params["dn_open_s"] - (half + params["dp_close_s"])) % period
+    after_dn = (half + params["dp_open_s"] - params["dn_close_s"]) % period
+    hold_dp = tau * -math.expm1(-after_dp / tau)
+    hold_dn = tau * -math.expm1(-after_dn / tau)
+    r1 = params["lpf_r1_ohm"]
+    r1_switch = r1 + params["switch_r_ohm"]
+    kick = 1 + params["demod_kick_k1"]
+    window_charge = (dp_time * dp_gain + dn_time * dn_gain) / r1_switch
+    hold_charge = kick * (hold_dp * dp_gain + hold_dn * dn_gain) / r1
+    mean_gain = (window_charge + hold_charge) / ((dp_time + dn_time) / r1_switch + (hold_dp + hold_dn) / r1)
     return params["csa_c1_v_per_ff"] * params["gain_g1"] * params["lpf_gain"] * mean_gain * 1e3
 
 

@@ -13,7 +13,7 @@ import numpy as np
 import channel_runs
 import model_params
 import post
-from measure import CARRIER_PERIOD, MeasureError, read_wrdata
+from measure import CARRIER_PERIOD, FULL_SCALE, MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "model"
@@ -113,6 +113,8 @@ def check(folder, returncode, files):
 
 
 CSA_LEVELS = [100, 200, 300, -100, -200, -300, 1000]
+BLANKING_LEVELS = ["-0.75", "-0.5", "-0.25", "0", "0.25", "0.5", "0.75"]
+BLANKING_SKIP_S = 4e-6   # the first period of blanking.sp, which starts from its operating point
 
 
 def block_jobs(directory, header, netlist):
@@ -121,6 +123,7 @@ def block_jobs(directory, header, netlist):
         "csa": [f"csa_{level}" for level in CSA_LEVELS],
         "gain": ["gain_dc.txt", "gain_wide.txt", "gain_ac.txt"],
         "demod": ["demod_dc.txt", "demod_wide.txt", "demod_ac.txt"],
+        "blanking": [f"blanking_{level}" for level in BLANKING_LEVELS],
         "lpf": ["lpf_dc.txt", "lpf_wide.txt", "lpf_ac.txt"],
         "noise": ["noise_carrier.txt", "noise_front_low.txt", "noise_band.txt"],
     }
@@ -178,6 +181,15 @@ def block_params(folder):
         + model_params.switch_resistance(demod["v(xdemod_dn.inv)"], demod["v(out_dn)"], demod["v(mid)"], load,
                                          SWITCH_SPAN_V, centre))
 
+    blanking_vdd = post.read_echo("vdd_v", folder / "blanking")
+    closes = []
+    for level in BLANKING_LEVELS:
+        data = read_wrdata(folder / "blanking" / f"blanking_{level}",
+                           ["time", "v(demo)", "v(xlpf.x)", "v(dp)", "v(dn)", "v(vcm)"])
+        closes += model_params.window_closes(data["time"], centred(data, "v(demo)"), centred(data, "v(xlpf.x)"),
+                                             data["v(dp)"], data["v(dn)"], blanking_vdd, BLANKING_SKIP_S)
+    params.update(model_params.demod_hold(closes))
+
     lpf_vdd = post.read_echo("vdd_v", folder / "lpf")
     lpf = read_wrdata(folder / "lpf" / "lpf_dc.txt", ["v(in_src)", "v(out_a)"])
     c = model_params.polynomial(lpf["v(in_src)"] - lpf_vdd / 2, lpf["v(out_a)"] - lpf_vdd / 2, 1, LPF_SPAN_V)
@@ -215,7 +227,7 @@ def block_params(folder):
 def write_params(path, params, corner, offsets_note):
     header = [f"Channel model parameters at {corner}, from the block runs of benches/model (transistors,",
               "extracted CSA) made by the model bench in this folder.",
-              f"offset_mean_v and offset_sigma_v: {offsets_note}"]
+              f"offset_sigma_v: {offsets_note}"]
     path.write_text(model_params.format_params(params, header))
 
 
@@ -252,6 +264,20 @@ def transistor_points(directory):
                 raise MeasureError(f"{folder.name}: no record ending at {target:.3f} fF")
         values.update(found)
     return values
+
+
+def residual_difference_pct(points, transistors, model_outputs, path):
+    """Largest difference between the two sets' deviations from their own best-fit lines, in % of
+    FULL_SCALE, with both sets written to path."""
+    import model
+
+    _, _, measured = model.best_fit(points, transistors)
+    _, _, modelled = model.best_fit(points, model_outputs)
+    with open(path, "w") as handle:
+        handle.write("dcf_ff transistor_pct_fs model_pct_fs\n")
+        for point, first, second in zip(points, measured, modelled):
+            handle.write(f"{point:.6g} {100 * first / FULL_SCALE:.6f} {100 * second / FULL_SCALE:.6f}\n")
+    return float(np.max(np.abs(measured - modelled)) / FULL_SCALE * 100)
 
 
 def main():
@@ -293,6 +319,9 @@ def main():
                 handle.write("dcf_ff out_v\n")
                 handle.writelines(f"{x:.6g} {y:.9g}\n" for x, y in zip(points, measured))
             print(f"transistor_nonlinearity_pct = {model.nonlinearity_pct(points, measured):.5f}")
+            at_points = model.settled_outputs(str(params_path), points, str(directory / "model_runs_points"))
+            difference = residual_difference_pct(points, measured, at_points, directory / "residuals.txt")
+            print(f"residual_difference_pct = {difference:.5f}")
         print(f"transistor_sensitivity_mv_per_ff = {transistor_s:.5f}")
         print(f"sensitivity_mv_per_ff = {model_s:.5f}")
         print(f"sensitivity_error_pct = {100 * abs(model_s - transistor_s) / abs(transistor_s):.4f}")

@@ -202,3 +202,72 @@ def test_band_rms_of_a_1_over_f_density():
     assert model.band_rms(frequency, np.full_like(frequency, 2e-14), 1.0, 100.0) == pytest.approx(np.sqrt(2e-14 * 99))
     with pytest.raises(model.ModelError):
         model.band_rms(frequency[10:], level / frequency[10:], 1.0, 100.0)
+
+
+def variant(tmp_path, name, **changes):
+    """A copy of ideal.txt with some values replaced."""
+    lines = []
+    for line in (CASES / "ideal.txt").read_text().splitlines():
+        key = line.split("=")[0].strip()
+        lines.append(f"{key} = {changes.pop(key)!r}" if key in changes else line)
+    assert not changes, f"no such keys: {changes}"
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_finer_tick_keeps_the_sensitivity(binary, tmp_path):
+    points = [-200.0, 200.0]
+    params = CASES / "design.txt"
+    normal = model.sensitivity_mv_per_ff(points, model.settled_outputs(params, points, tmp_path / "normal"))
+    fine = model.sensitivity_mv_per_ff(points, model.settled_outputs(params, points, tmp_path / "fine",
+                                                                     ticks_per_period=1600))
+    assert fine == pytest.approx(normal, rel=2e-4)
+
+
+def test_lags_without_blanking_lose_two_tau_over_half_a_period_each(binary, tmp_path):
+    # DP sees the CSA and gain stage lags, DN the inverter's as well; each window is half a period
+    tau, half = 10e-9, 2e-6
+    params = variant(tmp_path, "lags.txt", csa_tau_s=tau, gain_tau_s=tau, inv_tau_s=tau,
+                     dn_open_s=0.0, dn_close_s=half, dp_open_s=0.0, dp_close_s=half)
+    loss = 0.5 * (2 * 2 * tau / half + 3 * 2 * tau / half)
+    expected = IDEAL_MV_PER_FF * (1 - loss)
+    assert model.expected_sensitivity_mv_per_ff(model.read_params(params)) == pytest.approx(expected, rel=1e-4)
+    assert sensitivity(params, tmp_path) == pytest.approx(expected, rel=2e-3)
+
+
+def test_front_end_white_noise_gives_the_chopped_density(binary, tmp_path):
+    from scipy.signal import welch
+    import noise_estimate
+
+    # a filter ten times faster than the design's, flat over the band that the test reads
+    white = 8e-14
+    params = variant(tmp_path, "front_white.txt", fe_white_v2_hz=white, lpf_r1_ohm=320e3, lpf_r2_ohm=400e3,
+                     lpf_c1_f=18.83e-12, lpf_c2_f=9.23e-12)
+    values = model.read_params(params)
+    densities = {n: white for n in range(1, 11)}
+    expected = noise_estimate.chopped_density(densities, model.windows(values), values["carrier_period_s"])
+    assert expected == pytest.approx(white / 0.8, rel=1e-3)
+
+    t, _, out = model.run(params, [(0.0, 0.0)], tmp_path, seed=1, noise=True, stop_s=0.2, ticks_per_period=20)
+    frequency, density = welch(out[t > 1e-3], fs=1 / values["carrier_period_s"], nperseg=2048)
+    band = (frequency > 100) & (frequency < 5000)
+    assert np.mean(density[band]) == pytest.approx(expected, rel=0.15)
+
+
+def test_offset_draw_of_zero_sigma_leaves_the_nominal_output(binary, tmp_path):
+    stimulus = [(0.0, 0.0), (20e-6, 100.0), (2e-3, 100.0)]
+    params = variant(tmp_path, "offset.txt", gain_offset_v=2e-3)
+    _, _, quiet = model.run(params, stimulus, tmp_path, noise=False)
+    _, _, drawn = model.run(params, stimulus, tmp_path, seed=5, noise=True)
+    assert np.array_equal(quiet, drawn)
+
+    spread = variant(tmp_path, "offset_sigma.txt", gain_offset_v=2e-3, offset_sigma_v=1e-3)
+    shifts = []
+    for seed in (5, 6):
+        _, _, out = model.run(spread, stimulus, tmp_path, seed=seed, noise=True)
+        shift = out - quiet
+        assert np.ptp(shift) == pytest.approx(0.0, abs=1e-9)
+        shifts.append(shift[0])
+    assert shifts[0] != shifts[1]
+    assert 0 < abs(shifts[0]) < 5e-3
