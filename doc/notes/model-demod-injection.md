@@ -21,7 +21,8 @@ nanosecond, and R1 then carries that charge into the filter while both switches 
 and it follows the passed level, because the NMOS and PMOS of each transmission gate carry different
 charge at different levels. So it adds gain as well as offset.
 
-The model's equations have no term for this, so no block parameter can carry it without being
-wrong for its own block. The measurements stay as they are. A term for the charge that demo holds at
-each window's close, with a kick linear in the passed level, would close the gap. A clocked run of
-hacro_demod and hacro_lpf with a carrier-shaped input would measure it.
+The model's equations had no term for this, and no block parameter could carry it without being
+wrong for its own block. The model now holds the demodulator output after each close at the passed
+level plus a kick, a cubic of the passed level, and lets it empty into the filter through R1. The
+clocked run benches/model/blanking.sp measures both (doc/notes/model-transfer-compression.md). With
+it the model bench at tt gave a sensitivity 0.0495% under the transistors', against 0.2203% before.
