@@ -459,7 +459,7 @@ def write_params(path, params, header):
             handle.write(f"{key} = {params[key]:.12g}\n")
 
 
-def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=20,
+def noise_record(params_path, workdir, seconds=100.0, seed=1, average_periods=25, ticks_per_period=40,
                  parts=False):
     params = read_params(params_path)
     workdir = Path(workdir)
@@ -539,7 +539,7 @@ def main(argv=None):
     noise.add_argument("workdir")
     noise.add_argument("--seconds", type=float, default=100.0)
     noise.add_argument("--seed", type=int, default=1)
-    noise.add_argument("--ticks", type=int, default=20)
+    noise.add_argument("--ticks", type=int, default=40)
     noise.add_argument("--parts", action="store_true", help="also a record of each noise source alone")
     arguments = parser.parse_args(argv)
 
