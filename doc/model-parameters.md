@@ -9,10 +9,11 @@ schematics of the other cells, fed from the corner's supply. Bias currents are 1
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| clock.sp | hacro_clockgen and hacro_driver, sensor and CSA on the plates, hacro_demod's gates on DP and DN, from zero state | carrier period, DN and DP windows, plate amplitude |
+| clock.sp | hacro_clockgen and hacro_driver, sensor and CSA on the plates, hacro_demod's gates on DP and DN, from zero state | carrier period, DN and DP windows |
 | csa.sp | hacro_driver on bench phases, charge-form sensor, CSA in its loop, hacro_vcm, hacro_gain as load; one run per dC level from the operating point in settle mode | CSA cubic, centre, limits, edge time constant, droop |
 | gain.sp | hacro_gain with hacro_demod (DP passing) and hacro_lpf as load, hacro_vcm | gain cubic and offset over +-0.3 V, limits rail to rail, time constant from the -3 dB point |
 | demod.sp | hacro_demod in the DN state into hacro_lpf, two more copies passing into 100 kOhm | inverter cubic over +-0.9 V, limits, time constant, switch resistance over +-0.72 V |
+| blanking.sp | hacro_demod into hacro_lpf, a carrier-shaped input of -0.75 to +0.75 V about mid-supply, DP and DN from bench sources with the clock generator's edges and window times at tt, DP passing at the operating point; one run per level | demodulator output's hold time constant and its kick at a close |
 | lpf.sp | hacro_lpf from 10 kOhm and from 300 kOhm | buffer gain and offset, limits, R1, R2, C1 and C2 |
 | noise.sp | the circuit of the noise bench | front-end and back-end densities |
 
@@ -23,8 +24,15 @@ x = +dC. The Sallen-Key components come from the two denominators, each fitted a
 1 + j w a - w^2 b up to 10 kHz. The front-end white density is the one that gives the same chopped
 baseband noise through the measured windows as the noise bench's densities at the 32 carrier
 harmonics. Its corner comes from the density at 1 Hz. The back-end density keeps the power over 1 to
-100 Hz and the density at 100 Hz (doc/notes/model-backend-noise-fit.md). The offsets come from
-model/offset_params.txt, whose header names the CI run they were taken from.
+100 Hz and the density at 100 Hz (doc/notes/model-backend-noise-fit.md). The offset spread comes
+from model/offset_params.txt, whose header names the CI run it was taken from.
+
+blanking.sp reads every DP and DN close after its first period. The integral of demo - x from
+the close until the other window opens, divided by the decay's time constant, is the level at
+which the floating output started above x. Less the passed level's own distance from x, that is the
+kick. The time constant is fitted to the decay from 20 to 120 ns after each close where the output
+stays at least 1 mV from x, and the fit refuses closes whose time constants spread by more than
+20%. One cubic is fitted to the kicks of both windows (doc/notes/model-transfer-compression.md).
 
 ## Results
 

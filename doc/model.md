@@ -4,25 +4,29 @@ The channel model is a real-number SystemVerilog description of the readout chai
 module per block, built by Verilator into build/model/hacro_model (`make model`, Verilator 5.046 or
 later). Every voltage is a deviation from VCM, so VCM is 0 V in the model. The model advances on a
 fixed tick of one 160th of the carrier period (25 ns at 250 kHz), and every state update is a
-discrete-time form of its block's equation. A first-order lag, for example, is
-y += (1 - exp(-Ts/tau)) * (x - y). The model takes its numbers from one parameter file, which the
+discrete-time form of its block's equation. A first-order lag, for example, keeps its value at
+the end of each tick, y += (1 - exp(-Ts/tau)) * (x - y), and hands on its mean over the tick. The model takes its numbers from one parameter file, which the
 model bench writes for each corner from the block runs in benches/model/. We use it for what is too
 long for ngspice: the 41-point linearity sweep, the overload recovery and noise records of 100 s.
 
 ## Blocks
 
-Within a tick the blocks are evaluated in signal order. Each block's output is its new state,
-computed from the new output of the block before it, so the chain adds no delay of a tick per stage.
+Within a tick the blocks are evaluated in signal order, and each block hands on its mean over the
+tick, computed from the mean that the block before it handed on. The input of every lag is then
+constant within the tick, so the lag's mean is exact, x + (y0 - x) tau/Ts (1 - exp(-Ts/tau)), and a
+chain of lags keeps the delay sum(tau) of the continuous chain. An earlier form handed on each lag's
+value at the end of the tick, which made every lag look a tick early and lost most of the settling
+error that the windows see when they open at a plate edge.
 
 | Module | Block | Per tick |
 |---|---|---|
 | hacro_model_clock | carrier and windows | phase k = 0 ... N-1, PLATE1 high for k < N/2. The window weights wDP and wDN are the part of the tick for which each window is open, so a window edge between two ticks keeps its duty. |
-| hacro_model_csa | sensor and CSA | s = +1 while PLATE1 is high and -1 while it is low. The charge state is x = x * exp(-Ts/csa_droop_tau_s) - (s dC - s' dC'), the primed values being those of the tick before. The output follows csa_centre_v + c1 x + c2 x^2 + c3 x^3, clipped to [csa_low_v, csa_high_v], through csa_tau_s. |
+| hacro_model_csa | sensor and CSA | s = +1 while PLATE1 is high and -1 while it is low. The charge is injected at the start of the tick, x0 = x - (s dC - s' dC'), the primed values being those of the tick before, and then leaks with csa_droop_tau_s, so the tick's mean is x0 tau/Ts (1 - exp(-Ts/tau)). The output follows csa_centre_v + c1 x + c2 x^2 + c3 x^3, clipped to [csa_low_v, csa_high_v], through csa_tau_s. |
 | hacro_model_gain | gain stage | gain_offset_v + g1 v + g2 v^2 + g3 v^3 of the CSA output, clipped, through gain_tau_s. The front-end noise is added at its output. |
-| hacro_model_demod | demodulator | The inverter is inv_offset_v + k1 v + k2 v^2 + k3 v^3 of the gain stage output, clipped, through inv_tau_s. The filter is driven by (wDP v_gain + wDN v_inv) / (wDP + wDN) with the weight wDP + wDN. |
-| hacro_model_lpf | Sallen-Key | i1 = (wDP + wDN) (v_drive - x1) / (lpf_r1_ohm + switch_r_ohm), C1 d(x1 - OUT)/dt = i1 - (x1 - y)/R2, C2 dy/dt = (x1 - y)/R2, OUT = lpf_gain y + lpf_offset_v, clipped. One forward-Euler step per tick. |
+| hacro_model_demod | demodulator | The inverter is inv_offset_v + k1 v + k2 v^2 + k3 v^3 of the gain stage output, clipped, through inv_tau_s. The filter is driven by (wDP v_gain + wDN v_inv) / (wDP + wDN) with the weight wDP + wDN. In the tick in which a window closes, the output is left at v + kick(v), with v the passed level and kick(v) = demod_kick_v + k1 v + k2 v^2 + k3 v^3. |
+| hacro_model_lpf | Sallen-Key | i1 = (wDP + wDN) (v_drive - x1) / (lpf_r1_ohm + switch_r_ohm), C1 d(x1 - OUT)/dt = i1 - (x1 - y)/R2, C2 dy/dt = (x1 - y)/R2, OUT = lpf_gain y + lpf_offset_v, clipped. One forward-Euler step per tick. For the rest of each tick the demodulator output floats at h, which decays towards x1 with demod_hold_tau_s and adds its charge tau_h / lpf_r1_ohm (h - x1) (1 - exp(-t/tau_h)) to i1. |
 | hacro_model_noise | noise sources | white samples of variance S fs / 2, plus a sum of low-passed white sources for the 1/f part |
-| hacro_model_offset | offset | offset_mean_v + offset_sigma_v N(0, 1), one seeded draw, added at OUT |
+| hacro_model_offset | offset | offset_sigma_v N(0, 1), one seeded draw, added at OUT |
 | hacro_model_channel | channel | wires the blocks. OUT = filter output + back-end noise + offset. |
 | hacro_model_tb | testbench | reads and checks the files, drives the clock and writes the averaged OUT |
 
@@ -34,8 +38,19 @@ blocks the settled output is
 
     OUT = c1 * g1 * lpf_gain * (tDP - k1 tDN) / (tDP + tDN) * dC
 
-where tDP and tDN are the window lengths. For the design values (c1 = U/Cf = 0.6 V / 500 fF,
-g1 = 2.9834, k1 = -1) this is 3.58008 mV/fF.
+where tDP and tDN are the window lengths and the demodulator's kick is zero. For the design values
+(c1 = U/Cf = 0.6 V / 500 fF, g1 = 2.9834, k1 = -1) this is 3.58008 mV/fF.
+
+The kick is the charge that the closing switches leave on the demodulator output. The output node
+(about 0.14 pF) then empties into the filter through R1 within the blanking, so each close adds
+tau_h / R1 (v + kick(v) - x1) to the charge that the window brought through R1 + switch. The
+filter settles where these balance, so the kick's slope raises the gain by about
+tau_h kick_k1 / t_window (0.25% at tt) and its cubic term lowers it again at full scale
+(doc/notes/model-transfer-compression.md).
+
+The model's nominal offset is what its blocks' own offsets, the kick's constant and square terms and
+the filter's offset give. With the random parts on, one draw of offset_sigma_v N(0, 1) is added to it.
+The mismatch runs' mean is not used, because it already holds the nominal offset of the transistors.
 
 Because R1 only conducts inside the windows, it acts as R1 divided by the duty d. The testbench
 refuses a file whose filter time constants (R1 + switch) C1, R2 C1 or R2 C2 are shorter than ten
@@ -59,16 +74,15 @@ from +seed and a salt per source, and Box-Muller turns each pair of uniforms int
 samples.
 
 The front-end source (fe_*) is added at the gain stage output, where the demodulator chops it. The
-back-end source (be_*) is added at OUT. With +noise=0 both sources are off and the offset is
-offset_mean_v alone, so a noise-free run does not depend on the seed.
+back-end source (be_*) is added at OUT. With +noise=0 both sources and the offset draw are off, so a
+noise-free run does not depend on the seed.
 
 ## Parameters
 
 One `name = value` per line, SI units, `#` starts a comment, blank lines allowed. Every key is
 required. The model stops with $fatal, a message that names the line or the key, and a non-zero exit
 on a missing or unreadable file, a line that does not parse, an unknown, repeated or missing key, a
-value that is not a finite number, a non-positive time constant, R, C, carrier period or plate
-amplitude, a negative noise density, corner or sigma, a window of zero or negative duty, one longer
+value that is not a finite number, a non-positive time constant, R, C or carrier period, a negative noise density, corner or sigma, a window of zero or negative duty, one longer
 than half a period or opening more than a period after its edge, and empty clipping limits.
 scripts/model.py applies the same checks (`read_params`, raising `ModelError`).
 
@@ -77,7 +91,6 @@ scripts/model.py applies the same checks (`read_params`, raising `ModelError`).
 | carrier_period_s | carrier period | clock.sp, PLATE1 rising edges |
 | dn_open_s, dn_close_s | DN window, from PLATE1's rising edge | clock.sp, DN edges at VDD/2 |
 | dp_open_s, dp_close_s | DP window, from PLATE1's falling edge | clock.sp, DP edges at VDD/2 |
-| plate_amplitude_v | U, half the plate swing | clock.sp, PLATE1 levels with the sensor load |
 | csa_c1_v_per_ff, csa_c2_v_per_ff2, csa_c3_v_per_ff3 | CSA static transfer L(x) | csa.sp, settled half-periods against x |
 | csa_centre_v | mean of the CSA output | csa.sp |
 | csa_low_v, csa_high_v | CSA output limits | csa.sp, an overload level |
@@ -89,11 +102,13 @@ scripts/model.py applies the same checks (`read_params`, raising `ModelError`).
 | inv_k1, inv_k2_per_v, inv_k3_per_v2, inv_offset_v | inverter static transfer | demod.sp, .dc |
 | inv_low_v, inv_high_v, inv_tau_s | inverter limits and lag | demod.sp |
 | switch_r_ohm | passing switch, in series with R1 | demod.sp |
+| demod_hold_tau_s | decay of the floating demodulator output through R1 | blanking.sp, decay after each close |
+| demod_kick_v, demod_kick_k1, demod_kick_k2_per_v, demod_kick_k3_per_v2 | step of the demodulator output at a close against the passed level | blanking.sp, charge given to the filter after each close |
 | lpf_r1_ohm, lpf_r2_ohm, lpf_c1_f, lpf_c2_f | Sallen-Key components | lpf.sp, AC with two source resistances |
 | lpf_gain, lpf_offset_v, lpf_low_v, lpf_high_v | filter buffer | lpf.sp, .dc |
 | fe_white_v2_hz, fe_corner_hz | front-end noise at the gain stage output | noise.sp, at the carrier and at low frequency |
 | be_white_v2_hz, be_corner_hz | demodulator and filter noise at OUT | noise.sp, at 1 Hz and 100 Hz |
-| offset_mean_v, offset_sigma_v | OUT offset over mismatch | the offset bench of a recorded CI run, in model/offset_params.txt |
+| offset_sigma_v | OUT offset spread over mismatch | the offset bench of a recorded CI run, in model/offset_params.txt |
 
 The same labels stand beside the fields of `params_t` in model/hacro_model_pkg.sv.
 
@@ -132,7 +147,7 @@ cost). scripts/model.py wraps the binary:
 
 ## Stated error
 
-The settled sensitivity differs from c1 g1 lpf_gain (tDP - k1 tDN)/(tDP + tDN) for three reasons.
+The settled sensitivity differs from c1 g1 lpf_gain (tDP - k1 tDN)/(tDP + tDN) for four reasons.
 scripts/model.py computes each from the parameter file.
 
 Droop. After an edge, x jumps by 2 dC and then decays with tau_d = csa_droop_tau_s. In the steady
@@ -144,16 +159,25 @@ Settling. Each edge is a step of twice the level through the chain of lags (CSA 
 DP, and the inverter as well for DN). If r(t) is the chain's unit-step residue,
 r(t) = sum_i exp(-t/tau_i) prod_(j != i) tau_i / (tau_i - tau_j), the window reads low by
 2 / (c - o) times the integral of r from o to c. For 15, 30 and 30 ns this is -1.2e-7 (DP) and
--1.8e-6 (DN).
+-1.8e-6 (DN). With windows that open at the plate edges the integral is the sum of the time
+constants, so every lag costs 2 tau / (T/2). For three lags of 10 ns the model gives 3.490573
+mV/fF against 3.490578 from this formula (-1.5e-6), and at a tick ten times finer design.txt moves
+by 1.3e-7 (tests/test_model.py).
+
+Kick. After each close the floating output hands the filter tau_h / R1 (v + kick(v) - x1), so the
+filter settles where the windows' charge, t_w (v - x1) / (R1 + switch) for each window, and these
+packets balance. To first order each window's gain is weighted by t_w / (R1 + switch) +
+tau_h (1 + kick_k1) / R1 against t_w / (R1 + switch) + tau_h / R1. The square and cubic terms of
+the kick are left out, because they belong to the nonlinearity.
 
 Filter ringing. settled_outputs averages from 0.75 ms after the ramp. The filter's slowest decay
 rate is sigma = zeta omega0, with omega0 = 1/sqrt(R1' R2 C1 C2), zeta = C2 (R1' + R2) omega0 / 2
 and R1' = (R1 + switch) / d, so the ringing left is at most exp(-0.75 ms sigma) / sqrt(1 - zeta^2)
 of the step. With the design values this bounds the error at 6.7e-5.
 
-For design.txt the droop and settling terms give 3.580069 mV/fF, within 6.7e-5 from ringing. The
-model gives 3.580101 mV/fF (+5.8e-6 against 3.58008). For ideal.txt the first two terms vanish and
-the model gives 3.580107 mV/fF (+7.5e-6). The tests hold both files to these bounds, so a factor
+For design.txt the droop, settling and kick terms give 3.580069 mV/fF, within 6.7e-5 from ringing.
+The model gives 3.580090 mV/fF (+5.8e-6 against that). For ideal.txt the first two terms vanish and
+the model gives 3.580099 mV/fF (+5.3e-6 against 3.58008). Both files carry a zero kick. The tests hold both files to these bounds, so a factor
 of 2 or a swapped sign fails by far. The stated error covers neither the c2, c3, g2, g3, k2 and k3
 terms, which are the nonlinearity that the model is meant to show, nor the offsets.
 
@@ -163,8 +187,10 @@ terms, which are the nonlinearity that the model is meant to show, nor the offse
   conducts much harder.
 - Settle mode is not modelled. A run starts centred, as settle mode leaves the channel, with every
   other state at zero.
-- There is no charge injection or clock feed-through of the demodulator switches, and the
-  switches carry no charge between windows.
+- The demodulator switches' charge enters only at a window's close, as one kick that depends on
+  the passed level alone. The kick was measured with the filter settled at the passed level, and the
+  charge at a window's opening is left out, because the source restores the output node within
+  nanoseconds.
 - Each amplifier is a static polynomial, a clip and one lag. There is no slew limit, so overload
   recovery comes from the clips and the filter alone, and the filter buffer has no bandwidth of
   its own.
@@ -179,8 +205,8 @@ terms, which are the nonlinearity that the model is meant to show, nor the offse
 Every figure below comes from the model. Two parameter files were run. design.txt is the hand-made
 file of tests/cases/model/, so its figures describe the design values and not the block runs. tt is
 model_params.txt of one model bench run at tt (`signoff sim signoff/hacro.toml model --corner tt
---out build/records/model/tt`, transistors with the extracted CSA), taken as it stood when the
-records ran. Its figures move whenever the bench writes the file again. Each record has its own
+-j 1 --out build/records/model/tt1`, transistors with the extracted CSA), copied to
+build/records/model/params/tt.txt when the records ran. Its figures move whenever the bench writes the file again. Each record has its own
 folder under build/records/model/.
 
 ### Linearity and overload
@@ -194,18 +220,20 @@ OUT stays within 2% of the settled +100 fF output.
 
 | Figure | design.txt | tt |
 |---|---|---|
-| sensitivity, -200 to +200 fF, mV/fF | 3.580101 | 3.556664 |
-| best-fit slope, mV/fF | 3.580101 | 3.556649 |
-| best-fit intercept, mV | 0.960 | 0.936 |
-| nonlinearity, % FS | 9e-10 (linear transfers) | 0.00048 |
-| sensitivity the equations give with the stated error, mV/fF | 3.580069 | 3.556462 |
-| settled output at +100 fF, mV | 358.970 | 356.599 |
-| recovery after +1000 fF, us | 368 | 372 |
-| recovery after -1000 fF, us | 376 | 380 |
-| CPU time of the record, s | 1.6 | 1.5 |
+| sensitivity, -200 to +200 fF, mV/fF | 3.580090 | 3.562759 |
+| best-fit slope, mV/fF | 3.580090 | 3.563636 |
+| best-fit intercept, mV | 0.000 | 0.290 |
+| nonlinearity, % FS | 9e-10 (linear transfers) | 0.0469 |
+| small-signal sensitivity the equations give with the stated error, mV/fF | 3.580069 | 3.564998 |
+| settled output at +100 fF, mV | 358.009 | 356.719 |
+| recovery after +1000 fF, us | 364 | 368 |
+| recovery after -1000 fF, us | 372 | 376 |
+| CPU time of the record, s | 0.57 | 0.53 |
 
-The overload reaches 1.23 V (design.txt) and 1.30 V (tt) at OUT within the 100 us hold, and the
-output after recovery agrees with the settled +100 fF output within 4 uV. Because the
+The tt file's nonlinearity is the kick's (doc/notes/model-transfer-compression.md). Its square
+term bows the transfer and its cubic term compresses it, so the slope between the ends lies under
+the small-signal one. The overload reaches 1.24 V (design.txt) and 1.31 V (tt) at OUT within the
+100 us hold, and the output after recovery agrees with the settled +100 fF output within 3 uV. Because the
 pseudo-resistor is linear in the model, this recovery is the clips and the filter alone.
 
 ### Noise
