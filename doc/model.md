@@ -16,7 +16,11 @@ tick, computed from the mean that the block before it handed on. The input of ev
 constant within the tick, so the lag's mean is exact, x + (y0 - x) tau/Ts (1 - exp(-Ts/tau)), and a
 chain of lags keeps the delay sum(tau) of the continuous chain. An earlier form handed on each lag's
 value at the end of the tick, which made every lag look a tick early and lost most of the settling
-error that the windows see when they open at a plate edge.
+error that the windows see when they open at a plate edge. The price is that a tick much longer than
+the lags spreads an edge over one more tick at each stage. At 20 ticks a period the three stages
+reached into the windows, 2 ticks after the edge, and moved the sensitivity by -0.022% (design.txt)
+and -0.050% (tt). At 40 ticks this fell to -0.0003% and -0.0013%, each against 160 ticks, and going from 160 to 1600
+ticks moves design.txt by 1.3e-7.
 
 | Module | Block | Per tick |
 |---|---|---|
