@@ -34,8 +34,8 @@ ib_lpf vdd ib_lpf 10u
 xlpf vdd 0 ib_lpf demo out hacro_lpf
 cload out 0 10p
 
-* three periods, the first of which the fit leaves out
-.tran 1n 13u 0 2n
+* two periods, the first of which the fit leaves out
+.tran 1n 9u 0 2n
 .control
 echo "vdd_v = $&vdd_v"
 save v(demo) v(xlpf.x) v(dp) v(dn) v(vcm)
