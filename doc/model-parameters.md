@@ -36,20 +36,39 @@ stays at least 1 mV from x, and the fit refuses closes whose time constants spre
 
 ## Results
 
-From the model bench at each corner (extracted CSA for the transistors):
+From the model bench at each corner, one corner at a time
+(`signoff sim signoff/hacro.toml model --corner CORNER -j 1 --out build/records/model/final_CORNER`,
+extracted CSA for the transistors):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model.transistor_sensitivity_mv_per_ff | 3.56453 | 3.24544 | 3.95336 |
-| model.sensitivity_mv_per_ff | 3.55666 | 3.23802 | 3.94526 |
-| model.sensitivity_error_pct | 0.2206 | 0.2288 | 0.2050 |
-| model.nonlinearity_pct | 0.00045 | 0.00056 | 0.00338 |
-| model.transistor_nonlinearity_pct | 0.03139 | | |
+| model.transistor_sensitivity_mv_per_ff | 3.56452 | 3.24544 | 3.95337 |
+| model.sensitivity_mv_per_ff | 3.56276 | 3.24368 | 3.95166 |
+| model.sensitivity_error_pct | 0.0495 | 0.0542 | 0.0432 |
+| model.nonlinearity_pct | 0.04453 | 0.04810 | 0.03265 |
+| model.transistor_nonlinearity_pct | 0.03147 | | |
+| model.residual_difference_pct | 0.01946 | | |
+| CPU time of the bench, s | 273 | 225 | 152 |
 
-The model's sensitivity lies about 0.2% under the transistors' at every corner, because its
-equations have no term for the charge that the demodulator's switches leave on the filter input at
-the end of each window (doc/notes/model-demod-injection.md). The transistors' nonlinearity comes from
-seven transfer runs from -200 to +200 fF, written to transistor_points.txt in the run folder.
+The transistors' nonlinearity comes from seven transfer runs from -200 to +200 fF, written to
+transistor_points.txt in the run folder. At tt the bench also runs the model at the same seven
+points and writes both sets' deviations from their own best-fit lines to residuals.txt.
+model.residual_difference_pct is the largest difference between the two, in % of full scale.
+
+| dC, fF | -200 | -133.3 | -66.7 | 0 | +66.7 | +133.3 | +200 |
+|---|---|---|---|---|---|---|---|
+| transistors, % FS | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
+| model, % FS | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
+
+The odd parts of the two sets agree within 0.0013% of full scale, so the model carries the
+transistors' compression at full scale, which comes from the demodulator's kick
+(doc/notes/model-transfer-compression.md). The even parts differ by up to 0.019%, because the
+transistors' even part does not follow a smooth curve, and that sets the figure. Before the kick was
+modelled, the model lay 0.22% (tt), 0.23% (ss_cold) and 0.21% (ff_hot) under the transistors, and
+its nonlinearity was under 0.004%. The 0.04 to 0.05% that remains has not been traced.
+
+The CPU time was measured on a machine that other jobs shared. blanking.sp alone took 37 s at tt
+and at ss_cold, and the same bench before blanking.sp took 281 s at tt on the same machine.
 
 Selected parameters at tt:
 
@@ -58,9 +77,11 @@ Selected parameters at tt:
 | dn_open_s, dn_close_s | 394.4 ns, 1999.2 ns |
 | dp_open_s, dp_close_s | 394.0 ns, 1999.7 ns |
 | csa_c1_v_per_ff | 1.19228 mV/fF |
-| csa_tau_s, csa_droop_tau_s | 35.3 ns, 1.54 ms |
+| csa_tau_s, csa_droop_tau_s | 35.2 ns, 1.57 ms |
 | gain_g1, gain_tau_s | 2.98331, 20.0 ns |
 | inv_k1, inv_tau_s | -0.999997, 24.0 ns |
 | switch_r_ohm | 701 Ohm |
+| demod_hold_tau_s | 44.3 ns |
+| kick(v) | 8.22 mV + 0.0891 v + 0.0183 v^2 - 0.0499 v^3 |
 | lpf_r1_ohm, lpf_r2_ohm | 318.5 kOhm, 408.1 kOhm |
 | lpf_c1_f, lpf_c2_f | 188.7 pF, 91.9 pF |

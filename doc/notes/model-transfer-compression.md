@@ -52,25 +52,26 @@ by which the first model's sensitivity lay under the transistors'.
 
 The model now carries the floating demodulator output: a closing window leaves it at
 v + kick(v), and it decays into the filter with demod_hold_tau_s. blanking.sp gives both, with
-kick(v) a cubic over the closes of both windows (8.23 mV + 0.0890 v + 0.0183 v^2 - 0.0497 v^3 and
+kick(v) a cubic over the closes of both windows (8.22 mV + 0.0891 v + 0.0183 v^2 - 0.0499 v^3 and
 44.3 ns at tt). The two windows differ by about 3 mV at every level, which moves OUT by about
 40 uV, so one cubic serves both.
 
-The model bench at tt (`signoff sim signoff/hacro.toml model --corner tt -j 1`) then gave a
+The model bench at tt (`signoff sim signoff/hacro.toml model --corner tt -j 1 --out
+build/records/model/final_tt`) then gave a
 sensitivity 0.0495% under the transistors' (0.2203% before) and these residuals from each set's own
 best-fit line, in % of full scale (residuals.txt of the run):
 
 | dC, fF | -200 | -133.3 | -66.7 | 0 | +66.7 | +133.3 | +200 |
 |---|---|---|---|---|---|---|---|
 | transistors | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
-| model | +0.0339 | -0.0146 | -0.0262 | -0.0154 | +0.0031 | +0.0146 | +0.0047 |
+| model | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
 
 The odd parts agree within 0.0013% of full scale (-0.0141, +0.0133, +0.0157 for the transistors at
-200, 133.3 and 66.7 fF against -0.0146, +0.0146, +0.0146 for the model). The even parts do not. The
+200, 133.3 and 66.7 fF against -0.0147, +0.0147, +0.0147 for the model). The even parts do not. The
 model's is the kick's square term, a bow of 0.25 mV from 0 to 200 fF. The transistors' even part is
 +0.246, +0.248, +0.101 and +0.338 mV at 0, 66.7, 133.3 and 200 fF, which no smooth curve follows.
 A deck with the points in another order gave the same values within 0.1 uV, so it is not the order
-of the runs. Its source is open, and it sets model.residual_difference_pct (0.0194% at tt).
+of the runs. Its source is open, and it sets model.residual_difference_pct (0.0195% at tt).
 
 In the transfer runs themselves, where the filter is still far from settled, the same kick
 measurement gives up to 10 mV less than blanking.sp. The kick there contains the charge of R1's
