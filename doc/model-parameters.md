@@ -65,7 +65,10 @@ transistors' compression at full scale, which comes from the demodulator's kick
 (doc/notes/model-transfer-compression.md). The even parts differ by up to 0.019%, because the
 transistors' even part does not follow a smooth curve, and that sets the figure. Before the kick was
 modelled, the model lay 0.22% (tt), 0.23% (ss_cold) and 0.21% (ff_hot) under the transistors, and
-its nonlinearity was under 0.004%. The 0.04 to 0.05% that remains has not been traced.
+its nonlinearity was under 0.004%. Of the 0.05% that remains at tt, 0.04% is the transfer
+bench's own estimate, which extrapolates from 19 us after the ramp. Copies of its runs at +-200 fF
+taken to 400 us gave 3.56304 mV/fF, 0.008% above the model
+(doc/notes/model-transfer-estimate-reach.md). The other corners were not run long.
 
 The CPU time was measured on a machine that other jobs shared. blanking.sp alone took 37 s at tt
 and at ss_cold, and the same bench before blanking.sp took 281 s at tt on the same machine.
