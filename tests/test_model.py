@@ -271,3 +271,24 @@ def test_offset_draw_of_zero_sigma_leaves_the_nominal_output(binary, tmp_path):
         shifts.append(shift[0])
     assert shifts[0] != shifts[1]
     assert 0 < abs(shifts[0]) < 5e-3
+
+
+@pytest.mark.parametrize("slope", [0.09, -0.09])
+def test_kick_at_each_close_gives_its_share_of_gain(binary, tmp_path, slope):
+    params = variant(tmp_path, "kick.txt", demod_kick_k1=slope, demod_hold_tau_s=44e-9)
+    values = model.read_params(params)
+    expected = model.expected_sensitivity_mv_per_ff(values)
+    # each close adds 44 ns of the kick against the 1.6 us window through R1 + switch
+    share = 44e-9 / (1.6e-6 * 320e3 / (320e3 + values["switch_r_ohm"]) + 44e-9)
+    assert expected == pytest.approx(IDEAL_MV_PER_FF * (1 + slope * share), rel=1e-4)
+    assert sensitivity(params, tmp_path) == pytest.approx(expected, rel=2e-5)
+
+
+def test_constant_kick_gives_an_offset(binary, tmp_path):
+    params = variant(tmp_path, "kick_offset.txt", demod_kick_v=0.01, demod_hold_tau_s=44e-9)
+    values = model.read_params(params)
+    window = 1.6e-6 / (values["lpf_r1_ohm"] + values["switch_r_ohm"])
+    hold = 44e-9 / values["lpf_r1_ohm"]
+    outputs = model.settled_outputs(params, [0.0], tmp_path)
+    # x ripples by each packet's 7 uV, which moves the balance by 0.14%
+    assert outputs[0] == pytest.approx(0.01 * hold / (window + hold), rel=3e-3)
