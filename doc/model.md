@@ -172,7 +172,9 @@ Kick. After each close the floating output hands the filter tau_h / R1 (v + kick
 filter settles where the windows' charge, t_w (v - x1) / (R1 + switch) for each window, and these
 packets balance. To first order each window's gain is weighted by t_w / (R1 + switch) +
 tau_h (1 + kick_k1) / R1 against t_w / (R1 + switch) + tau_h / R1. The square and cubic terms of
-the kick are left out, because they belong to the nonlinearity.
+the kick are left out, because they belong to the nonlinearity. With kick_k1 = +0.09 and -0.09 and
+44 ns on ideal.txt the model gives this within 9e-6 and 2e-6, and a constant kick of 10 mV gives
+an offset 0.14% above the balance, because x ripples by each packet's 7 uV (tests/test_model.py).
 
 Filter ringing. settled_outputs averages from 0.75 ms after the ramp. The filter's slowest decay
 rate is sigma = zeta omega0, with omega0 = 1/sqrt(R1' R2 C1 C2), zeta = C2 (R1' + R2) omega0 / 2
@@ -247,8 +249,8 @@ at -200 and +200 fF, then records 100 s at dC = 0 with noise on (seed 1), averag
 of 25 periods (100 us), drops the first 0.1 s, and writes the Welch density to noise_spectrum.txt
 ("f_hz density_v2_hz", segments of 2^16 blocks, 0.153 Hz). The rms from 1 to 100 Hz is referred to
 the input with the model's own sensitivity. PARTS=1 repeats the record with each source alone. The
-record runs on a tick of one 20th of the period (200 ns), which moved the sensitivity by 0.00006%
-(design.txt) and 0.0032% (tt), and the record stops if that change exceeds 0.01%.
+record runs on a tick of one 40th of the period (100 ns), which moved the sensitivity by -0.0003%
+(design.txt) and -0.0013% (tt), and the record stops if that change exceeds 0.01%.
 
 The prediction puts the same file's densities through the chopping formula of
 scripts/noise_estimate.py. Read literally, S(f) = white (1 + corner / f) also puts front-end
@@ -257,16 +259,18 @@ flicker at the carrier harmonics, which the model leaves out. The tt file has a 
 
 | Figure | design.txt | tt |
 |---|---|---|
-| OUT rms, 1 to 100 Hz, uV | 4.325 | 4.306 |
-| input referred, model, aF | 1.208 | 1.211 |
-| front-end source alone, model, aF | 0.697 | 0.487 |
-| back-end source alone, model, aF | 0.980 | 1.111 |
-| prediction without front-end flicker, aF | 1.217 | 1.225 |
-| prediction, chopped part without flicker, aF | 0.695 | 0.487 |
-| prediction, unchopped part, aF | 0.999 | 1.124 |
-| prediction with front-end flicker at the harmonics, aF | 1.219 | 1.255 |
-| CPU time of the 100 s record, s | 160 | 170 |
+| OUT rms, 1 to 100 Hz, uV | 4.234 | 4.327 |
+| input referred, model, aF | 1.183 | 1.214 |
+| front-end source alone, model, aF | 0.684 | 0.480 |
+| back-end source alone, model, aF | 0.959 | 1.112 |
+| prediction without front-end flicker, aF | 1.217 | 1.222 |
+| prediction, chopped part without flicker, aF | 0.695 | 0.486 |
+| prediction, unchopped part, aF | 0.999 | 1.122 |
+| prediction with front-end flicker at the harmonics, aF | 1.219 | 1.252 |
+| CPU time of the 100 s record, s | 326 | 314 |
 
-The chopped part agrees with the formula within 0.3%. The back-end part reads 1.1 to 1.9% low, and
-the cause has not been separated between the three-pole-per-decade 1/f synthesis and the scatter
-of a 100 s record, whose 1/f part sits mostly below 10 Hz.
+The chopped part reads 1.5% (design.txt) and 1.1% (tt) under the formula, and the back-end part
+4.0% and 0.8% under it. On a tick of 200 ns, with another random sequence, the same records read
++0.3% and 0.0% for the chopped part and -1.9% and -1.0% for the back-end part, so most of this is
+the scatter of a 100 s record, whose 1/f part sits mostly below 10 Hz. The cause has not been
+separated further from the three-pole-per-decade 1/f synthesis.
