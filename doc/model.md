@@ -270,7 +270,7 @@ flicker at the carrier harmonics, which the model leaves out. The tt file has a 
 | CPU time of the 100 s record, s | 326 | 314 |
 
 The chopped part reads 1.5% (design.txt) and 1.1% (tt) under the formula, and the back-end part
-4.0% and 0.8% under it. On a tick of 200 ns, with another random sequence, the same records read
-+0.3% and 0.0% for the chopped part and -1.9% and -1.0% for the back-end part, so most of this is
-the scatter of a 100 s record, whose 1/f part sits mostly below 10 Hz. The cause has not been
+4.0% and 0.8% under it. The first model's records, on a tick of 200 ns and so with another random
+sequence, read +0.3% and 0.0% for the chopped part and -1.9% and -1.2% for the back-end part, so
+most of this is the scatter of a 100 s record, whose 1/f part sits mostly below 10 Hz. The cause has not been
 separated further from the three-pole-per-decade 1/f synthesis.
