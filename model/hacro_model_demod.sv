@@ -49,7 +49,8 @@ module hacro_model_demod
     // output level left behind by a closing window
     closing = dp_closing || dn_closing;
     passed_v = dp_closing ? gain_v : inverter_v;
-    hold_v = passed_v + p.demod_kick_v + p.demod_kick_k1 * passed_v + p.demod_kick_k2_per_v * passed_v * passed_v
+    hold_v = passed_v + p.demod_kick_v + p.demod_kick_k1 * passed_v
+             + p.demod_kick_k2_per_v * passed_v * passed_v
              + p.demod_kick_k3_per_v2 * passed_v * passed_v * passed_v;
   end
 

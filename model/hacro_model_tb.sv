@@ -15,8 +15,8 @@ module hacro_model_tb
     "gain_tau_s",
     "inv_k1", "inv_k2_per_v", "inv_k3_per_v2", "inv_offset_v", "inv_low_v", "inv_high_v", "inv_tau_s",
     "switch_r_ohm", "demod_hold_tau_s", "demod_kick_v", "demod_kick_k1", "demod_kick_k2_per_v",
-    "demod_kick_k3_per_v2", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v",
-    "lpf_low_v", "lpf_high_v",
+    "demod_kick_k3_per_v2",
+    "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_gain", "lpf_offset_v", "lpf_low_v", "lpf_high_v",
     "fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
     "offset_sigma_v"
   };
@@ -272,9 +272,9 @@ module hacro_model_tb
 
   task automatic check_params();
     foreach (KEYS[i])
-      if (KEYS[i] inside {"carrier_period_s", "csa_tau_s", "csa_droop_tau_s",
-                          "gain_tau_s", "inv_tau_s", "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm",
-                          "lpf_c1_f", "lpf_c2_f"})
+      if (KEYS[i] inside {"carrier_period_s", "csa_tau_s", "csa_droop_tau_s", "gain_tau_s", "inv_tau_s",
+                          "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f",
+                          "lpf_c2_f"})
         require_positive(KEYS[i]);
       else if (KEYS[i] inside {"fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
                                "offset_sigma_v"})

@@ -30,8 +30,8 @@ KEYS = (
     "fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz",
     "offset_sigma_v",
 )
-POSITIVE = ("carrier_period_s", "csa_tau_s", "csa_droop_tau_s", "gain_tau_s",
-            "inv_tau_s", "switch_r_ohm", "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f")
+POSITIVE = ("carrier_period_s", "csa_tau_s", "csa_droop_tau_s", "gain_tau_s", "inv_tau_s", "switch_r_ohm",
+            "demod_hold_tau_s", "lpf_r1_ohm", "lpf_r2_ohm", "lpf_c1_f", "lpf_c2_f")
 NOT_NEGATIVE = ("fe_white_v2_hz", "fe_corner_hz", "be_white_v2_hz", "be_corner_hz", "offset_sigma_v")
 LIMITS = (("CSA", "csa"), ("gain stage", "gain"), ("inverter", "inv"), ("filter", "lpf"))
 

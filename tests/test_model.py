@@ -232,7 +232,8 @@ def test_lags_without_blanking_lose_two_tau_over_half_a_period_each(binary, tmp_
                      dn_open_s=0.0, dn_close_s=half, dp_open_s=0.0, dp_close_s=half)
     loss = 0.5 * (2 * 2 * tau / half + 3 * 2 * tau / half)
     expected = IDEAL_MV_PER_FF * (1 - loss)
-    assert model.expected_sensitivity_mv_per_ff(model.read_params(params)) == pytest.approx(expected, rel=1e-4)
+    closed_form = model.expected_sensitivity_mv_per_ff(model.read_params(params))
+    assert closed_form == pytest.approx(expected, rel=1e-4)
     assert sensitivity(params, tmp_path) == pytest.approx(expected, rel=2e-3)
 
 

@@ -388,7 +388,8 @@ def test_residual_difference_ignores_slope_and_offset(tmp_path):
     transistors = 3.56e-3 * points + 0.2e-3 + bow
     same_shape = 3.50e-3 * points - 1e-3 + bow
     path = tmp_path / "residuals.txt"
-    assert model_bench.residual_difference_pct(points, transistors, same_shape, path) == pytest.approx(0.0, abs=1e-9)
+    difference = model_bench.residual_difference_pct(points, transistors, same_shape, path)
+    assert difference == pytest.approx(0.0, abs=1e-9)
     assert len(path.read_text().splitlines()) == 8
 
     # the model without the cubic bow differs by the bow's own residual
@@ -396,7 +397,7 @@ def test_residual_difference_ignores_slope_and_offset(tmp_path):
     fit = np.polyfit(points, bow, 1)
     expected = 100 * np.max(np.abs(bow - np.polyval(fit, points))) / 0.72
     assert model_bench.residual_difference_pct(points, transistors, straight, path) == pytest.approx(expected)
-    assert model_bench.residual_difference_pct(points, transistors, -straight + bow, path) == pytest.approx(0.0,
-                                                                                                          abs=1e-9)
+    difference = model_bench.residual_difference_pct(points, transistors, -straight + bow, path)
+    assert difference == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(MeasureError):
         model_bench.residual_difference_pct(points, transistors, straight[:-1], path)
