@@ -5,9 +5,10 @@ module per block, built by Verilator into build/model/hacro_model (`make model`,
 later). Every voltage is a deviation from VCM, so VCM is 0 V in the model. The model advances on a
 fixed tick of one 160th of the carrier period (25 ns at 250 kHz), and every state update is a
 discrete-time form of its block's equation. A first-order lag, for example, keeps its value at
-the end of each tick, y += (1 - exp(-Ts/tau)) * (x - y), and hands on its mean over the tick. The model takes its numbers from one parameter file, which the
-model bench writes for each corner from the block runs in benches/model/. We use it for what is too
-long for ngspice: the 41-point linearity sweep, the overload recovery and noise records of 100 s.
+the end of each tick, y += (1 - exp(-Ts/tau)) * (x - y), and hands on its mean over the tick. The
+model takes its numbers from one parameter file, which the model bench writes for each corner from
+the block runs in benches/model/. We use it for what is too long for ngspice: the 41-point
+linearity sweep, the overload recovery and noise records of 100 s.
 
 ## Blocks
 
@@ -19,15 +20,15 @@ value at the end of the tick, which made every lag look a tick early and lost mo
 error that the windows see when they open at a plate edge. The price is that a tick much longer than
 the lags spreads an edge over one more tick at each stage. At 20 ticks a period the three stages
 reached into the windows, 2 ticks after the edge, and moved the sensitivity by -0.022% (design.txt)
-and -0.050% (tt). At 40 ticks this fell to -0.0003% and -0.0013%, each against 160 ticks, and going from 160 to 1600
-ticks moves design.txt by 1.3e-7.
+and -0.050% (tt). At 40 ticks this fell to -0.0003% and -0.0013%, each against 160 ticks, and
+going from 160 to 1600 ticks moves design.txt by 1.3e-7.
 
 | Module | Block | Per tick |
 |---|---|---|
 | hacro_model_clock | carrier and windows | phase k = 0 ... N-1, PLATE1 high for k < N/2. The window weights wDP and wDN are the part of the tick for which each window is open, so a window edge between two ticks keeps its duty. |
 | hacro_model_csa | sensor and CSA | s = +1 while PLATE1 is high and -1 while it is low. The charge is injected at the start of the tick, x0 = x - (s dC - s' dC'), the primed values being those of the tick before, and then leaks with csa_droop_tau_s, so the tick's mean is x0 tau/Ts (1 - exp(-Ts/tau)). The output follows csa_centre_v + c1 x + c2 x^2 + c3 x^3, clipped to [csa_low_v, csa_high_v], through csa_tau_s. |
 | hacro_model_gain | gain stage | gain_offset_v + g1 v + g2 v^2 + g3 v^3 of the CSA output, clipped, through gain_tau_s. The front-end noise is added at its output. |
-| hacro_model_demod | demodulator | The inverter is inv_offset_v + k1 v + k2 v^2 + k3 v^3 of the gain stage output, clipped, through inv_tau_s. The filter is driven by (wDP v_gain + wDN v_inv) / (wDP + wDN) with the weight wDP + wDN. In the tick in which a window closes, the output is left at v + kick(v), with v the passed level and kick(v) = demod_kick_v + k1 v + k2 v^2 + k3 v^3. |
+| hacro_model_demod | demodulator | The inverter is inv_offset_v + k1 v + k2 v^2 + k3 v^3 of the gain stage output, clipped, through inv_tau_s. The filter is driven by (wDP v_gain + wDN v_inv) / (wDP + wDN) with the weight wDP + wDN. In the tick in which a window closes, the output is left at v + kick(v), with v the passed level and kick(v) = demod_kick_v + demod_kick_k1 v + demod_kick_k2_per_v v^2 + demod_kick_k3_per_v2 v^3. |
 | hacro_model_lpf | Sallen-Key | i1 = (wDP + wDN) (v_drive - x1) / (lpf_r1_ohm + switch_r_ohm), C1 d(x1 - OUT)/dt = i1 - (x1 - y)/R2, C2 dy/dt = (x1 - y)/R2, OUT = lpf_gain y + lpf_offset_v, clipped. One forward-Euler step per tick. For the rest of each tick the demodulator output floats at h, which decays towards x1 with demod_hold_tau_s and adds its charge tau_h / lpf_r1_ohm (h - x1) (1 - exp(-t/tau_h)) to i1. |
 | hacro_model_noise | noise sources | white samples of variance S fs / 2, plus a sum of low-passed white sources for the 1/f part |
 | hacro_model_offset | offset | offset_sigma_v N(0, 1), one seeded draw, added at OUT |
@@ -49,7 +50,7 @@ The kick is the charge that the closing switches leave on the demodulator output
 (about 0.14 pF) then empties into the filter through R1 within the blanking, so each close adds
 tau_h / R1 (v + kick(v) - x1) to the charge that the window brought through R1 + switch. The
 filter settles where these balance, so the kick's slope raises the gain by about
-tau_h kick_k1 / t_window (0.25% at tt) and its cubic term lowers it again at full scale
+tau_h demod_kick_k1 / t_window (0.25% at tt) and its cubic term lowers it again at full scale
 (doc/notes/model-transfer-compression.md).
 
 The model's nominal offset is what its blocks' own offsets, the kick's constant and square terms and
