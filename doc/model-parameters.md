@@ -63,7 +63,10 @@ model.residual_difference_pct is the largest difference between the two, in % of
 The odd parts of the two sets agree within 0.0013% of full scale, so the model carries the
 transistors' compression at full scale, which comes from the demodulator's kick
 (doc/notes/model-transfer-compression.md). The even parts differ by up to 0.019%, because the
-transistors' even part does not follow a smooth curve, and that sets the figure. Before the kick was
+transistors' even part does not follow a smooth curve, and that sets the figure. The same seven
+transfer runs taken to 400 us instead of 24 us have a smooth even part and lie within 0.006% of
+full scale of the model at every point (doc/notes/model-transfer-estimate-reach.md), so most of the
+figure is the error of the short runs' estimate. Before the kick was
 modelled, the model lay 0.22% (tt), 0.23% (ss_cold) and 0.21% (ff_hot) under the transistors, and
 its nonlinearity was under 0.004%. Of the 0.05% that remains at tt, 0.04% is the transfer
 bench's own estimate, which extrapolates from 19 us after the ramp. Copies of its runs at +-200 fF

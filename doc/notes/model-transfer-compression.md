@@ -71,7 +71,10 @@ The odd parts agree within 0.0013% of full scale (-0.0141, +0.0133, +0.0157 for 
 model's is the kick's square term, a bow of 0.25 mV from 0 to 200 fF. The transistors' even part is
 +0.246, +0.248, +0.101 and +0.338 mV at 0, 66.7, 133.3 and 200 fF, which no smooth curve follows.
 A deck with the points in another order gave the same values within 0.1 uV, so it is not the order
-of the runs. Its source is open, and it sets model.residual_difference_pct (0.0195% at tt).
+of the runs. It sets model.residual_difference_pct (0.0195% at tt). Runs of the same deck taken to
+400 us show a smooth even part and agree with the model within 0.006% of full scale at all seven
+points, so the irregularity belongs to the short runs' settled-filter estimate
+(doc/notes/model-transfer-estimate-reach.md).
 
 In the transfer runs themselves, where the filter is still far from settled, the same kick
 measurement gives up to 10 mV less than blanking.sp. The kick there contains the charge of R1's

@@ -25,8 +25,24 @@ The kicks in the long runs, read as blanking.sp reads them, were 65.2 and 60.0 m
 against 62.3, 63.4, -27.8 and -28.1 mV from the fitted cubic. The sums over a period differ by
 -0.5 and +2.9 mV, which moves the sensitivity by -0.003%.
 
+We then ran the other five points of the bench the same way. Against each set's own best-fit line,
+in % of full scale:
+
+| dC, fF | -200 | -133.3 | -66.7 | 0 | +66.7 | +133.3 | +200 |
+|---|---|---|---|---|---|---|---|
+| transistors, 400 us runs | +0.0342 | -0.0166 | -0.0283 | -0.0095 | +0.0046 | +0.0104 | +0.0052 |
+| transistors, 24 us runs (the bench) | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
+| model (the bench) | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
+
+The settled x of the long runs was -712.142, -474.935, -237.450, +0.257, +237.929, +475.541 and
++713.076 mV. Their even part rises smoothly from 0.26 mV at 0 fF to 0.47 mV at 200 fF, as the model's
+does, and the long runs agree with the model within 0.006% of full scale at every point and in sign
+at all seven. Their nonlinearity is 0.0342% against 0.0315% from the short runs. So the irregular
+even part of the bench's transistor points (doc/notes/model-transfer-compression.md) comes from the
+short runs' estimate, not from the channel.
+
 The transfer bench's estimate is what signoff judges, and 0.04% is small against the 0.3% of room
 at each corner. The channel bench checks the same estimate against OUT's fitted final value
 (estimate_error_pct, 0.0012% at tt), but it reads the estimate at the end of a 0.53 ms plateau,
 where x has nearly settled, so that check does not cover the extrapolation of the 24 us transfer
-runs. Only tt at +-200 fF was run long.
+runs. Only tt was run long.
