@@ -114,7 +114,6 @@ def check(folder, returncode, files):
 
 CSA_LEVELS = [100, 200, 300, -100, -200, -300, 1000]
 BLANKING_LEVELS = ["-0.75", "-0.5", "-0.25", "0", "0.25", "0.5", "0.75"]
-BLANKING_SKIP_S = 4e-6   # the first period of blanking.sp, which starts from its operating point
 
 
 def block_jobs(directory, header, netlist):
@@ -187,7 +186,7 @@ def block_params(folder):
         data = read_wrdata(folder / "blanking" / f"blanking_{level}",
                            ["time", "v(demo)", "v(xlpf.x)", "v(dp)", "v(dn)", "v(vcm)"])
         closes += model_params.window_closes(data["time"], centred(data, "v(demo)"), centred(data, "v(xlpf.x)"),
-                                             data["v(dp)"], data["v(dn)"], blanking_vdd, BLANKING_SKIP_S)
+                                             data["v(dp)"], data["v(dn)"], blanking_vdd, 0.0)
     params.update(model_params.demod_hold(closes))
 
     lpf_vdd = post.read_echo("vdd_v", folder / "lpf")

@@ -24,7 +24,8 @@ cw_in in 0 40f
 
 * Gates with the clock generator's edges (0.3 ns from 10 to 90%): each window opens 394 ns after
 * its plate edge and closes 0.3 ns before the next, as in the clock run at tt. DP passes at the
-* start, so the operating point holds the filter at the level that it settles to.
+* start, so the operating point holds the filter at the level that it settles to, and the DP close
+* at 1 us is already a settled one.
 vdp dp 0 pulse({vdd} 0 0.9995u 0.4n 0.4n 2.3941u 4u)
 vdn dn 0 pulse(0 {vdd} 1.3942u 0.4n 0.4n 1.6049u 4u)
 ib_demod vdd ib_demod 10u
@@ -34,8 +35,8 @@ ib_lpf vdd ib_lpf 10u
 xlpf vdd 0 ib_lpf demo out hacro_lpf
 cload out 0 10p
 
-* two periods, the first of which the fit leaves out
-.tran 1n 9u 0 2n
+* the DP close at 1 us and the DN close at 3 us, each until the other window opens
+.tran 1n 3.5u 0 2n
 .control
 echo "vdd_v = $&vdd_v"
 save v(demo) v(xlpf.x) v(dp) v(dn) v(vcm)
