@@ -37,18 +37,18 @@ stays at least 1 mV from x, and the fit refuses closes whose time constants spre
 ## Results
 
 From the model bench at each corner, one corner at a time
-(`signoff sim signoff/hacro.toml model --corner CORNER -j 1 --out build/records/model/final_CORNER`,
+(`signoff sim signoff/hacro.toml model --corner CORNER -j 1 --out build/records/model/run_CORNER`,
 extracted CSA for the transistors):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model.transistor_sensitivity_mv_per_ff | 3.56452 | 3.24544 | 3.95337 |
-| model.sensitivity_mv_per_ff | 3.56276 | 3.24368 | 3.95166 |
-| model.sensitivity_error_pct | 0.0495 | 0.0542 | 0.0432 |
-| model.nonlinearity_pct | 0.04453 | 0.04810 | 0.03265 |
+| model.sensitivity_mv_per_ff | 3.56276 | 3.24367 | 3.95165 |
+| model.sensitivity_error_pct | 0.0496 | 0.0545 | 0.0435 |
+| model.nonlinearity_pct | 0.04405 | 0.04829 | 0.03282 |
 | model.transistor_nonlinearity_pct | 0.03147 | | |
-| model.residual_difference_pct | 0.01946 | | |
-| CPU time of the bench, s | 273 | 225 | 152 |
+| model.residual_difference_pct | 0.01929 | | |
+| CPU time of the bench, s | 269 | 207 | 161 |
 
 The transistors' nonlinearity comes from seven transfer runs from -200 to +200 fF, written to
 transistor_points.txt in the run folder. At tt the bench also runs the model at the same seven
@@ -58,9 +58,9 @@ model.residual_difference_pct is the largest difference between the two, in % of
 | dC, fF | -200 | -133.3 | -66.7 | 0 | +66.7 | +133.3 | +200 |
 |---|---|---|---|---|---|---|---|
 | transistors, % FS | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
-| model, % FS | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
+| model, % FS | +0.0336 | -0.0145 | -0.0259 | -0.0153 | +0.0031 | +0.0145 | +0.0046 |
 
-The odd parts of the two sets agree within 0.0013% of full scale, so the model carries the
+The odd parts of the two sets agree within 0.0012% of full scale, so the model carries the
 transistors' compression at full scale, which comes from the demodulator's kick
 (doc/notes/model-transfer-compression.md). The even parts differ by up to 0.019%, because the
 transistors' even part does not follow a smooth curve, and that sets the figure. The same seven
@@ -73,8 +73,9 @@ bench's own estimate, which extrapolates from 19 us after the ramp. Copies of it
 taken to 400 us gave 3.56304 mV/fF, 0.008% above the model
 (doc/notes/model-transfer-estimate-reach.md). The other corners were not run long.
 
-The CPU time was measured on a machine that other jobs shared. blanking.sp alone took 37 s at tt
-and at ss_cold, and the same bench before blanking.sp took 281 s at tt on the same machine.
+The CPU time was measured on a machine that other jobs shared, and it moved by up to 20% between
+runs of the same bench. The bench as it stood before blanking.sp took 281 s (tt), 211 s (ss_cold)
+and 148 s (ff_hot) on the same machine on the same day. blanking.sp alone takes 17 s at tt.
 
 Selected parameters at tt:
 
@@ -88,6 +89,6 @@ Selected parameters at tt:
 | inv_k1, inv_tau_s | -0.999997, 24.0 ns |
 | switch_r_ohm | 701 Ohm |
 | demod_hold_tau_s | 44.3 ns |
-| kick(v) | 8.22 mV + 0.0891 v + 0.0183 v^2 - 0.0499 v^3 |
+| kick(v) | 8.26 mV + 0.0888 v + 0.0181 v^2 - 0.0493 v^3 |
 | lpf_r1_ohm, lpf_r2_ohm | 318.5 kOhm, 408.1 kOhm |
 | lpf_c1_f, lpf_c2_f | 188.7 pF, 91.9 pF |

@@ -212,7 +212,7 @@ terms, which are the nonlinearity that the model is meant to show, nor the offse
 Every figure below comes from the model. Two parameter files were run. design.txt is the hand-made
 file of tests/cases/model/, so its figures describe the design values and not the block runs. tt is
 model_params.txt of one model bench run at tt (`signoff sim signoff/hacro.toml model --corner tt
--j 1 --out build/records/model/final_tt`, transistors with the extracted CSA), copied to
+-j 1 --out build/records/model/run_tt`, transistors with the extracted CSA), copied to
 build/records/model/params/tt.txt for the records. Its figures move whenever the bench writes the file again. Each record has its own
 folder under build/records/model/.
 
@@ -227,15 +227,15 @@ OUT stays within 2% of the settled +100 fF output.
 
 | Figure | design.txt | tt |
 |---|---|---|
-| sensitivity, -200 to +200 fF, mV/fF | 3.580090 | 3.562758 |
-| best-fit slope, mV/fF | 3.580090 | 3.563639 |
+| sensitivity, -200 to +200 fF, mV/fF | 3.580090 | 3.562756 |
+| best-fit slope, mV/fF | 3.580090 | 3.563626 |
 | best-fit intercept, mV | 0.000 | 0.290 |
-| nonlinearity, % FS | 9e-10 (linear transfers) | 0.0470 |
-| small-signal sensitivity the equations give with the stated error, mV/fF | 3.580069 | 3.565005 |
-| settled output at +100 fF, mV | 358.009 | 356.719 |
+| nonlinearity, % FS | 9e-10 (linear transfers) | 0.0465 |
+| small-signal sensitivity the equations give with the stated error, mV/fF | 3.580069 | 3.564975 |
+| settled output at +100 fF, mV | 358.009 | 356.717 |
 | recovery after +1000 fF, us | 364 | 368 |
 | recovery after -1000 fF, us | 372 | 376 |
-| CPU time of the record, s | 0.57 | 0.56 |
+| CPU time of the record, s | 0.57 | 0.52 |
 
 The tt file's nonlinearity is the kick's (doc/notes/model-transfer-compression.md). Its square
 term bows the transfer and its cubic term compresses it, so the slope between the ends lies under

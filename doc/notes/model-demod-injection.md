@@ -25,4 +25,4 @@ The model's equations had no term for this, and no block parameter could carry i
 wrong for its own block. The model now holds the demodulator output after each close at the passed
 level plus a kick, a cubic of the passed level, and lets it empty into the filter through R1. The
 clocked run benches/model/blanking.sp measures both (doc/notes/model-transfer-compression.md). With
-it the model bench at tt gave a sensitivity 0.0495% under the transistors', against 0.2203% before.
+it the model bench at tt gave a sensitivity 0.0496% under the transistors', against 0.2203% before.

@@ -35,43 +35,44 @@ neither is linear in the passed level.
 
 benches/model/blanking.sp drives hacro_demod and hacro_lpf with a carrier-shaped input and gates
 with the clock generator's edges, and starts with DP passing, so the filter sits at the passed
-level. The step at each close (the charge through R1 over the blanking, divided by the time
-constant, less the level above x) came out at tt as follows:
+level. The step at each close (the charge through R1 over the blanking, divided by the 44.3 ns
+time constant, less the level above x) came out at tt as follows, from the model bench's run
+(build/records/model/run_tt):
 
 | Passed level, V | -0.75 | -0.5 | -0.25 | 0 | +0.25 | +0.5 | +0.75 |
 |---|---|---|---|---|---|---|---|
-| kick at a DN close, mV | -30.8 | -27.7 | -14.6 | +8.6 | +30.7 | +50.1 | +65.8 |
-| kick at a DP close, mV | -27.0 | -25.8 | -12.9 | +11.5 | +34.6 | +53.9 | +69.3 |
+| kick at a DN close, mV | -29.2 | -26.5 | -13.9 | +8.2 | +29.4 | +48.0 | +63.6 |
+| kick at a DP close, mV | -25.3 | -24.3 | -12.1 | +11.0 | +32.9 | +50.9 | +65.5 |
 
-The odd part of the kick has a slope of 91 mV/V at 0.25 V and 64 mV/V at 0.75 V. Each close adds
-about 44 ns / 1.6 us = 2.8% of its kick to OUT, so the kick raises the gain by 0.25% at small
-levels and by 0.18% at full scale. That is the 0.06% compression, and it is also most of the 0.21%
-by which the first model's sensitivity lay under the transistors'.
+The odd part of the kick, both windows together, has a slope of 88 mV/V at 0.25 V and 61 mV/V at
+0.75 V. Each close adds about 44 ns / 1.6 us = 2.8% of its kick to OUT, so the kick raises the gain
+by 0.25% at small levels and by 0.17% at full scale. That is the 0.06% compression, and it is also
+most of the 0.21% by which the first model's sensitivity lay under the transistors'.
 
 ## Fix
 
 The model now carries the floating demodulator output: a closing window leaves it at
 v + kick(v), and it decays into the filter with demod_hold_tau_s. blanking.sp gives both, with
-kick(v) a cubic over the closes of both windows (8.22 mV + 0.0891 v + 0.0183 v^2 - 0.0499 v^3 and
-44.3 ns at tt). The two windows differ by about 3 mV at every level, which moves OUT by about
-40 uV, so one cubic serves both.
+kick(v) a cubic over the closes of both windows (8.26 mV + 0.0888 v + 0.0181 v^2 - 0.0493 v^3 and
+44.3 ns at tt). The DP kick lies 2 to 4 mV above the DN kick at every level. Both enter OUT
+together, and the levels that the two windows pass differ by under 30 mV, so one cubic serves both.
 
 The model bench at tt (`signoff sim signoff/hacro.toml model --corner tt -j 1 --out
-build/records/model/final_tt`) then gave a
-sensitivity 0.0495% under the transistors' (0.2203% before) and these residuals from each set's own
+build/records/model/run_tt`) then gave a
+sensitivity 0.0496% under the transistors' (0.2203% before) and these residuals from each set's own
 best-fit line, in % of full scale (residuals.txt of the run):
 
 | dC, fF | -200 | -133.3 | -66.7 | 0 | +66.7 | +133.3 | +200 |
 |---|---|---|---|---|---|---|---|
 | transistors | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
-| model | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
+| model | +0.0336 | -0.0145 | -0.0259 | -0.0153 | +0.0031 | +0.0145 | +0.0046 |
 
-The odd parts agree within 0.0013% of full scale (-0.0141, +0.0133, +0.0157 for the transistors at
-200, 133.3 and 66.7 fF against -0.0147, +0.0147, +0.0147 for the model). The even parts do not. The
+The odd parts agree within 0.0012% of full scale (-0.0141, +0.0133, +0.0157 for the transistors at
+200, 133.3 and 66.7 fF against -0.0145, +0.0145, +0.0145 for the model). The even parts do not. The
 model's is the kick's square term, a bow of 0.25 mV from 0 to 200 fF. The transistors' even part is
 +0.246, +0.248, +0.101 and +0.338 mV at 0, 66.7, 133.3 and 200 fF, which no smooth curve follows.
 A deck with the points in another order gave the same values within 0.1 uV, so it is not the order
-of the runs. It sets model.residual_difference_pct (0.0195% at tt). Runs of the same deck taken to
+of the runs. It sets model.residual_difference_pct (0.0193% at tt). Runs of the same deck taken to
 400 us show a smooth even part and agree with the model within 0.006% of full scale at all seven
 points, so the irregularity belongs to the short runs' settled-filter estimate
 (doc/notes/model-transfer-estimate-reach.md).

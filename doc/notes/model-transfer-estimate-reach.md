@@ -1,7 +1,7 @@
 # Transfer estimate 0.04% above a longer run of the same deck
 
 After the demodulator's kick went into the model, the model bench at tt still put the model's
-sensitivity 0.0495% under the transistors' (3.56276 against 3.56452 mV/fF). The transistors' figure
+sensitivity 0.0496% under the transistors' (3.56276 against 3.56452 mV/fF). The transistors' figure
 comes from the settled-filter estimate of benches/transfer.sp, which stops 19 us after the dC ramp.
 The filter's x node has then reached about 180 mV of the 713 mV it settles to, so the estimate
 extrapolates the period mean of demo - x, a straight line in x, over more than half a volt.
@@ -32,7 +32,7 @@ in % of full scale:
 |---|---|---|---|---|---|---|---|
 | transistors, 400 us runs | +0.0342 | -0.0166 | -0.0283 | -0.0095 | +0.0046 | +0.0104 | +0.0052 |
 | transistors, 24 us runs (the bench) | +0.0288 | -0.0315 | -0.0133 | +0.0022 | +0.0181 | -0.0048 | +0.0006 |
-| model (the bench) | +0.0339 | -0.0147 | -0.0262 | -0.0154 | +0.0031 | +0.0147 | +0.0046 |
+| model (the bench) | +0.0336 | -0.0145 | -0.0259 | -0.0153 | +0.0031 | +0.0145 | +0.0046 |
 
 The settled x of the long runs was -712.142, -474.935, -237.450, +0.257, +237.929, +475.541 and
 +713.076 mV. Their even part rises smoothly from 0.26 mV at 0 fF to 0.47 mV at 200 fF, as the model's
