@@ -27,7 +27,8 @@ harmonics. Its corner comes from the density at 1 Hz. The back-end density keeps
 100 Hz and the density at 100 Hz (doc/notes/model-backend-noise-fit.md). The offset spread comes
 from model/offset_params.txt, whose header names the CI run it was taken from.
 
-blanking.sp reads every DP and DN close after its first period. The integral of demo - x from
+blanking.sp reads the DP close at 1 us, which follows the operating point, and the DN close at
+3 us of each run. The integral of demo - x from
 the close until the other window opens, divided by the decay's time constant, is the level at
 which the floating output started above x. Less the passed level's own distance from x, that is the
 kick. The time constant is fitted to the decay from 20 to 120 ns after each close where the output
