@@ -268,7 +268,7 @@ flicker at the carrier harmonics, which the model leaves out. The tt file has a 
 | prediction, chopped part without flicker, aF | 0.695 | 0.486 |
 | prediction, unchopped part, aF | 0.999 | 1.122 |
 | prediction with front-end flicker at the harmonics, aF | 1.219 | 1.252 |
-| CPU time of the 100 s record, s | 326 | 314 |
+| CPU time of the 100 s record, s | 326 | 325 |
 
 The chopped part reads 1.5% (design.txt) and 1.1% (tt) under the formula, and the back-end part
 4.0% and 0.8% under it. The first model's records, on a tick of 200 ns and so with another random
