@@ -192,3 +192,10 @@ A channel run of 0.56 ms took about 13.6 minutes, almost all of it in the kit's 
 the 10 ns step cap that the kit's models still need at the blanking edges
 (doc/notes/channel-step-cap.md). On a 2-core machine the 139 CPU-minutes would take at least 70
 minutes of wall time.
+
+## Release
+
+`signoff run --release` ran on each configuration at commit "Pending: the model and its sensitivity
+row are built" (extracted CSA, sorted extraction). hacro.toml, hacro_crossings.toml and
+hacro_csa.toml each ended in SIGNOFF PASS. The results table above still comes from the earlier
+clean-clone CI run of 60b8aac. No clean-clone `.ci/run` of this revision has run yet.
