@@ -6,6 +6,10 @@ antiphase, a charge amplifier on the proof mass turns dC = C1 - C2 into a carrie
 U·dC/Cf, and a gain stage, a blanked synchronous demodulator and a 3 kHz Sallen-Key bring it back
 to DC. The output is OUT = VCM + 3.6 mV/fF · dC over ±200 fF.
 
+VCM is characterised with only its wiring as load (80 fF in the wire estimate). Never decouple or
+load it; read it with a high-impedance input. It carries ripple at the carrier from the gain
+stage's R1 string, so OUT - VCM equals S·dC as a mean over whole carrier periods.
+
 ```
  CLK ─► clockgen ─PH1,PH2─► driver ─► PLATE1 ┐C1          ┌────── Cf 0.5 pF ──────┐
           │  │                 (REFP/REFN rails)          │  ┌─ pseudo-R ─┐        │
@@ -37,6 +41,12 @@ The sensitivity is untrimmed in the field, but the design has one trim, the fine
 gain stage. The cap_cmim corners move Cf by about ±10%, which leaves S about 0.3% of room in the
 specification's 3.24 to 3.96 mV/fF window, so R2F is set for equal room at ss_cold and ff_hot on
 the extracted CSA (doc/notes/gain-trim.md).
+
+The channel has a real-number SystemVerilog model (model/, built by Verilator with `make model`),
+one module per block, for runs too long for ngspice: the 41-point linearity sweep, overload
+recovery and 100 s noise records (doc/model.md). The model bench of signoff/hacro.toml fits its
+parameters from block runs at each corner, on the extracted CSA, and compares the model's
+sensitivity with the transistors' (doc/model-parameters.md).
 
 Sensitivity and offset come from a settled-filter estimate, which reads where the filter input says
 OUT will settle (scripts/post.py, settled_output), so their runs can stop after 24 us. The channel
@@ -77,8 +87,17 @@ crossings and CSA configurations in SIGNOFF PASS.
 | supply_current | supply.supply_ma | at most 2.2 mA | 1.907 | | | extracted CSA | met |
 | startup | startup.startup_us | at most 20 us | 0 | 0 | 0 | schematic | met |
 | power_up | power_up.power_up_ms | at most 1 ms | 0.369 | 0.460 | 0.2545 | extracted CSA | met |
-| model_sensitivity | model.sensitivity_error_pct | at most 3 % | | | | model | not built, pending |
-| model_nonlinearity | model.nonlinearity_pct, stretch | under 0.1 % FS at tt | | | | model | not built |
+| model_sensitivity | model.sensitivity_error_pct | at most 3 % | 0.0496 | 0.0545 | 0.0435 | model, model bench run below | met |
+| model_nonlinearity | model.nonlinearity_pct, stretch | under 0.1 % FS at tt | 0.04405 | | | model, model bench run below | stretch, met |
+
+The two model rows do not come from the CI run of 60b8aac, which had no model and left
+model_sensitivity open. They come from the model bench, run one corner at a time (`signoff sim
+signoff/hacro.toml model --corner CORNER -j 1`) on the circuits, benches and model that the
+current tree keeps unchanged since commit 3337eb5 (doc/model-parameters.md, section Results). The
+model gave 3.56276, 3.24367 and 3.95165 mV/fF (tt, ss_cold, ff_hot) against the transistors'
+3.56452, 3.24544 and 3.95337 mV/fF from the transfer bench on the extracted CSA. The nonlinearity
+is over the model's 21 points from -200 to +200 fF at tt. The transistors' seven points at tt
+give 0.03147% FS in the same run.
 
 The crossings of passives and transistors are the row sensitivity_crossings of
 signoff/hacro_crossings.toml, held to the same 3.24 to 3.96 mV/fF: 3.95354 mV/fF at ss_cold_bcs (ss,
@@ -97,10 +116,9 @@ What is still open stands in signoff/pending, which CI prints:
 
 | Item | Why it is open |
 |---|---|
-| model_sensitivity, model | the real-number SystemVerilog model, its Verilator bench and the linearity sweep are not built |
 | overload_rearm | settle mode is not re-armed after an overload or a clock that stops during settle mode (design review T2) |
-| record_old_start | the start at ±200 fF without settle mode, which settle mode replaces, gave S of about 3.007 mV/fF on the CSA's schematic, and its +200 fF run stopped before its end; not run on the extraction |
-| record_blanking_sweep | S rose by 0.08 to 0.10% over 300 to 600 ns of blanking on the CSA's schematic, against the 0.02% of design review R3; not run on the extraction |
+| record_old_start | the start at ±200 fF without settle mode, which settle mode replaces, gave S of about 3.005 mV/fF on the extracted CSA at ss_cold from the partial records, 7% under the 3.24 mV/fF floor; its +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff |
+| record_blanking_sweep | on the extracted CSA, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) over 300 to 600 ns of blanking, against the 0.02% of design review R3; no circuit change was made (doc/notes/demod-blanking-sweep.md) |
 
 Records kept outside CI are in doc/records.rst: the comparison of the merged extraction with
 signoff's own, the crossings, each block's short benches at the crossings, the offset over 100
@@ -133,7 +151,7 @@ Two commands, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | builds the Python environment, netlists the leaf cells, draws and extracts the CSA, and runs the channel bench at typical, printing its figures |
-| `make test` | unit tests of the measurement and budget scripts, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
+| `make test` | builds the model, runs the unit tests of the scripts and the model, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
 
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Magic,
 KLayout, netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. signoff judges the CSA's DRC, LVS and
@@ -145,13 +163,19 @@ Other targets: `make layout` draws the CSA into build/layout, `make pex` writes 
 extraction, `make nodesets` rewrites the benches' operating-point guesses, and `make budget` prints
 the budgets beside the last run's figures. `make records`, `make offset100`, `make blanking`,
 `make crossings` and `make blocks CORNER=... [AT=vdd=3.0]` run the records kept outside CI, whose
-figures are in doc/records.rst.
+figures are in doc/records.rst. `make model` builds the channel model, and `make model-linearity
+PARAMS=FILE` and `make model-noise PARAMS=FILE SECONDS=100` run its records on a parameter file
+that the model bench wrote (doc/model.md, section Records).
+
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions, the electrical
+characteristics and the main curves.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | the eight leaf cells as xschem schematics |
+| `model/` | the real-number SystemVerilog model of the channel, one module per block, and its offset spread |
 | `layout/` | the CSA's Magic script, its extraction script and the extraction's check deck |
 | `netlist/` | the channel `hacro` in SPICE, and its estimated wire loads |
 | `benches/` | ngspice decks of the specification's rows, the sensor model and the channel rig |
@@ -160,7 +184,7 @@ figures are in doc/records.rst.
 | `scripts/` | figure extraction, the filter fit, the noise estimate, the finger merge, the budget and the nodeset generator |
 | `signoff/` | the locked limits, the project's configurations, their shared includes and the pending list |
 | `tests/` | unit tests of the scripts, and `tests/faults/` with the planted faults |
-| `doc/` | the design review, the records and one note per design failure |
+| `doc/` | the datasheet and its plots, the model's documents, the design review, the records and one note per design failure |
 
 ## CPU time
 
@@ -197,5 +221,6 @@ minutes of wall time.
 
 `signoff run --release` ran on each configuration at commit "Pending: the model and its sensitivity
 row are built" (extracted CSA, sorted extraction). hacro.toml, hacro_crossings.toml and
-hacro_csa.toml each ended in SIGNOFF PASS. The results table above still comes from the earlier
-clean-clone CI run of 60b8aac. No clean-clone `.ci/run` of this revision has run yet.
+hacro_csa.toml each ended in SIGNOFF PASS. The results table above comes from the earlier
+clean-clone CI run of 60b8aac, but for its two model rows, which come from the model bench run
+named under the table.

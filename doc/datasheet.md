@@ -8,9 +8,14 @@ synchronous demodulator and a 3 kHz Sallen-Key filter bring it back to DC. The o
 
     OUT = VCM + S · dC,   S = 3.6 mV/fF nominal, over ±200 fF (±0.72 V)
 
-so dC > 0 puts OUT above VCM. The signal passes the charge amplifier and the gain stage as a
-250 kHz carrier, so their flicker noise lands at the carrier after demodulation and is filtered
-out. Only the demodulator's inverter and the filter add flicker noise in band.
+so dC > 0 puts OUT above VCM. VCM is characterised with only its wiring as load (80 fF in the wire
+estimate). Never decouple or load it; read it with a high-impedance input. It carries ripple at the
+carrier from the gain stage's R1 string, so OUT - VCM equals S·dC as a mean over whole carrier
+periods.
+
+The signal passes the charge amplifier and the gain stage as a 250 kHz carrier, so their flicker
+noise lands at the carrier after demodulation and is filtered out. Only the demodulator's inverter
+and the filter add flicker noise in band.
 
 ## Block diagram
 
@@ -44,7 +49,7 @@ divider, so the carrier starts centred whatever dC is present.
 | PLATE1, PLATE2 | out | antiphase carriers to the fixed plates, between REFN and REFP |
 | MASS | in | proof mass, the charge amplifier's input |
 | OUT | out | VCM + S · dC, ±0.72 V about VCM at ±200 fF |
-| VCM | out | buffered mid-point of REFP and REFN, the zero of OUT |
+| VCM | out | buffered mid-point of REFP and REFN, the zero of OUT. No load: only its wiring (80 fF in the wire estimate). Never decouple or load it; read it with a high-impedance input. It ripples at the carrier, so OUT - VCM equals S·dC as a mean over whole carrier periods |
 
 ## Operating conditions
 
@@ -60,6 +65,12 @@ Every figure below was simulated under these conditions, which the testbenches s
 | CLK | from a CMOS driver on VDD through 200 Ohm, 5 ns edges |
 | REFP, REFN | VDD/2 ± 0.6 V, each through 10 Ohm with 1 nF to ground |
 | OUT load | 10 pF |
+| VCM load | none: only its wiring, 80 fF in the wire estimate of the channel benches (netlist/hacro_wires.sp). Never decouple or load VCM; read it with a high-impedance input. |
+
+The VCM buffer drives the gain stage's R1 string, which draws the carrier current, so VCM carries
+ripple at the carrier while OUT does not, and OUT - VCM equals S·dC as a mean over whole carrier
+periods. The amplifier phase-margin row reads the VCM buffer with the channel's blocks as its only
+load, without the wire estimate.
 
 The 1 nF on each reference stands for a board's decoupling. Each plate edge draws about 1 pC from
 a reference, and with only 10 pF on it the channel stalled at ss_cold.
@@ -70,11 +81,13 @@ passives, 3.6 V, 85 °C).
 
 ## Electrical characteristics
 
-The figures of every row come from one clean-clone CI run (`.ci/run`) of commit 60b8aac, the run
-of the README's results table. The View column says what was simulated. "Extracted CSA" is the drawn charge
-amplifier from its merged extraction, with every other block from its schematic with junction
-areas and estimated wire loads. "Schematic" rows have no charge amplifier in their bench. The
-sensitivity and offset come from the settled-filter estimate (the README, section Design), which
+The figures of every row but the two model rows come from one clean-clone CI run (`.ci/run`) of
+commit 60b8aac, the run of the README's results table. The model rows come from the model bench
+run that section Model rows names. The View column says what was simulated. "Extracted CSA" is
+the drawn charge amplifier from its merged extraction, with every other block from its schematic
+with junction areas and estimated wire loads. "Schematic" rows have no charge amplifier in their
+bench. "Model" rows come from the real-number model, with parameters fitted to block runs on the
+extracted CSA and the other schematics. The sensitivity and offset come from the settled-filter estimate (the README, section Design), which
 agreed with OUT's fitted final value within 0.006% in the same run.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | View |
@@ -93,8 +106,8 @@ agreed with OUT's fitted final value within 0.006% in the same run.
 | Other amplifiers' phase margin | the least of the gain stage, demodulator inverter, filter and VCM buffer | at least 45° | 60.43° | 65.40° | 55.48° | schematic |
 | Supply current | mean over whole carrier periods, 3.3 V, dC = 0 | at most 2.2 mA | 1.907 mA | | | extracted CSA |
 | Bias start-up | bias current within 5% after the supply ramp | at most 20 us | 0 us | 0 us | 0 us | schematic |
-| Model sensitivity | against the transistors | within 3 % | | | | from the model bench, see below |
-| Model nonlinearity | largest deviation from the best-fit line, stretch | under 0.1 % FS at tt | | | | from the model bench, see below |
+| Model sensitivity | against the transistors, model parameters from block runs at the same corner | within 3 % | 0.0496 % | 0.0545 % | 0.0435 % | model (model bench, see Model rows) |
+| Model nonlinearity | largest deviation from the best-fit line over 21 points from -200 to +200 fF, stretch | under 0.1 % FS at tt | 0.04405 % FS | | | model (model bench, see Model rows) |
 
 The typical offset is the mean of the samples, taken here as the middle of the ±3 sigma range.
 The offset samples themselves lay between -0.36 and +2.10 mV. A start-up of 0 means that the bias
@@ -110,9 +123,24 @@ mV/fF in the same CI run.
 
 ### Model rows
 
-The two model rows will come from the model bench, which runs the real-number SystemVerilog model
-with parameters taken from block simulations at the same corner, and from its linearity sweep at
-tt. Neither has run yet, so both rows are empty.
+The channel has a real-number SystemVerilog model, built by Verilator (doc/model.md). The model
+bench fits its parameters from block runs at each corner, runs the transfer bench on the
+transistors (extracted CSA) and the model on the fitted file, and compares the two sensitivities
+(doc/model-parameters.md). The rows come from that bench, run one corner at a time (`signoff sim
+signoff/hacro.toml model --corner CORNER -j 1`) on the circuits, benches and model that the
+current tree keeps unchanged since commit 3337eb5 (doc/model-parameters.md, section Results).
+
+| Figure | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|
+| Sensitivity of the transistors, mV/fF | 3.56452 | 3.24544 | 3.95337 | extracted CSA |
+| Sensitivity of the model, mV/fF | 3.56276 | 3.24367 | 3.95165 | model |
+| Model sensitivity error, % | 0.0496 | 0.0545 | 0.0435 | model |
+| Model nonlinearity, 21 points, % FS | 0.04405 | 0.04829 | 0.03282 | model |
+| Transistors' nonlinearity, 7 points, % FS | 0.03147 | | | extracted CSA |
+
+Most of the 0.05% at tt is the transfer bench's own estimate, which extrapolates from 19 us after
+the dC ramp: copies of its runs at ±200 fF taken to 400 us lie 0.008% above the model at tt
+(doc/notes/model-transfer-estimate-reach.md). The other corners were not run long.
 
 ## Plots
 
@@ -169,11 +197,15 @@ writes the curve. Plot: `scripts/plots.py loop`.
 
 ### Transfer curve
 
-OUT - VCM against dC over ±200 fF with each point's deviation from its best-fit line, from the
-model's linearity sweep at tt (`make model-linearity`, at least 41 points) and the seven points of
-the transistors at tt from the model bench (extracted CSA). Neither run exists yet, so
-doc/hacro_transfer.png is not made. `make plots` writes it (`scripts/plots.py transfer`) once both
-files are in place.
+The transfer curve plots OUT - VCM against dC over ±200 fF, with each point's deviation from its
+best-fit line, from the model's 41-point linearity sweep at tt (`make model-linearity`) and the
+transistors' seven points at tt from the model bench (extracted CSA). Both ran on the tt parameter
+file of the model bench run of section Model rows. The sweep gave 3.562756 mV/fF between the ends
+and 0.0465% FS of nonlinearity (model, doc/model.md, section Records). The seven points and each
+set's deviations at them are in doc/model-parameters.md, section Results. The point files of these
+runs are build outputs and were not kept, so doc/hacro_transfer.png is not drawn yet.
+`scripts/plots.py transfer` draws it from the sweep's linearity_points.txt and the bench's
+transistor_points.txt (`make plots` with MODEL_POINTS and TRANSISTOR_POINTS set to those files).
 
 ## Layout
 
@@ -191,9 +223,9 @@ These are the items that signoff/pending lists as open.
 
 | Item | State |
 |---|---|
-| Model and model sensitivity | The real-number SystemVerilog model, its Verilator bench and the linearity sweep are not built, so the two model rows have no figure. |
 | Re-arming settle mode | Settle mode is not re-armed after an overload, or after a clock that stops during settle mode. |
-| Start without settle mode | Started at ±200 fF without settle mode, S fell to about 3.007 mV/fF on the charge amplifier's schematic at ss_cold, under the 3.24 mV/fF floor, and the +200 fF run stopped with "timestep too small" before its end. This record has not run on the extraction. |
-| Blanking sweep | Over 300 to 600 ns of blanking, S rose by 0.08 to 0.10% on the charge amplifier's schematic, against the 0.02% that the design review set. This record has not run on the extraction. |
+| Start without settle mode | Started at ±200 fF without settle mode at ss_cold, S is about 3.005 mV/fF on the extracted charge amplifier from the partial records, 7% under the 3.24 mV/fF floor. The +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff. |
+| Blanking sweep | Over 300 to 600 ns of blanking, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) on the extracted charge amplifier, against the 0.02% that the design review set. No circuit change was made. |
 
-The noise stretch row (0.6 aF rms at tt) is missed, at 1.227 aF.
+The noise stretch row (0.6 aF rms at tt) is missed, at 1.227 aF. The model nonlinearity stretch
+row (under 0.1% FS at tt) is met, at 0.04405% FS.
