@@ -154,9 +154,12 @@ Two commands, from the repository root:
 | `make test` | builds the model, runs the unit tests of the scripts and the model, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
 
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Magic,
-KLayout, netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. signoff judges the CSA's DRC, LVS and
-extraction. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While items stay
-in `signoff/pending`, the channel's last line is `SIGNOFF OPEN`. The Makefile makes build/venv from
+KLayout, netgen, Verilator 5.046 or later and the ihp-sg13g2 kit under `$PDK_ROOT`. signoff judges
+the CSA's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. A row of `signoff/pending` keyed by a configuration's check or row (such as
+`hacro:spec:ROW`) turns that row's failure into `SIGNOFF OPEN`. The rows there now are the
+project's own (re-arming settle mode, not built, and two records), which signoff does not judge, so they stay open
+while every configuration ends in `SIGNOFF PASS`. The Makefile makes build/venv from
 requirements.txt with `/usr/bin/python3` (numpy, scipy and pytest from PyPI).
 
 Other targets: `make layout` draws the CSA into build/layout, `make pex` writes its merged
@@ -224,3 +227,9 @@ row are built" (extracted CSA, sorted extraction). hacro.toml, hacro_crossings.t
 hacro_csa.toml each ended in SIGNOFF PASS. The results table above comes from the earlier
 clean-clone CI run of 60b8aac, but for its two model rows, which come from the model bench run
 named under the table.
+
+A clean-clone `.ci/run` of commit 3e62a4d, whose circuits, benches and model are those of the
+release run, passed with an empty HOME on an otherwise idle 8-core machine in 26.0 minutes of wall
+time and 152 CPU-minutes (`/usr/bin/time`). hacro.toml (spec 14 of 14, faults 4 of 4),
+hacro_crossings.toml and hacro_csa.toml each ended in SIGNOFF PASS, and its model bench gave the
+model rows' figures above at every corner, to the last digit printed.
