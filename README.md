@@ -117,8 +117,8 @@ What is still open stands in signoff/pending, which CI prints:
 | Item | Why it is open |
 |---|---|
 | overload_rearm | settle mode is not re-armed after an overload or a clock that stops during settle mode (design review T2) |
-| record_old_start | the start at ±200 fF without settle mode, which settle mode replaces, gave S of about 3.005 mV/fF on the extracted CSA at ss_cold from the partial records, 7% under the 3.24 mV/fF floor; its +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff |
-| record_blanking_sweep | on the extracted CSA, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) over 300 to 600 ns of blanking, against the 0.02% of design review R3; no circuit change was made (doc/notes/demod-blanking-sweep.md) |
+| record_old_start | the start at ±200 fF without settle mode, which settle mode replaces, gave S of about 3.005 mV/fF on the extracted CSA at ss_cold from the partial records, 7% under the 3.24 mV/fF floor; its +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff (`make record/old_start/ss_cold` at commit 71ba064, doc/records.rst, Old start) |
+| record_blanking_sweep | on the extracted CSA, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) over 300 to 600 ns of blanking, against the 0.02% of design review R3; no circuit change was made (`make blanking` at commit 71ba064, doc/records.rst, Blanking sweep; doc/notes/demod-blanking-sweep.md) |
 
 Records kept outside CI are in doc/records.rst: the comparison of the merged extraction with
 signoff's own, the crossings, each block's short benches at the crossings, the offset over 100

@@ -224,8 +224,8 @@ These are the items that signoff/pending lists as open.
 | Item | State |
 |---|---|
 | Re-arming settle mode | Settle mode is not re-armed after an overload, or after a clock that stops during settle mode. |
-| Start without settle mode | Started at ±200 fF without settle mode at ss_cold, S is about 3.005 mV/fF on the extracted charge amplifier from the partial records, 7% under the 3.24 mV/fF floor. The +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff. |
-| Blanking sweep | Over 300 to 600 ns of blanking, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) on the extracted charge amplifier, against the 0.02% that the design review set. No circuit change was made. |
+| Start without settle mode | Started at ±200 fF without settle mode at ss_cold, S is about 3.005 mV/fF on the extracted charge amplifier from the partial records, 7% under the 3.24 mV/fF floor. The +200 fF run stopped with "timestep too small" at 579.45 us, so the record has no figure from signoff. Run: `make record/old_start/ss_cold` at commit 71ba064 (doc/records.rst, Old start). |
+| Blanking sweep | Over 300 to 600 ns of blanking, S spreads by 0.084% (tt), 0.155% (ss_cold) and 0.079% (ff_hot) on the extracted charge amplifier, against the 0.02% that the design review set. No circuit change was made. Run: `make blanking` at commit 71ba064 (doc/records.rst, Blanking sweep). |
 
 The noise stretch row (0.6 aF rms at tt) is missed, at 1.227 aF. The model nonlinearity stretch
 row (under 0.1% FS at tt) is met, at 0.04405% FS.
