@@ -156,11 +156,11 @@ Two commands, from the repository root:
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Magic,
 KLayout, netgen, Verilator 5.046 or later and the ihp-sg13g2 kit under `$PDK_ROOT`. signoff judges
 the CSA's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off. A row of `signoff/pending` keyed by a configuration's check or row (such as
-`hacro:spec:ROW`) turns that row's failure into `SIGNOFF OPEN`. The rows there now are the
-project's own (re-arming settle mode, not built, and two records), which signoff does not judge,
-so they stay open while every configuration ends in `SIGNOFF PASS`. The Makefile makes build/venv from
-requirements.txt with `/usr/bin/python3` (numpy, scipy and pytest from PyPI).
+off. A row of `signoff/pending` keyed by a configuration's check or row (such as `hacro:spec:ROW`)
+turns that row's failure into `SIGNOFF OPEN`. The rows there now are the project's own (re-arming
+settle mode, not built, and two records), which signoff does not judge, so they stay open while
+every configuration ends in `SIGNOFF PASS`. The Makefile makes build/venv from requirements.txt with
+`/usr/bin/python3` (numpy, scipy and pytest from PyPI).
 
 Other targets: `make layout` draws the CSA into build/layout, `make pex` writes its merged
 extraction, `make nodesets` rewrites the benches' operating-point guesses, and `make budget` prints

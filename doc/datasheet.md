@@ -82,13 +82,13 @@ passives, 3.6 V, 85 °C).
 ## Electrical characteristics
 
 The figures of every row but the two model rows come from one clean-clone CI run (`.ci/run`) of
-commit 60b8aac, the run of the README's results table. The model rows come from the model bench
-run that section Model rows names. The View column says what was simulated. "Extracted CSA" is
-the drawn charge amplifier from its merged extraction, with every other block from its schematic
-with junction areas and estimated wire loads. "Schematic" rows have no charge amplifier in their
-bench. "Model" rows come from the real-number model, with parameters fitted to block runs on the
-extracted CSA and the other schematics. The sensitivity and offset come from the settled-filter estimate (the README, section Design), which
-agreed with OUT's fitted final value within 0.006% in the same run.
+commit 60b8aac, the run of the README's results table. The model rows come from the model bench run
+that section Model rows names. The View column says what was simulated. "Extracted CSA" is the drawn
+charge amplifier from its merged extraction, with every other block from its schematic with junction
+areas and estimated wire loads. "Schematic" rows have no charge amplifier in their bench. "Model"
+rows come from the real-number model, with parameters fitted to block runs on the extracted CSA and
+the other schematics. The sensitivity and offset come from the settled-filter estimate (the README,
+section Design), which agreed with OUT's fitted final value within 0.006% in the same run.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
